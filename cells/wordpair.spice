@@ -1,0 +1,97 @@
+* ashen-duet word pair: two words of one word column with their drivers and assists
+
+.subckt wordpair RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 RROW0 RROW1 WROW0 WROW1 RCOL WCOL SETP VDD VSS
+
+* word 0, cells
+Xbit0_0 WBL0 wwl0 RBL0 rf0 vssw0 VDD VSS bitcell
+Xbit0_1 WBL1 wwl0 RBL1 rf0 vssw0 VDD VSS bitcell
+Xbit0_2 WBL2 wwl0 RBL2 rf0 vssw0 VDD VSS bitcell
+Xbit0_3 WBL3 wwl0 RBL3 rf0 vssw0 VDD VSS bitcell
+Xbit0_4 WBL4 wwl0 RBL4 rf0 vssw0 VDD VSS bitcell
+Xbit0_5 WBL5 wwl0 RBL5 rf0 vssw0 VDD VSS bitcell
+Xbit0_6 WBL6 wwl0 RBL6 rf0 vssw0 VDD VSS bitcell
+Xbit0_7 WBL7 wwl0 RBL7 rf0 vssw0 VDD VSS bitcell
+
+* word 0, read driver and foot
+XRNP0a rsel0 RROW0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XRNP0b rsel0 RCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XRNN0a rsel0 RROW0 rstack0 VSS sg13_lv_nmos w=0.6u l=0.13u
+XRNN0b rstack0 RCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XRIP0 rwl0 rsel0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XRIN0 rwl0 rsel0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XRS0 rf0 rwl0 VSS VSS sg13_lv_nmos w=3.0u l=0.13u
+XRP0 rf0 rwl0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* word 0, write driver and assist
+XWNP0a wsel0 WROW0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XWNP0b wsel0 WCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XWNN0a wsel0 WROW0 wstack0 VSS sg13_lv_nmos w=0.6u l=0.13u
+XWNN0b wstack0 WCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XWIP0 wwl0 wsel0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XWIN0 wwl0 wsel0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XANP0a wag0 wwl0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XANP0b wag0 SETP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XANN0a wag0 wwl0 astack0 VSS sg13_lv_nmos w=0.3u l=0.13u
+XANN0b astack0 SETP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XWA0 vssw0 wag0 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
+* word 1, cells
+Xbit1_0 WBL0 wwl1 RBL0 rf1 vssw1 VDD VSS bitcell
+Xbit1_1 WBL1 wwl1 RBL1 rf1 vssw1 VDD VSS bitcell
+Xbit1_2 WBL2 wwl1 RBL2 rf1 vssw1 VDD VSS bitcell
+Xbit1_3 WBL3 wwl1 RBL3 rf1 vssw1 VDD VSS bitcell
+Xbit1_4 WBL4 wwl1 RBL4 rf1 vssw1 VDD VSS bitcell
+Xbit1_5 WBL5 wwl1 RBL5 rf1 vssw1 VDD VSS bitcell
+Xbit1_6 WBL6 wwl1 RBL6 rf1 vssw1 VDD VSS bitcell
+Xbit1_7 WBL7 wwl1 RBL7 rf1 vssw1 VDD VSS bitcell
+
+* word 1, read driver and foot
+XRNP1a rsel1 RROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XRNP1b rsel1 RCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XRNN1a rsel1 RROW1 rstack1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XRNN1b rstack1 RCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XRIP1 rwl1 rsel1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XRIN1 rwl1 rsel1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XRS1 rf1 rwl1 VSS VSS sg13_lv_nmos w=3.0u l=0.13u
+XRP1 rf1 rwl1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* word 1, write driver and assist
+XWNP1a wsel1 WROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XWNP1b wsel1 WCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XWNN1a wsel1 WROW1 wstack1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XWNN1b wstack1 WCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XWIP1 wwl1 wsel1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XWIN1 wwl1 wsel1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XANP1a wag1 wwl1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XANP1b wag1 SETP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XANN1a wag1 wwl1 astack1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XANN1b astack1 SETP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XWA1 vssw1 wag1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
+* wire loads, 3.0 um by 2.8 um cell, 0.2 fF/um
+Crbl0 RBL0 VSS 1.1f
+Crbl1 RBL1 VSS 1.1f
+Crbl2 RBL2 VSS 1.1f
+Crbl3 RBL3 VSS 1.1f
+Crbl4 RBL4 VSS 1.1f
+Crbl5 RBL5 VSS 1.1f
+Crbl6 RBL6 VSS 1.1f
+Crbl7 RBL7 VSS 1.1f
+Cwbl0 WBL0 VSS 1.1f
+Cwbl1 WBL1 VSS 1.1f
+Cwbl2 WBL2 VSS 1.1f
+Cwbl3 WBL3 VSS 1.1f
+Cwbl4 WBL4 VSS 1.1f
+Cwbl5 WBL5 VSS 1.1f
+Cwbl6 WBL6 VSS 1.1f
+Cwbl7 WBL7 VSS 1.1f
+Crwl0 rwl0 VSS 4.8f
+Cwwl0 wwl0 VSS 4.8f
+Crf0 rf0 VSS 4.8f
+Cvssw0 vssw0 VSS 4.8f
+Crwl1 rwl1 VSS 4.8f
+Cwwl1 wwl1 VSS 4.8f
+Crf1 rf1 VSS 4.8f
+Cvssw1 vssw1 VSS 4.8f
+
+.ends wordpair

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan followed and added three cases (S1 to S3). Every finding is listed below with the bench or test that now covers it. A cell reading "open" means the covering run exists but has not yet shown the fault fixed, and the item is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A floating read foot joins the bitlines of an idle word. Reading 0xFE beside a 0xFC word in the same column gives 0xFC at tt.
+     - serious
+     - Each word has a foot driver. RS is the read select and RP parks RF at VDD while the word is idle, so idle read devices carry no current from a high bitline.
+     - ``pattern`` (0xFC, 0xFE, 0x00 and 0x02 in word column 0, their complements, and 0xFE and 0x02 read beside a cleared column), ``read`` (read-1 beside fifteen 0x00 words, lowest bitline printed as ``rbl1_low_mv``)
+   * - R2
+     - A strongly skewed INV1 fails hold when hot and the write of 0 when cold.
+     - serious
+     - INV1 stays near balanced (VM1 of 0.42 to 0.47 V at ss and -40 C, at least 0.3 V at 105 C). The write-1 margin comes from the long pass gate.
+     - ``hold`` (100 samples at every corner, 1.08 V), ``write`` (0x00 over 0xFF at every corner), VM1 table in ``tools/tables/``
+   * - R3
+     - The write-1 margin missed its 4-sigma goal, and a DC sweep does not measure the write the macro does.
+     - serious
+     - Long pass gate. The margin is found by a search over the WWL level inside the phase-A pulse, on one word with its VSSW and WA, starting from one 0 among seven 1s. The DC figure is printed beside it.
+     - ``wm`` (100 samples at ss, ``write_margin_mv`` and ``dc_margin_mv``)
+   * - R4
+     - A falling WBL couples into a read-1 bitline of the same column at ff.
+     - serious
+     - Supply track between every RBL and its neighbours in the drawn word pair, and a coupling term in the sense-trip budget.
+     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (0x55 read while the same column is written 0x00 over 0xFF). The extracted check waits for the drawn word pair.
+   * - R5
+     - The DOUT latch passed the precharged bitlines and DOUT glitched on every read.
+     - minor
+     - DOUT is captured on a sense-done strobe from a replica read path, which also ends RWL.
+     - ``read`` (second read of 0x00, ``dout_glitch_mv``), ``pattern`` (back-to-back reads of word 6)
+   * - R6
+     - The power budget summed its items wrongly and was low.
+     - minor
+     - Budget revised to about 3 pJ a cycle.
+     - ``power`` (random addresses and data, then all-zero data, ``power_random_uw`` and ``power_zero_uw``)
+   * - R7
+     - A late park at the falling edge reopens WA with the WBLs high and repeats phase A.
+     - minor
+     - SETP is low for the whole low phase, WBLs park after WWL falls, and wordlines fall before precharge.
+     - ``write`` (0x00 over 0xFF read back in the next cycle at every corner, peak VSSW after the falling edge as ``vssw_fall_mv``)
+   * - R8
+     - CI time rested on an unmeasured pattern run.
+     - serious
+     - A 10-cycle slice is timed at tt and ss before the pattern is fixed, and pattern runs are queued first.
+     - Slice times and per-run times in the README results
+   * - S1
+     - Reading 0x00 from a column cleared to 0x00 at fs, 1.32 V, 105 C. Fifteen idle read devices clamp the bitline from RF at VDD against one pulling down, and the settled level may sit above the sense trip.
+     - serious
+     - The sense stage trip is set against the clamp at every corner (block runs of a cleared column in ``rbl_sense``).
+     - ``pattern`` (word column 1 cleared, then words 1 and 31 read), ``read`` (0x00 read from an all-zero column at every corner)
+   * - S2
+     - Write-1 margin with one 0 among seven 1s. Only that bit's pass gate lifts VSSW in phase A, so the margin is lower than with eight 0s.
+     - serious
+     - The ``wm`` bench starts from one 0 among seven 1s and includes the VSSW wire estimate.
+     - ``wm``
+   * - S3
+     - No mismatch run covers the race between the read bitline and the sense-done strobe. A 4-sigma weak read device is about 0.1 to 0.15 ns slower at ss.
+     - serious
+     - STROBE comes from a replica read path with a deliberately weaker read device.
+     - The 100-sample strobe-margin run is not built yet and is listed in ``signoff/pending``.

@@ -1,0 +1,523 @@
+#!/usr/bin/env python3
+"""Writes the macro-level testbenches in benches/ from cycle tables."""
+
+import argparse
+import random
+from dataclasses import dataclass
+from pathlib import Path
+
+WORDS = 32
+BITS = 8
+EDGE = "0.15n"
+SOURCE_OHMS = 500
+DOUT_LOAD = "20f"
+
+# state presets reach the cells through these instance names
+CELL = "xmem.xwp{column}_{tile}.xbit{row}_{bit}"
+WWL = "xmem.xwp{column}_{tile}.wwl{row}"
+
+
+@dataclass
+class Cycle:
+    read: int | None = None
+    write: int | None = None
+    data: int = 0
+    note: str = ""
+
+
+def place(word):
+    """Tile, row within the tile and word column of a word."""
+    row = word >> 1
+    return row >> 1, row & 1, word & 1
+
+
+def cell_node(word, bit, node):
+    tile, row, column = place(word)
+    return CELL.format(column=column, tile=tile, row=row, bit=bit) + "." + node
+
+
+def wwl_node(word):
+    tile, row, column = place(word)
+    return WWL.format(column=column, tile=tile, row=row)
+
+
+def complement(value):
+    return ~value & 0xFF
+
+
+# Address-derived data, with the column-0 words of the floating-foot case
+def pattern_data(word):
+    special = {0: 0xFC, 2: 0xFE, 4: 0x00, 6: 0x02}
+    if word in special:
+        return special[word]
+    return ((word * 37) ^ (word << 3) ^ 0x5A) & 0xFF
+
+
+def pattern_cycles():
+    """About 100 cycles of one read and one write each."""
+    by_column = [w for c in (0, 1) for w in range(c, WORDS, 2)]
+    natural = list(range(WORDS))
+    cycles = [Cycle(note="idle, flops settle")]
+
+    # true data, column order: consecutive words share a column
+    for n, word in enumerate(by_column):
+        read = by_column[n - 1] if n else None
+        cycles.append(Cycle(read, word, pattern_data(word), "write true data"))
+
+    # complement, address order: consecutive words share a row
+    for n, word in enumerate(natural):
+        read = natural[n - 1] if n else by_column[-1]
+        cycles.append(Cycle(read, word, complement(pattern_data(word)), "write complement"))
+
+    # same-column write of 0 at bit 1 during a read of 1 at bit 1, neighbours 0
+    cycles.append(Cycle(natural[-1], 6, 0x02, "set 0x02 for the coupling case"))
+    cycles.append(Cycle(6, 4, 0xFD, "read 0x02 while bit 1 of word 4 is written 0"))
+    cycles.append(Cycle(6, None, 0, "back-to-back read of equal data"))
+
+    # clear word column 1 while reading column 0
+    odd = list(range(1, WORDS, 2))
+    even = list(range(0, WORDS, 2))
+    for n, word in enumerate(odd):
+        cycles.append(Cycle(even[n], word, 0x00, "clear column 1"))
+
+    # read zeros from a cleared column, then refill it and read the mixed words
+    cycles.append(Cycle(1, None, 0, "0x00 in an all-zero column"))
+    cycles.append(Cycle(31, 3, 0xFE, "0x00 in an all-zero column"))
+    cycles.append(Cycle(3, 5, 0x02, "0xFE beside 0x00 words"))
+    cycles.append(Cycle(5, 7, 0xA5, "0x02 beside 0x00 words"))
+    for word in (9, 11, 13, 15):
+        cycles.append(Cycle(word - 2, word, pattern_data(word), "refill column 1"))
+    cycles.append(Cycle(15, None, 0, "last refill"))
+    return cycles
+
+
+def expected_reads(cycles, start=None):
+    """Reads with their expected data; a read of a word never written is skipped."""
+    memory = dict(start or {})
+    checks = []
+    for n, cycle in enumerate(cycles):
+        if cycle.read is not None and cycle.read == cycle.write:
+            raise ValueError(f"cycle {n}: same-address read and write is undefined")
+        if cycle.read is not None and cycle.read in memory:
+            checks.append((n, cycle.read, memory[cycle.read]))
+        if cycle.write is not None:
+            memory[cycle.write] = cycle.data
+    return checks, memory
+
+
+def source(name, node, points):
+    text = " ".join(f"{t} {v}" for t, v in points)
+    return [f"V{name} {node}_src 0 pwl({text})", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+
+
+def input_sources(cycles):
+    """Bench drivers: inputs change at the falling edge before their cycle."""
+    signals = {"RE": [], "WE": []}
+    for i in range(5):
+        signals[f"RA{i}"] = []
+        signals[f"WA{i}"] = []
+    for i in range(BITS):
+        signals[f"WD{i}"] = []
+    held = {"read": 0, "write": 0, "data": 0}
+    for cycle in cycles:
+        if cycle.read is not None:
+            held["read"] = cycle.read
+        if cycle.write is not None:
+            held["write"] = cycle.write
+            held["data"] = cycle.data
+        signals["RE"].append(int(cycle.read is not None))
+        signals["WE"].append(int(cycle.write is not None))
+        for i in range(5):
+            signals[f"RA{i}"].append((held["read"] >> i) & 1)
+            signals[f"WA{i}"].append((held["write"] >> i) & 1)
+        for i in range(BITS):
+            signals[f"WD{i}"].append((held["data"] >> i) & 1)
+
+    lines = []
+    for name, values in signals.items():
+        level = lambda bit: "{vdd}" if bit else "0"
+        points = [("0", level(values[0]))]
+        for n in range(1, len(values)):
+            if values[n] != values[n - 1]:
+                points.append((f"{{{n}*period_ns*1n}}", level(values[n - 1])))
+                points.append((f"{{{n}*period_ns*1n+{EDGE}}}", level(values[n])))
+        lines += source(name.lower(), name.lower(), points)
+    return lines
+
+
+def header(title, cycles):
+    ports = ("clk re " + " ".join(f"ra{i}" for i in range(5)) + " we "
+             + " ".join(f"wa{i}" for i in range(5)) + " "
+             + " ".join(f"wd{i}" for i in range(BITS)) + " "
+             + " ".join(f"dout{i}" for i in range(BITS)) + " vdd 0")
+    lines = [
+        title,
+        f"* generated by tools/benchgen.py from its cycle table, do not edit",
+        "",
+        ".include macro/ashen_duet.spice",
+        ".param period_ns=20",
+        "",
+        "* supplies: the macro alone on vdd, the output loads on vload",
+        "Vdd vdd 0 {vdd}",
+        "Vload vload 0 {vdd}",
+        "Vperiod period 0 {period_ns}",
+        "",
+        "* clock, first rising edge half a period in",
+        f"Vclk clk_src 0 pulse(0 {{vdd}} {{0.5*period_ns*1n}} {EDGE} {EDGE} "
+        f"{{0.5*period_ns*1n-{EDGE}}} {{period_ns*1n}})",
+        f"Rclk clk_src clk {SOURCE_OHMS}",
+        "",
+        "* inputs",
+    ]
+    lines += input_sources(cycles)
+    lines += ["", "* macro", f"xmem {ports} ashen_duet", "", "* output loads: a kit flip-flop and 20 fF"]
+    for i in range(BITS):
+        lines.append(f"xload{i} dload{i} clk dout{i} vload vload 0 sg13g2_dfrbpq_1")
+        lines.append(f"Cload{i} dout{i} 0 {DOUT_LOAD}")
+    return lines
+
+
+def presets(memory):
+    """Cell states by .ic, for benches that skip the writes."""
+    lines = []
+    for word in sorted(memory):
+        for bit in range(BITS):
+            one = (memory[word] >> bit) & 1
+            q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+            lines.append(f".ic v({cell_node(word, bit, 'q')})={q} v({cell_node(word, bit, 'qb')})={qb}")
+    return lines
+
+
+def stop_time(cycles):
+    return f"{{{len(cycles)}*period_ns*1n}}"
+
+
+def read_checks(checks):
+    """Sample DOUT just before the next rising edge and count wrong bits."""
+    lines = [
+        "let per = v(period)[0]*1e-9",
+        "let high = 0.9*v(vdd)[0]",
+        "let low = 0.1*v(vdd)[0]",
+        "let errors = 0",
+    ]
+    for n, word, data in checks:
+        lines.append(f"let ts = {n + 1.5}*per - 0.3e-9")
+        for bit in range(BITS):
+            name = f"s{n}_{bit}"
+            lines.append(f"meas tran {name} find v(dout{bit}) at=$&ts")
+            if (data >> bit) & 1:
+                lines.append(f"let errors = errors + ({name} lt high)")
+            else:
+                lines.append(f"let errors = errors + ({name} gt low)")
+    lines += [
+        'echo "bit_errors = $&errors"',
+        f'echo "reads_checked = {len(checks)}"',
+    ]
+    return lines
+
+
+def pattern_deck():
+    cycles = pattern_cycles()
+    checks, _ = expected_reads(cycles)
+    lines = header("ashen_duet concurrent read/write pattern", cycles)
+    lines += ["", "* cycle table"]
+    for n, cycle in enumerate(cycles):
+        read = "-" if cycle.read is None else f"{cycle.read:2d}"
+        write = "-" if cycle.write is None else f"{cycle.write:2d}=0x{cycle.data:02X}"
+        lines.append(f"* {n:3d} read {read:>3} write {write:>8}  {cycle.note}")
+    lines += [
+        "",
+        ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
+        f".tran 20p {stop_time(cycles)}",
+        "",
+        ".control",
+        "run",
+    ]
+    lines += read_checks(checks)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def larger(a, b):
+    """ngspice has no two-argument max."""
+    return f"(({a}) + ({b}) + abs(({a}) - ({b})))/2"
+
+
+def smaller(a, b):
+    return f"(({a}) + ({b}) - abs(({a}) - ({b})))/2"
+
+
+def window(start, stop):
+    return f"((time ge {start}) * (time le {stop}))"
+
+
+def first_rise(vector, level, start, stop):
+    """Time of the first sample above level inside the window, or 1 s when there is none."""
+    inside = f"({vector} gt {level}) * {window(start, stop)}"
+    return f"vecmin(time * {inside} + (1 - {inside}))"
+
+
+def common_vectors():
+    return [
+        "let per = v(period)[0]*1e-9",
+        "let vsupply = v(vdd)[0]",
+        "let half = 0.5*vsupply",
+    ]
+
+
+def clock_edge(n, name="tclk"):
+    """Rising clock edge of cycle n, at the macro pin."""
+    return f"let {name} = {first_rise('v(clk)', 'half', f'{n + 0.25}*per', f'{n + 0.75}*per')}"
+
+
+def save_line(nodes):
+    return ".save " + " ".join(f"v({node})" for node in nodes)
+
+
+def dout_nodes():
+    return [f"dout{bit}" for bit in range(BITS)]
+
+
+READ_START = {w: 0x00 for w in range(WORDS)}
+READ_START.update({1: 0xFF, 3: 0x55})
+
+
+def read_cycles():
+    return [
+        Cycle(note="idle"),
+        Cycle(1, 30, 0x00, "0xFF beside 0x00 words"),
+        Cycle(0, 31, 0x00, "0x00 in an all-zero column, DOUT falls"),
+        Cycle(0, 29, 0x00, "same data again, DOUT holds"),
+        Cycle(1, 28, 0x00, "0xFF again, DOUT rises"),
+        Cycle(3, 27, 0x00, "0x55 beside 0x00 words"),
+        Cycle(note="idle"),
+    ]
+
+
+def read_deck():
+    cycles = read_cycles()
+    checks, _ = expected_reads(cycles, READ_START)
+    lines = header("ashen_duet read access", cycles)
+    lines += ["", "* cell states"] + presets(READ_START)
+    lines += [
+        "",
+        save_line(["clk", "vdd", "period"] + dout_nodes() + [f"xmem.rbl0_{b}" for b in range(BITS)]
+                  + [f"xmem.rbl1_{b}" for b in range(BITS)]),
+        f".tran 10p {stop_time(cycles)}",
+        "",
+        ".control",
+        "run",
+    ]
+    lines += common_vectors()
+
+    # access of each bit, falling in cycle 2 and rising in cycle 4
+    lines.append("let access = 0")
+    for n, edge in ((2, "fall"), (4, "rise")):
+        lines.append(clock_edge(n))
+        lines.append(f"let worst_{edge} = 0")
+        for bit in range(BITS):
+            node = f"v(dout{bit})" if edge == "rise" else f"(vsupply - v(dout{bit}))"
+            lines.append(f"let crossing = {first_rise(node, 'half', 'tclk', f'{n + 1}*per')}")
+            lines.append(f"let worst_{edge} = {larger(f'worst_{edge}', 'crossing - tclk')}")
+        lines.append(f"let access = {larger('access', f'worst_{edge}')}")
+    lines += [
+        "let access_ns = access*1e9",
+        "let fall_ns = worst_fall*1e9",
+        "let rise_ns = worst_rise*1e9",
+    ]
+
+    # DOUT must not move on the second read of equal data
+    lines.append("let glitch = 0")
+    for bit in range(BITS):
+        high = f"vecmax(v(dout{bit}) * {window('3*per', '4*per')})"
+        lines.append(f"let glitch = {larger('glitch', high)}")
+    # lowest read-1 bitline beside fifteen zero cells
+    lines.append("let rbl_low = vsupply")
+    for bit in range(BITS):
+        inside = window("4*per", "4.9*per")
+        low = f"vecmin(v(xmem.rbl1_{bit}) * {inside} + (1 - {inside}) * vsupply)"
+        lines.append(f"let rbl_low = {smaller('rbl_low', low)}")
+    lines += [
+        "let glitch_mv = glitch*1e3",
+        "let rbl_low_mv = rbl_low*1e3",
+    ]
+    lines += read_checks(checks)
+    lines += [
+        'echo "access_ns = $&access_ns"',
+        'echo "access_fall_ns = $&fall_ns"',
+        'echo "access_rise_ns = $&rise_ns"',
+        'echo "dout_glitch_mv = $&glitch_mv"',
+        'echo "rbl1_low_mv = $&rbl_low_mv"',
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+WRITE_START = {w: pattern_data(w) for w in range(WORDS)}
+WRITE_START.update({0: 0xFF, 2: 0x00})
+
+
+def write_cycles():
+    return [
+        Cycle(note="idle"),
+        Cycle(3, 0, 0x00, "0x00 over 0xFF"),
+        Cycle(0, 2, 0xFF, "read back, 0xFF over 0x00"),
+        Cycle(2, 0, 0xA5, "read back, 0xA5 over 0x00"),
+        Cycle(0, None, 0, "read back"),
+        Cycle(note="idle"),
+    ]
+
+
+def write_deck():
+    cycles = write_cycles()
+    checks, _ = expected_reads(cycles, WRITE_START)
+    writes = [(n, c.write, c.data) for n, c in enumerate(cycles) if c.write is not None]
+    nodes = ["clk", "vdd", "period"] + dout_nodes()
+    for word in sorted({w for _, w, _ in writes}):
+        nodes.append(wwl_node(word))
+        nodes.append(wwl_node(word).replace("wwl", "vssw"))
+        for bit in range(BITS):
+            nodes += [cell_node(word, bit, "q"), cell_node(word, bit, "qb")]
+    lines = header("ashen_duet write settling", cycles)
+    lines += ["", "* cell states"] + presets(WRITE_START)
+    lines += ["", save_line(nodes), f".tran 10p {stop_time(cycles)}", "", ".control", "run"]
+    lines += common_vectors()
+    lines += ["let settle = 0", "let vssw_fall = 0"]
+    for n, word, data in writes:
+        wwl = f"v({wwl_node(word)})"
+        lines.append(f"let twwl = {first_rise(wwl, 'half', f'{n + 0.25}*per', f'{n + 1}*per')}")
+        inside = window("twwl", f"{n + 1}*per")
+        for bit in range(BITS):
+            q = f"v({cell_node(word, bit, 'q')})"
+            qb = f"v({cell_node(word, bit, 'qb')})"
+            if (data >> bit) & 1:
+                outside = f"(({q} lt 0.9*vsupply) + ({qb} gt 0.1*vsupply) gt 0)"
+            else:
+                outside = f"(({q} gt 0.1*vsupply) + ({qb} lt 0.9*vsupply) gt 0)"
+            last = f"vecmax(time * {outside} * {inside}) - twwl"
+            lines.append(f"let settle = {larger('settle', last)}")
+        # WA must stay on through the falling edge
+        vssw = f"v({wwl_node(word).replace('wwl', 'vssw')})"
+        peak = f"vecmax({vssw} * {window(f'{n + 0.5}*per', f'{n + 1}*per')})"
+        lines.append(f"let vssw_fall = {larger('vssw_fall', peak)}")
+    lines += ["let settle_ns = settle*1e9", "let vssw_fall_mv = vssw_fall*1e3"]
+    lines += read_checks(checks)
+    lines += [
+        'echo "settle_ns = $&settle_ns"',
+        'echo "vssw_fall_mv = $&vssw_fall_mv"',
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+DROOP_START = {w: 0xFF for w in range(WORDS)}
+DROOP_START.update({3: 0x55, 5: 0xFF})
+
+
+def droop_deck():
+    cycles = [
+        Cycle(note="idle"),
+        Cycle(3, 5, 0x00, "read 0x55 while the same column is written 0x00"),
+        Cycle(note="idle"),
+    ]
+    checks, _ = expected_reads(cycles, DROOP_START)
+    lines = header("ashen_duet read-1 bitline droop", cycles)
+    lines += ["", "* cell states"] + presets(DROOP_START)
+    lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes() + [f"xmem.rbl1_{b}" for b in range(BITS)]),
+              f".tran 10p {stop_time(cycles)}", "", ".control", "run"]
+    lines += common_vectors()
+    lines.append(clock_edge(1))
+    inside = window("tclk", "tclk + 10e-9")
+    lines.append("let droop = 0")
+    for bit in range(0, BITS, 2):
+        low = f"vecmin(v(xmem.rbl1_{bit}) * {inside} + (1 - {inside}) * vsupply)"
+        lines.append(f"let droop = {larger('droop', f'vsupply - {low}')}")
+    lines += ["let droop_mv = droop*1e3"]
+    lines += read_checks(checks)
+    lines += ['echo "droop_mv = $&droop_mv"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def power_cycles():
+    rng = random.Random(7)
+    cycles = [Cycle(note="idle"), Cycle(0, 1, 0x3C, "warm-up")]
+    for _ in range(10):
+        read = rng.randrange(WORDS)
+        write = rng.choice([w for w in range(WORDS) if w != read])
+        cycles.append(Cycle(read, write, rng.randrange(256), "random"))
+    for n in range(10):
+        cycles.append(Cycle((2 * n + 5) % WORDS, (2 * n + 20) % WORDS, 0x00, "all-zero data"))
+    return cycles
+
+
+POWER_START = {w: random.Random(11 + w).randrange(256) for w in range(WORDS)}
+POWER_START.update({w: 0x00 for w in range(5, WORDS, 2)})
+
+
+def power_deck():
+    cycles = power_cycles()
+    checks, _ = expected_reads(cycles, POWER_START)
+    lines = header("ashen_duet supply power, one read and one write a cycle", cycles)
+    lines += ["", "* cell states"] + presets(POWER_START)
+    lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes()) + " i(vdd)",
+              f".tran 20p {stop_time(cycles)}", "", ".control", "run"]
+    # equal time steps, so a sum over a window is its mean
+    lines += [
+        "linearize i(vdd) v(vdd) v(period)",
+        "let per = v(period)[0]*1e-9",
+        "let vsupply = v(vdd)[0]",
+        f"let w1 = {window('2*per', '12*per')}",
+        f"let w2 = {window('12*per', '22*per')}",
+        "let random_uw = -1e6 * vsupply * mean(i(vdd) * w1) / mean(w1)",
+        "let zero_uw = -1e6 * vsupply * mean(i(vdd) * w2) / mean(w2)",
+        f"let power_uw = {larger('random_uw', 'zero_uw')}",
+        'echo "power_uw = $&power_uw"',
+        'echo "power_random_uw = $&random_uw"',
+        'echo "power_zero_uw = $&zero_uw"',
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+LEAK_START = {w: (0x55 if w % 2 else 0xAA) for w in range(WORDS)}
+
+
+def leakage_deck():
+    cycles = [Cycle(note="clock stopped")] * 2
+    lines = header("ashen_duet standby leakage", cycles)
+    # clock held low: replace the pulse source
+    lines = [line if not line.startswith("Vclk ") else "Vclk clk_src 0 0" for line in lines]
+    lines += ["", "* cell states"] + presets(LEAK_START)
+    lines += ["", save_line(["vdd", "period"]) + " i(vdd)", ".tran 100p 30n", "", ".control", "run",
+              "linearize i(vdd) v(vdd)",
+              f"let late = {window('20e-9', '30e-9')}",
+              "let leak = -mean(i(vdd) * late) / mean(late)",
+              f"let leak_per_bit_pa = leak * 1e12 / {WORDS * BITS}",
+              "let leak_total_na = leak * 1e9",
+              'echo "leak_per_bit_pa = $&leak_per_bit_pa"',
+              'echo "leak_total_na = $&leak_total_na"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+DECKS = {
+    "pattern": pattern_deck,
+    "read": read_deck,
+    "write": write_deck,
+    "droop": droop_deck,
+    "power": power_deck,
+    "leakage": leakage_deck,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="*", default=sorted(DECKS))
+    parser.add_argument("--out", default="benches")
+    args = parser.parse_args()
+    for name in args.benches:
+        Path(args.out, f"{name}.sp").write_text(DECKS[name]())
+
+
+if __name__ == "__main__":
+    main()
