@@ -33,14 +33,14 @@ XFWD6 WDQ6 ck WD6 VDD VDD VSS sg13g2_dfrbpq_1
 XFWD7 WDQ7 ck WD7 VDD VDD VSS sg13g2_dfrbpq_1
 
 * replica of the flop and decoder delay
-XD1P d1 ck VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XD1N d1 ck VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XD2P d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XD3P db d2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XD3N db d2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XD1P d1 ck VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XD1N d1 ck VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XD2P d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XD3P db d2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XD3N db d2 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.25u
 
 * phase A length
 XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u
@@ -50,79 +50,90 @@ XA2N a2 a1 VSS VSS sg13_lv_nmos w=0.15u l=1.0u
 XA3P dab a2 VDD VDD sg13_lv_pmos w=0.15u l=1.0u
 XA3N dab a2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u
 
+* column enable
+XENP1 enb ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XENP2 enb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XENN1 enb ck enn VSS sg13_lv_nmos w=0.8u l=0.13u
+XENN2 enn d VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XENP3 en enb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XENN3 en enb VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
 * column bit complements
 XRSP raq0b RAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XRSN raq0b RAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XWSP waq0b WAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWSN waq0b WAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* read enable
-XREP1 renb ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XREP2 renb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XREP3 renb REQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XREN1 renb ck ren1 VSS sg13_lv_nmos w=1.0u l=0.13u
-XREN2 ren1 d ren2 VSS sg13_lv_nmos w=1.0u l=0.13u
-XREN3 ren2 REQ VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-
 * read column selects, ended by the strobe
-XRC0P1 rc0a STROBE VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XRC0P2 rc0b RAQ0 rc0a VDD sg13_lv_pmos w=3.0u l=0.13u
-XRC0P3 RCOL0 renb rc0b VDD sg13_lv_pmos w=3.0u l=0.13u
-XRC0N1 RCOL0 STROBE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XRC0N2 RCOL0 RAQ0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XRC0N3 RCOL0 renb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XRC1P1 rc1a STROBE VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XRC1P2 rc1b raq0b rc1a VDD sg13_lv_pmos w=3.0u l=0.13u
-XRC1P3 RCOL1 renb rc1b VDD sg13_lv_pmos w=3.0u l=0.13u
-XRC1N1 RCOL1 STROBE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XRC1N2 RCOL1 raq0b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XRC1N3 RCOL1 renb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRC0P1 rcol0b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRC0P2 rcol0b REQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRC0P3 rcol0b raq0b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRC0P4 rcol0b stb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRC0N1 rcol0b en rc0n1 VSS sg13_lv_nmos w=1.6u l=0.13u
+XRC0N2 rc0n1 REQ rc0n2 VSS sg13_lv_nmos w=1.6u l=0.13u
+XRC0N3 rc0n2 raq0b rc0n3 VSS sg13_lv_nmos w=1.6u l=0.13u
+XRC0N4 rc0n3 stb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+XRC0P5 RCOL0 rcol0b VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XRC0N5 RCOL0 rcol0b VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XRC1P1 rcol1b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRC1P2 rcol1b REQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRC1P3 rcol1b RAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRC1P4 rcol1b stb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRC1N1 rcol1b en rc1n1 VSS sg13_lv_nmos w=1.6u l=0.13u
+XRC1N2 rc1n1 REQ rc1n2 VSS sg13_lv_nmos w=1.6u l=0.13u
+XRC1N3 rc1n2 RAQ0 rc1n3 VSS sg13_lv_nmos w=1.6u l=0.13u
+XRC1N4 rc1n3 stb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+XRC1P5 RCOL1 rcol1b VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XRC1N5 RCOL1 rcol1b VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * replica wordline, held for the whole high phase
-XRW1P rw1 renb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRW1N rw1 renb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XRW2P rw2 rw1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRW2N rw2 rw1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XRW3P rwlr rw2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRW3N rwlr rw2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XRWP1 rwlrb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRWP2 rwlrb REQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRWN1 rwlrb en rwn VSS sg13_lv_nmos w=0.3u l=0.13u
+XRWN2 rwn REQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XRWP3 rw2 rwlrb VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+XRWN3 rw2 rwlrb VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XRWP4 rw3 rw2 VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+XRWN4 rw3 rw2 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XRWP5 rwlr rw3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRWN5 rwlr rw3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * replica bitline
-XRDR1 rblr VDD rdr VSS sg13_lv_nmos w=0.3u l=0.13u
-XRDR2 rdr VDD rfr VSS sg13_lv_nmos w=0.3u l=0.13u
-XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XRDR rblr VDD rfr VSS sg13_lv_nmos w=0.3u l=0.13u
+XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XCLR rblr VDD VDD VSS sg13_lv_nmos w=4.5u l=0.13u
 Crblr rblr VSS 8.8f
 XSR rblr PREB sor VDD VSS rbl_sense
 
 * strobe buffer
-XSTP1 stb sor VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSTN1 stb sor VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XSTP1 stb sor VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XSTN1 stb sor VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
-* write enables
+* write wordline column selects
+XWC0P1 wcol0b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWC0P2 wcol0b WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWC0P3 wcol0b waq0b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWC0N1 wcol0b en wc0n1 VSS sg13_lv_nmos w=1.2u l=0.13u
+XWC0N2 wc0n1 WEQ wc0n2 VSS sg13_lv_nmos w=1.2u l=0.13u
+XWC0N3 wc0n2 waq0b VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XWC0P4 WCOL0 wcol0b VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XWC0N4 WCOL0 wcol0b VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XWC1P1 wcol1b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWC1P2 wcol1b WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWC1P3 wcol1b WAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWC1N1 wcol1b en wc1n1 VSS sg13_lv_nmos w=1.2u l=0.13u
+XWC1N2 wc1n1 WEQ wc1n2 VSS sg13_lv_nmos w=1.2u l=0.13u
+XWC1N3 wc1n2 WAQ0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XWC1P4 WCOL1 wcol1b VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XWC1N4 WCOL1 wcol1b VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+
+* write data column enables, held past the wordline fall
 XWDP1 dweb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWDP2 dweb WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWDN1 dweb d wdn VSS sg13_lv_nmos w=0.8u l=0.13u
 XWDN2 wdn WEQ VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XWEP1 wenb ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWEP2 wenb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWEP3 wenb WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWEN1 wenb ck wen1 VSS sg13_lv_nmos w=1.0u l=0.13u
-XWEN2 wen1 d wen2 VSS sg13_lv_nmos w=1.0u l=0.13u
-XWEN3 wen2 WEQ VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-
-* write wordline column selects
-XWC0P1 wc0 WAQ0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XWC0P2 WCOL0 wenb wc0 VDD sg13_lv_pmos w=2.4u l=0.13u
-XWC0N1 WCOL0 WAQ0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XWC0N2 WCOL0 wenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XWC1P1 wc1 waq0b VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XWC1P2 WCOL1 wenb wc1 VDD sg13_lv_pmos w=2.4u l=0.13u
-XWC1N1 WCOL1 waq0b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XWC1N2 WCOL1 wenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* write data column enables, held past the wordline fall
 XWB0P1 wb0 WAQ0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XWB0P2 WDCOL0 dweb wb0 VDD sg13_lv_pmos w=2.0u l=0.13u
 XWB0N1 WDCOL0 WAQ0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -142,10 +153,10 @@ XSAN3 san2 dab VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XSAP4 SETP setpb VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 XSAN4 SETP setpb VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 
-* precharge, off from the clock rise until the late copy of the clock falls
+* precharge, off from the clock rise until after the WBL park
 XPRP1 PREB ckb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XPRP2 PREB db VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XPRP2 PREB a1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XPRN1 PREB ckb prn VSS sg13_lv_nmos w=2.0u l=0.13u
-XPRN2 prn db VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XPRN2 prn a1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 
 .ends ctrl

@@ -193,7 +193,7 @@ def stop_time(cycles):
 
 
 def read_checks(checks):
-    """Sample DOUT just before the next rising edge and count wrong bits."""
+    """DOUT over the last 0.4 ns before the next rising edge, counted wrong outside 10% of a rail."""
     lines = [
         "let per = v(period)[0]*1e-9",
         "let high = 0.9*v(vdd)[0]",
@@ -201,14 +201,13 @@ def read_checks(checks):
         "let errors = 0",
     ]
     for n, word, data in checks:
-        lines.append(f"let ts = {n + 1.5}*per - 0.3e-9")
+        lines.append(f"let late = {window(f'{n + 1.5}*per - 0.5e-9', f'{n + 1.5}*per - 0.1e-9')}")
         for bit in range(BITS):
-            name = f"s{n}_{bit}"
-            lines.append(f"meas tran {name} find v(dout{bit}) at=$&ts")
+            node = f"v(dout{bit})"
             if (data >> bit) & 1:
-                lines.append(f"let errors = errors + ({name} lt high)")
+                lines.append(f"let errors = errors + (vecmin({node} * late + (1 - late) * high) lt high)")
             else:
-                lines.append(f"let errors = errors + ({name} gt low)")
+                lines.append(f"let errors = errors + (vecmax({node} * late) gt low)")
     lines += [
         'echo "bit_errors = $&errors"',
         f'echo "reads_checked = {len(checks)}"',
@@ -216,8 +215,8 @@ def read_checks(checks):
     return lines
 
 
-def pattern_deck():
-    cycles = pattern_cycles()
+def pattern_deck(limit=None):
+    cycles = pattern_cycles()[:limit]
     checks, _ = expected_reads(cycles)
     lines = header("ashen_duet concurrent read/write pattern", cycles)
     lines += ["", "* cycle table"]
@@ -228,7 +227,7 @@ def pattern_deck():
     lines += [
         "",
         ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
-        f".tran 20p {stop_time(cycles)}",
+        f".tran 100p {stop_time(cycles)} uic",
         "",
         ".control",
         "run",
@@ -303,7 +302,7 @@ def read_deck():
         "",
         save_line(["clk", "vdd", "period"] + dout_nodes() + [f"xmem.rbl0_{b}" for b in range(BITS)]
                   + [f"xmem.rbl1_{b}" for b in range(BITS)]),
-        f".tran 10p {stop_time(cycles)}",
+        f".tran 100p {stop_time(cycles)} uic",
         "",
         ".control",
         "run",
@@ -380,7 +379,7 @@ def write_deck():
             nodes += [cell_node(word, bit, "q"), cell_node(word, bit, "qb")]
     lines = header("ashen_duet write settling", cycles)
     lines += ["", "* cell states"] + presets(WRITE_START)
-    lines += ["", save_line(nodes), f".tran 10p {stop_time(cycles)}", "", ".control", "run"]
+    lines += ["", save_line(nodes), f".tran 100p {stop_time(cycles)} uic", "", ".control", "run"]
     lines += common_vectors()
     lines += ["let settle = 0", "let vssw_fall = 0"]
     for n, word, data in writes:
@@ -424,7 +423,7 @@ def droop_deck():
     lines = header("ashen_duet read-1 bitline droop", cycles)
     lines += ["", "* cell states"] + presets(DROOP_START)
     lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes() + [f"xmem.rbl1_{b}" for b in range(BITS)]),
-              f".tran 10p {stop_time(cycles)}", "", ".control", "run"]
+              f".tran 100p {stop_time(cycles)} uic", "", ".control", "run"]
     lines += common_vectors()
     lines.append(clock_edge(1))
     inside = window("tclk", "tclk + 10e-9")
@@ -460,16 +459,15 @@ def power_deck():
     lines = header("ashen_duet supply power, one read and one write a cycle", cycles)
     lines += ["", "* cell states"] + presets(POWER_START)
     lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes()) + " i(vdd)",
-              f".tran 20p {stop_time(cycles)}", "", ".control", "run"]
-    # equal time steps, so a sum over a window is its mean
+              f".tran 100p {stop_time(cycles)} uic", "", ".control", "run"]
+    # charge from the supply in each window, integrated over the raw time points
     lines += [
-        "linearize i(vdd) v(vdd) v(period)",
         "let per = v(period)[0]*1e-9",
         "let vsupply = v(vdd)[0]",
-        f"let w1 = {window('2*per', '12*per')}",
-        f"let w2 = {window('12*per', '22*per')}",
-        "let random_uw = -1e6 * vsupply * mean(i(vdd) * w1) / mean(w1)",
-        "let zero_uw = -1e6 * vsupply * mean(i(vdd) * w2) / mean(w2)",
+        f"let random_charge = integ(-i(vdd) * {window('2*per', '12*per')})",
+        f"let zero_charge = integ(-i(vdd) * {window('12*per', '22*per')})",
+        "let random_uw = 1e6 * vsupply * random_charge[length(time)-1] / (10*per)",
+        "let zero_uw = 1e6 * vsupply * zero_charge[length(time)-1] / (10*per)",
         f"let power_uw = {larger('random_uw', 'zero_uw')}",
         'echo "power_uw = $&power_uw"',
         'echo "power_random_uw = $&random_uw"',
@@ -488,10 +486,9 @@ def leakage_deck():
     # clock held low: replace the pulse source
     lines = [line if not line.startswith("Vclk ") else "Vclk clk_src 0 0" for line in lines]
     lines += ["", "* cell states"] + presets(LEAK_START)
-    lines += ["", save_line(["vdd", "period"]) + " i(vdd)", ".tran 100p 30n", "", ".control", "run",
-              "linearize i(vdd) v(vdd)",
-              f"let late = {window('20e-9', '30e-9')}",
-              "let leak = -mean(i(vdd) * late) / mean(late)",
+    lines += ["", save_line(["vdd", "period"]) + " i(vdd)", ".tran 100p 30n uic", "", ".control", "run",
+              f"let charge = integ(-i(vdd) * {window('20e-9', '30e-9')})",
+              "let leak = charge[length(time)-1] / 10e-9",
               f"let leak_per_bit_pa = leak * 1e12 / {WORDS * BITS}",
               "let leak_total_na = leak * 1e9",
               'echo "leak_per_bit_pa = $&leak_per_bit_pa"',
@@ -514,7 +511,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*", default=sorted(DECKS))
     parser.add_argument("--out", default="benches")
+    parser.add_argument("--slice", type=int, metavar="CYCLES",
+                        help="write only the first CYCLES of the pattern, for run-time estimates")
     args = parser.parse_args()
+    if args.slice:
+        Path(args.out, "pattern.sp").write_text(pattern_deck(args.slice))
+        return
     for name in args.benches:
         Path(args.out, f"{name}.sp").write_text(DECKS[name]())
 
