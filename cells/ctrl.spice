@@ -33,14 +33,14 @@ XFWD6 WDQ6 ck WD6 VDD VDD VSS sg13g2_dfrbpq_1
 XFWD7 WDQ7 ck WD7 VDD VDD VSS sg13g2_dfrbpq_1
 
 * replica of the flop and decoder delay
-XD1P d1 ck VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XD1N d1 ck VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XD2P d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XD3P db d2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XD3N db d2 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XD1P d1 ck VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XD1N d1 ck VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XD2P d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XD3P db d2 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XD3N db d2 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.22u
 
 * phase A length
 XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u
@@ -91,25 +91,25 @@ XRWP1 rwlrb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRWP2 rwlrb REQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRWN1 rwlrb en rwn VSS sg13_lv_nmos w=0.3u l=0.13u
 XRWN2 rwn REQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XRWP3 rw2 rwlrb VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+XRWP3 rw2 rwlrb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRWN3 rw2 rwlrb VSS VSS sg13_lv_nmos w=0.15u l=0.35u
 XRWP4 rw3 rw2 VDD VDD sg13_lv_pmos w=0.3u l=0.35u
-XRWN4 rw3 rw2 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XRWN4 rw3 rw2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u
 XRWP5 rwlr rw3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRWN5 rwlr rw3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * replica bitline
 XRDR rblr VDD rfr VSS sg13_lv_nmos w=0.3u l=0.13u
-XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCLR rblr VDD VDD VSS sg13_lv_nmos w=4.5u l=0.13u
 Crblr rblr VSS 8.8f
 XSR rblr PREB sor VDD VSS rbl_sense
 
 * strobe buffer
-XSTP1 stb sor VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XSTN1 stb sor VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XSTP1 stb sor VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSTN1 stb sor VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * write wordline column selects
 XWC0P1 wcol0b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u

@@ -397,7 +397,7 @@ def write_deck():
             lines.append(f"let settle = {larger('settle', last)}")
         # WA must stay on through the falling edge
         vssw = f"v({wwl_node(word).replace('wwl', 'vssw')})"
-        peak = f"vecmax({vssw} * {window(f'{n + 0.5}*per', f'{n + 1}*per')})"
+        peak = f"vecmax({vssw} * {window(f'{n + 1}*per', f'{n + 1.4}*per')})"
         lines.append(f"let vssw_fall = {larger('vssw_fall', peak)}")
     lines += ["let settle_ns = settle*1e9", "let vssw_fall_mv = vssw_fall*1e3"]
     lines += read_checks(checks)

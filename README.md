@@ -44,7 +44,25 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads, simulated in ngspice 45 through `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER` (one thread a run). No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from a model.
+
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| Pattern, bits wrong | 0 | PATTERN_TT | tt | pattern |
+| Read access | 5.0 ns | 2.72 ns at ss (1.20 ns at ff, 1.60 ns at tt, 2.00 ns at sf, 1.58 ns at fs) | all five | read |
+| Write settling after WWL rises | 5.0 ns | 2.19 ns at ss (1.91 ns at tt, 1.91 ns at ff, 1.86 ns at sf, 2.09 ns at fs) | all five | write |
+| Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 334 mV (tt), 370 mV (ss), 291 mV (ff), 360 mV (sf), 295 mV (fs) | all five, 100 samples each | hold |
+| Write-1 margin, mean minus 4 sigma | 150 mV | 171.6 mV (mean 209.8, sigma 9.56) | ss, 100 samples | wm |
+| Read-1 bitline droop over 10 ns | 150 mV | 0.15 mV at ff | ff, fs | droop |
+| Power, one read and one write a cycle | 250 uW | 178.5 uW (random data 177.9, all-zero data 178.5) | tt | power |
+| Standby leakage a bit (stretch) | 500 pA | 39.2 nA, unmet | ff | leakage |
+
+The write-margin bench also prints a DC margin (`dc_margin_mv`, 682 to 1080 mV over the samples). It is not the row's figure, because with WA held off in DC the leakage of the seven idle PD2 devices floats VSSW to about VM1 and the word sets itself to ones with no wordline at all.
+
+### Run time
+
+A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. The six pattern runs start first in CI and run side by side. CI_TIME
+
 
 ## Sign-off
 

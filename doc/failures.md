@@ -9,3 +9,27 @@ Symptom: no width ratio of PD1 to PU1 at L = 0.13 um brought VM1 at ss and -40 C
 Cause: near VM1 at ss both devices are in weak inversion (gm/ID about 38/V), so doubling the width ratio moves VM1 by only about 10 mV.
 
 Fix: PD1 takes its lower threshold from the reverse short-channel effect, at L = 0.3 um. The VM1 table was extended to PD1 lengths of 0.2 to 0.5 um.
+
+## Write-1 margin short of its 4-sigma goal
+
+Symptom: the first cell (PG 0.5/0.4, PD2 0.3/0.13) had a write-1 margin of 125 mV mean over 100 samples at ss, against 150 mV at mean minus 4 sigma (wm bench).
+
+Cause: the bit flips only when q passes VM1, and within a 1.5 ns phase A the pass gate charges q and the whole VSSW net only to about VWWL less 0.47 V.
+
+Fix: PG 1.0/0.5, PD2 0.15/0.13 to cut the VSSW load, VM1 down to 0.42 V at ss with PD1 0.8/0.5, and a faster WA-gate NAND2. The margin is now 210 mV mean with 9.5 mV sigma.
+
+## Comparisons in ngspice control scripts
+
+Symptom: a write-margin search compared the wrong values and left a stray file in the run folder.
+
+Cause: in a `.control` block, `>` inside `let` or `if` is taken as output redirection.
+
+Fix: compare with `gt` and `lt`.
+
+## Pattern and read benches too slow to run
+
+Symptom: a 7-cycle read bench on the whole macro took almost 5 minutes, and the operating point alone took 2.5 minutes at tt.
+
+Cause: `.tran 10p` caps the time step at 10 ps, so ngspice took about 100 points a nanosecond through quiet time, and the operating point of 256 cells plus the latches needed about 500 gmin-stepping iterations. `reltol=1e-4` doubled the iterations again.
+
+Fix: `.tran 100p ... uic` with the cell states set by `.ic` (or by writes), and the default `reltol` of 1e-3 with gear integration. The same 45 ns window dropped from 3,600 transient iterations to about 1,900.
