@@ -5,158 +5,158 @@
 + REQ WEQ RCOL0 RCOL1 WCOL0 WCOL1 WDCOL0 WDCOL1 SETP PREB STROBE VDD VSS
 
 * clock buffer
-XCKP1 ckb CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XCKN1 ckb CLK VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XCKP2 ck ckb VDD VDD sg13_lv_pmos w=4.0u l=0.13u
-XCKN2 ck ckb VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XCKP1 ckb CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u         $ ckb into the second stage and the precharge NAND2 (10 um), about FO3
+XCKN1 ckb CLK VSS VSS sg13_lv_nmos w=1.0u l=0.13u         $ half of XCKP1, the PMOS gives 126 against 231 uA/um at ss (drive.txt)
+XCKP2 ck ckb VDD VDD sg13_lv_pmos w=4.0u l=0.13u          $ twice the first stage, ck into 20 flip-flop clock pins and 3.9 um of local gates
+XCKN2 ck ckb VSS VSS sg13_lv_nmos w=2.0u l=0.13u          $ half of XCKP2
 
 * input flops
-XFRE REQ ck RE VDD VDD VSS sg13g2_dfrbpq_1
-XFRA0 RAQ0 ck RA0 VDD VDD VSS sg13g2_dfrbpq_1
-XFRA1 RAQ1 ck RA1 VDD VDD VSS sg13g2_dfrbpq_1
-XFRA2 RAQ2 ck RA2 VDD VDD VSS sg13g2_dfrbpq_1
-XFRA3 RAQ3 ck RA3 VDD VDD VSS sg13g2_dfrbpq_1
-XFRA4 RAQ4 ck RA4 VDD VDD VSS sg13g2_dfrbpq_1
-XFWE WEQ ck WE VDD VDD VSS sg13g2_dfrbpq_1
-XFWA0 WAQ0 ck WA0 VDD VDD VSS sg13g2_dfrbpq_1
-XFWA1 WAQ1 ck WA1 VDD VDD VSS sg13g2_dfrbpq_1
-XFWA2 WAQ2 ck WA2 VDD VDD VSS sg13g2_dfrbpq_1
-XFWA3 WAQ3 ck WA3 VDD VDD VSS sg13g2_dfrbpq_1
-XFWA4 WAQ4 ck WA4 VDD VDD VSS sg13g2_dfrbpq_1
-XFWD0 WDQ0 ck WD0 VDD VDD VSS sg13g2_dfrbpq_1
-XFWD1 WDQ1 ck WD1 VDD VDD VSS sg13g2_dfrbpq_1
-XFWD2 WDQ2 ck WD2 VDD VDD VSS sg13g2_dfrbpq_1
-XFWD3 WDQ3 ck WD3 VDD VDD VSS sg13g2_dfrbpq_1
-XFWD4 WDQ4 ck WD4 VDD VDD VSS sg13g2_dfrbpq_1
-XFWD5 WDQ5 ck WD5 VDD VDD VSS sg13g2_dfrbpq_1
-XFWD6 WDQ6 ck WD6 VDD VDD VSS sg13g2_dfrbpq_1
-XFWD7 WDQ7 ck WD7 VDD VDD VSS sg13g2_dfrbpq_1
+XFRE REQ ck RE VDD VDD VSS sg13g2_dfrbpq_1                $ kit cell at the smallest drive, outputs see 8 to 16 fF of wire
+XFRA0 RAQ0 ck RA0 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFRA1 RAQ1 ck RA1 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFRA2 RAQ2 ck RA2 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFRA3 RAQ3 ck RA3 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFRA4 RAQ4 ck RA4 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWE WEQ ck WE VDD VDD VSS sg13g2_dfrbpq_1                $ as XFRE
+XFWA0 WAQ0 ck WA0 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWA1 WAQ1 ck WA1 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWA2 WAQ2 ck WA2 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWA3 WAQ3 ck WA3 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWA4 WAQ4 ck WA4 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWD0 WDQ0 ck WD0 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWD1 WDQ1 ck WD1 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWD2 WDQ2 ck WD2 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWD3 WDQ3 ck WD3 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWD4 WDQ4 ck WD4 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWD5 WDQ5 ck WD5 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWD6 WDQ6 ck WD6 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFWD7 WDQ7 ck WD7 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
 
 * replica of the flop and decoder delay
-XD1P d1 ck VDD VDD sg13_lv_pmos w=0.3u l=0.22u
-XD1N d1 ck VSS VSS sg13_lv_nmos w=0.15u l=0.22u
-XD2P d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
-XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
-XD3P db d2 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
-XD3N db d2 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
-XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.22u
-XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XD1P d1 ck VDD VDD sg13_lv_pmos w=0.3u l=0.22u            $ L = 0.22 um sets the stage delay, four stages put d after the decoders settle
+XD1N d1 ck VSS VSS sg13_lv_nmos w=0.15u l=0.22u           $ half of XD1P
+XD2P d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u            $ as XD1P
+XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.22u           $ as XD1N
+XD3P db d2 VDD VDD sg13_lv_pmos w=0.3u l=0.22u            $ as XD1P
+XD3N db d2 VSS VSS sg13_lv_nmos w=0.15u l=0.22u           $ as XD1N
+XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.22u             $ as XD1P, d into 3.1 um of enable gates
+XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.22u            $ as XD1N
 
 * phase A length
-XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u
-XA1N a1 d VSS VSS sg13_lv_nmos w=0.15u l=1.0u
-XA2P a2 a1 VDD VDD sg13_lv_pmos w=0.15u l=1.0u
-XA2N a2 a1 VSS VSS sg13_lv_nmos w=0.15u l=1.0u
-XA3P dab a2 VDD VDD sg13_lv_pmos w=0.15u l=1.0u
-XA3N dab a2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u
+XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u             $ 0.15/1.0, about 3 uA at ss (gmid_pmos_l1000.txt), a1 rises late so precharge follows the WBL park
+XA1N a1 d VSS VSS sg13_lv_nmos w=0.15u l=1.0u              $ 0.15/1.0, about 16 uA at ss (gmid_nmos_l1000.txt)
+XA2P a2 a1 VDD VDD sg13_lv_pmos w=0.15u l=1.0u            $ as XA1P, the slow rise of a2 sets most of phase A
+XA2N a2 a1 VSS VSS sg13_lv_nmos w=0.15u l=1.0u            $ as XA1N
+XA3P dab a2 VDD VDD sg13_lv_pmos w=0.15u l=1.0u           $ as XA1P
+XA3N dab a2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u           $ as XA1N
 
 * column enable
-XENP1 enb ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XENP2 enb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XENN1 enb ck enn VSS sg13_lv_nmos w=0.8u l=0.13u
-XENN2 enn d VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XENP3 en enb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XENN3 en enb VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XENP1 enb ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u           $ 76 uA at ss (drive.txt), enb rises at the clock fall
+XENP2 enb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u            $ as XENP1
+XENN1 enb ck enn VSS sg13_lv_nmos w=0.8u l=0.13u          $ two in series at 0.8 um, enb into the 3.0 um en inverter
+XENN2 enn d VSS VSS sg13_lv_nmos w=0.8u l=0.13u           $ as XENN1
+XENP3 en enb VDD VDD sg13_lv_pmos w=2.0u l=0.13u          $ en into five column and replica gates (8.6 um), about FO3
+XENN3 en enb VSS VSS sg13_lv_nmos w=1.0u l=0.13u          $ half of XENP3
 
 * column bit complements
-XRSP raq0b RAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRSN raq0b RAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XWSP waq0b WAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWSN waq0b WAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XRSP raq0b RAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u       $ raq0b into one column NAND4 (2.2 um), settles before en
+XRSN raq0b RAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ half of XRSP
+XWSP waq0b WAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u       $ waq0b into a column NAND3 and a data-column NOR (4.4 um), settles before en
+XWSN waq0b WAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ half of XWSP
 
 * read column selects, ended by the strobe
-XRC0P1 rcol0b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRC0P2 rcol0b REQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRC0P3 rcol0b raq0b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRC0P4 rcol0b stb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRC0N1 rcol0b en rc0n1 VSS sg13_lv_nmos w=1.6u l=0.13u
-XRC0N2 rc0n1 REQ rc0n2 VSS sg13_lv_nmos w=1.6u l=0.13u
-XRC0N3 rc0n2 raq0b rc0n3 VSS sg13_lv_nmos w=1.6u l=0.13u
-XRC0N4 rc0n3 stb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-XRC0P5 RCOL0 rcol0b VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XRC0N5 RCOL0 rcol0b VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XRC1P1 rcol1b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRC1P2 rcol1b REQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRC1P3 rcol1b RAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRC1P4 rcol1b stb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRC1N1 rcol1b en rc1n1 VSS sg13_lv_nmos w=1.6u l=0.13u
-XRC1N2 rc1n1 REQ rc1n2 VSS sg13_lv_nmos w=1.6u l=0.13u
-XRC1N3 rc1n2 RAQ0 rc1n3 VSS sg13_lv_nmos w=1.6u l=0.13u
-XRC1N4 rc1n3 stb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-XRC1P5 RCOL1 rcol1b VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XRC1N5 RCOL1 rcol1b VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XRC0P1 rcol0b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u      $ 76 uA at ss (drive.txt), rcol0b rises when stb or en falls
+XRC0P2 rcol0b REQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ as XRC0P1
+XRC0P3 rcol0b raq0b VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ as XRC0P1
+XRC0P4 rcol0b stb VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ as XRC0P1
+XRC0N1 rcol0b en rc0n1 VSS sg13_lv_nmos w=1.6u l=0.13u    $ four in series at 1.6 um pull down like 0.4 um, rcol0b into 4.5 um
+XRC0N2 rc0n1 REQ rc0n2 VSS sg13_lv_nmos w=1.6u l=0.13u    $ as XRC0N1
+XRC0N3 rc0n2 raq0b rc0n3 VSS sg13_lv_nmos w=1.6u l=0.13u  $ as XRC0N1
+XRC0N4 rc0n3 stb VSS VSS sg13_lv_nmos w=1.6u l=0.13u      $ as XRC0N1
+XRC0P5 RCOL0 rcol0b VDD VDD sg13_lv_pmos w=3.0u l=0.13u   $ 378 uA at ss (drive.txt) into 16 NAND2 inputs and 20 fF of wire
+XRC0N5 RCOL0 rcol0b VSS VSS sg13_lv_nmos w=1.5u l=0.13u   $ 347 uA at ss (drive.txt), drops RCOL and RWL at the strobe
+XRC1P1 rcol1b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u      $ as XRC0P1
+XRC1P2 rcol1b REQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ as XRC0P1
+XRC1P3 rcol1b RAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u    $ as XRC0P1
+XRC1P4 rcol1b stb VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ as XRC0P1
+XRC1N1 rcol1b en rc1n1 VSS sg13_lv_nmos w=1.6u l=0.13u    $ as XRC0N1
+XRC1N2 rc1n1 REQ rc1n2 VSS sg13_lv_nmos w=1.6u l=0.13u    $ as XRC0N1
+XRC1N3 rc1n2 RAQ0 rc1n3 VSS sg13_lv_nmos w=1.6u l=0.13u   $ as XRC0N1
+XRC1N4 rc1n3 stb VSS VSS sg13_lv_nmos w=1.6u l=0.13u      $ as XRC0N1
+XRC1P5 RCOL1 rcol1b VDD VDD sg13_lv_pmos w=3.0u l=0.13u   $ as XRC0P5
+XRC1N5 RCOL1 rcol1b VSS VSS sg13_lv_nmos w=1.5u l=0.13u   $ as XRC0N5
 
 * replica wordline, held for the whole high phase
-XRWP1 rwlrb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRWP2 rwlrb REQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRWN1 rwlrb en rwn VSS sg13_lv_nmos w=0.3u l=0.13u
-XRWN2 rwn REQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XRWP3 rw2 rwlrb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRWN3 rw2 rwlrb VSS VSS sg13_lv_nmos w=0.15u l=0.35u
-XRWP4 rw3 rw2 VDD VDD sg13_lv_pmos w=0.3u l=0.35u
-XRWN4 rw3 rw2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u
-XRWP5 rwlr rw3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRWN5 rwlr rw3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRWP1 rwlrb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ minimum NAND2, rwlrb drives one 0.45 um inverter
+XRWP2 rwlrb REQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u       $ as XRWP1
+XRWN1 rwlrb en rwn VSS sg13_lv_nmos w=0.3u l=0.13u        $ as XRWP1
+XRWN2 rwn REQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ as XRWP1
+XRWP3 rw2 rwlrb VDD VDD sg13_lv_pmos w=0.3u l=0.13u       $ short, keeps the rise of rw2 fast
+XRWN3 rw2 rwlrb VSS VSS sg13_lv_nmos w=0.15u l=0.35u      $ L = 0.35 um slows only the fall of rwlr at the end of the high phase
+XRWP4 rw3 rw2 VDD VDD sg13_lv_pmos w=0.3u l=0.35u         $ as XRWN3
+XRWN4 rw3 rw2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u         $ 0.15/1.0, about 16 uA at ss (gmid_nmos_l1000.txt), sets the replica RWL delay
+XRWP5 rwlr rw3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ rwlr into the 0.3 um replica foot, FO1
+XRWN5 rwlr rw3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u       $ as XRWP5
 
 * replica bitline
-XRDR rblr VDD rfr VSS sg13_lv_nmos w=0.3u l=0.13u
-XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCLR rblr VDD VDD VSS sg13_lv_nmos w=4.5u l=0.13u
-Crblr rblr VSS 8.8f
+XRDR rblr VDD rfr VSS sg13_lv_nmos w=0.3u l=0.13u         $ as RD, gate at VDD as for a stored 0
+XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ 0.3 um against the 0.375 um share of RS a bit in a 0x00 word, so the replica reads slower than the array
+XCLR rblr VDD VDD VSS sg13_lv_nmos w=4.5u l=0.13u         $ 15 idle RDs storing 0 (15 x 0.3 um) with RF at VDD, the worst clamp
+Crblr rblr VSS 8.8f                                       $ RBL wire of eight word pairs (8 x 1.1 fF), the drains come with XCLR and the sense
 XSR rblr PREB sor VDD VSS rbl_sense
 
 * strobe buffer
-XSTP1 stb sor VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XSTN1 stb sor VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XSTP1 stb sor VDD VDD sg13_lv_pmos w=0.5u l=0.13u         $ small, stb rises only in precharge, keeps the load on sor at 1.7 um
+XSTN1 stb sor VSS VSS sg13_lv_nmos w=1.2u l=0.13u         $ 277 uA at ss (drive.txt), stb falls at the strobe into 8.0 um of gate
+XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=3.0u l=0.13u      $ 378 uA at ss (drive.txt), rising STROBE into eight dout latches (18 um) and 12 fF
+XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=0.6u l=0.13u      $ STROBE falls only in precharge
 
 * write wordline column selects
-XWC0P1 wcol0b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWC0P2 wcol0b WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWC0P3 wcol0b waq0b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWC0N1 wcol0b en wc0n1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XWC0N2 wc0n1 WEQ wc0n2 VSS sg13_lv_nmos w=1.2u l=0.13u
-XWC0N3 wc0n2 waq0b VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XWC0P4 WCOL0 wcol0b VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XWC0N4 WCOL0 wcol0b VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XWC1P1 wcol1b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWC1P2 wcol1b WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWC1P3 wcol1b WAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWC1N1 wcol1b en wc1n1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XWC1N2 wc1n1 WEQ wc1n2 VSS sg13_lv_nmos w=1.2u l=0.13u
-XWC1N3 wc1n2 WAQ0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XWC1P4 WCOL1 wcol1b VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XWC1N4 WCOL1 wcol1b VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XWC0P1 wcol0b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u       $ 76 uA at ss (drive.txt), wcol0b rises at the clock fall to end WWL
+XWC0P2 wcol0b WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ as XWC0P1
+XWC0P3 wcol0b waq0b VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ as XWC0P1
+XWC0N1 wcol0b en wc0n1 VSS sg13_lv_nmos w=1.2u l=0.13u    $ three in series at 1.2 um pull down like 0.4 um, wcol0b into 3.6 um
+XWC0N2 wc0n1 WEQ wc0n2 VSS sg13_lv_nmos w=1.2u l=0.13u    $ as XWC0N1
+XWC0N3 wc0n2 waq0b VSS VSS sg13_lv_nmos w=1.2u l=0.13u    $ as XWC0N1
+XWC0P4 WCOL0 wcol0b VDD VDD sg13_lv_pmos w=2.4u l=0.13u   $ 302 uA at ss (drive.txt) into 16 NAND2 inputs and 20 fF of wire
+XWC0N4 WCOL0 wcol0b VSS VSS sg13_lv_nmos w=1.2u l=0.13u   $ 277 uA at ss (drive.txt), WCOL falls at the clock fall and WWL with it
+XWC1P1 wcol1b en VDD VDD sg13_lv_pmos w=0.6u l=0.13u       $ as XWC0P1
+XWC1P2 wcol1b WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ as XWC0P1
+XWC1P3 wcol1b WAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u    $ as XWC0P1
+XWC1N1 wcol1b en wc1n1 VSS sg13_lv_nmos w=1.2u l=0.13u    $ as XWC0N1
+XWC1N2 wc1n1 WEQ wc1n2 VSS sg13_lv_nmos w=1.2u l=0.13u    $ as XWC0N1
+XWC1N3 wc1n2 WAQ0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u     $ as XWC0N1
+XWC1P4 WCOL1 wcol1b VDD VDD sg13_lv_pmos w=2.4u l=0.13u   $ as XWC0P4
+XWC1N4 WCOL1 wcol1b VSS VSS sg13_lv_nmos w=1.2u l=0.13u   $ as XWC0N4
 
 * write data column enables, held past the wordline fall
-XWDP1 dweb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWDP2 dweb WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XWDN1 dweb d wdn VSS sg13_lv_nmos w=0.8u l=0.13u
-XWDN2 wdn WEQ VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XWB0P1 wb0 WAQ0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XWB0P2 WDCOL0 dweb wb0 VDD sg13_lv_pmos w=2.0u l=0.13u
-XWB0N1 WDCOL0 WAQ0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XWB0N2 WDCOL0 dweb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XWB1P1 wb1 waq0b VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XWB1P2 WDCOL1 dweb wb1 VDD sg13_lv_pmos w=2.0u l=0.13u
-XWB1N1 WDCOL1 waq0b VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XWB1N2 WDCOL1 dweb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XWDP1 dweb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u           $ 76 uA at ss (drive.txt), dweb rises after d falls, so the WBL park follows WWL
+XWDP2 dweb WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u        $ as XWDP1
+XWDN1 dweb d wdn VSS sg13_lv_nmos w=0.8u l=0.13u           $ two in series at 0.8 um, dweb into two data-column NORs (5.2 um)
+XWDN2 wdn WEQ VSS VSS sg13_lv_nmos w=0.8u l=0.13u         $ as XWDN1
+XWB0P1 wb0 WAQ0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u       $ two in series at 2.0 um pull WDCOL up like 1.0 um, 126 uA at ss (drive.txt), into eight WBL drivers (14 um) and 20 fF
+XWB0P2 WDCOL0 dweb wb0 VDD sg13_lv_pmos w=2.0u l=0.13u    $ as XWB0P1
+XWB0N1 WDCOL0 WAQ0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u    $ 139 uA at ss (drive.txt), parks the WBLs
+XWB0N2 WDCOL0 dweb VSS VSS sg13_lv_nmos w=0.6u l=0.13u    $ as XWB0N1
+XWB1P1 wb1 waq0b VDD VDD sg13_lv_pmos w=2.0u l=0.13u      $ as XWB0P1
+XWB1P2 WDCOL1 dweb wb1 VDD sg13_lv_pmos w=2.0u l=0.13u    $ as XWB0P1
+XWB1N1 WDCOL1 waq0b VSS VSS sg13_lv_nmos w=0.6u l=0.13u   $ as XWB0N1
+XWB1N2 WDCOL1 dweb VSS VSS sg13_lv_nmos w=0.6u l=0.13u    $ as XWB0N1
 
 * phase A pulse
-XSAP1 setpb ck VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XSAP2 setpb WEQ VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XSAP3 setpb dab VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XSAN1 setpb ck san1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XSAN2 san1 WEQ san2 VSS sg13_lv_nmos w=1.2u l=0.13u
-XSAN3 san2 dab VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XSAP4 SETP setpb VDD VDD sg13_lv_pmos w=4.0u l=0.13u
-XSAN4 SETP setpb VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XSAP1 setpb ck VDD VDD sg13_lv_pmos w=0.8u l=0.13u        $ 101 uA at ss (drive.txt), setpb rises to end phase A
+XSAP2 setpb WEQ VDD VDD sg13_lv_pmos w=0.8u l=0.13u       $ as XSAP1
+XSAP3 setpb dab VDD VDD sg13_lv_pmos w=0.8u l=0.13u       $ as XSAP1
+XSAN1 setpb ck san1 VSS sg13_lv_nmos w=1.2u l=0.13u       $ three in series at 1.2 um pull down like 0.4 um, setpb into 6.0 um
+XSAN2 san1 WEQ san2 VSS sg13_lv_nmos w=1.2u l=0.13u       $ as XSAN1
+XSAN3 san2 dab VSS VSS sg13_lv_nmos w=1.2u l=0.13u        $ as XSAN1
+XSAP4 SETP setpb VDD VDD sg13_lv_pmos w=4.0u l=0.13u      $ 504 uA at ss (drive.txt) into 40 fF of wire, 32 WA-gate NAND2s and 16 WBL drivers (41 um)
+XSAN4 SETP setpb VSS VSS sg13_lv_nmos w=2.0u l=0.13u      $ 462 uA at ss (drive.txt), the falling SETP ends phase A in every word at once
 
-* precharge, off from the clock rise until after the WBL park
-XPRP1 PREB ckb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XPRP2 PREB a1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XPRN1 PREB ckb prn VSS sg13_lv_nmos w=2.0u l=0.13u
-XPRN2 prn a1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+* precharge, off from the clock rise until the WBLs have parked
+XPRP1 PREB ckb VDD VDD sg13_lv_pmos w=2.0u l=0.13u        $ 252 uA at ss (drive.txt) into 17 precharge gates (8.5 um) and 20 fF, precharge off at the clock rise
+XPRP2 PREB a1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u          $ precharge turns on after the WBL park
+XPRN1 PREB ckb prn VSS sg13_lv_nmos w=2.0u l=0.13u        $ two in series at 2.0 um pull PREB down like 1.0 um, precharge on once a1 rises
+XPRN2 prn a1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u           $ precharge turns on after the WBL park
 
 .ends ctrl

@@ -50,58 +50,58 @@ Xbit1_6 WBL6 wwl1 RBL6 rf1 vssw1 VDD VSS bitcell
 Xbit1_7 WBL7 wwl1 RBL7 rf1 vssw1 VDD VSS bitcell
 
 * word 1 read driver
-XRNP1a rsel1 RROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XRNP1b rsel1 RCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XRNN1a rsel1 RROW1 rstack1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XRNN1b rstack1 RCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XRIP1 rwl1 rsel1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XRIN1 rwl1 rsel1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XRNP1a rsel1 RROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
+XRNP1b rsel1 RCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
+XRNN1a rsel1 RROW1 rstack1 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
+XRNN1b rstack1 RCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
+XRIP1 rwl1 rsel1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ as XRIP0
+XRIN1 rwl1 rsel1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRIN0
 
 * word 1 read foot
-XRS1 rf1 rwl1 VSS VSS sg13_lv_nmos w=3.0u l=0.13u
-XRP1 rf1 rwl1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRS1 rf1 rwl1 VSS VSS sg13_lv_nmos w=3.0u l=0.13u  $ as XRS0
+XRP1 rf1 rwl1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ as XRP0
 
 * word 1 write driver
-XWNP1a wsel1 WROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XWNP1b wsel1 WCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XWNN1a wsel1 WROW1 wstack1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XWNN1b wstack1 WCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XWIP1 wwl1 wsel1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XWIN1 wwl1 wsel1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XWNP1a wsel1 WROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
+XWNP1b wsel1 WCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
+XWNN1a wsel1 WROW1 wstack1 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
+XWNN1b wstack1 WCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
+XWIP1 wwl1 wsel1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u  $ as XWIP0
+XWIN1 wwl1 wsel1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u  $ as XWIN0
 
 * word 1 write assist
-XANP1a wag1 wwl1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XANP1b wag1 SETP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XANN1a wag1 wwl1 astack1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XANN1b astack1 SETP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XWA1 vssw1 wag1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XANP1a wag1 wwl1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as XANP0a
+XANP1b wag1 SETP VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as XANP0a
+XANN1a wag1 wwl1 astack1 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XANN0a
+XANN1b astack1 SETP VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XANN0a
+XWA1 vssw1 wag1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XWA0
 
 * wire loads, to be dropped once the tile is drawn
 * Cell pitch 3.0 um along the word and 2.8 um along the bitlines, 0.2 fF/um.
 * Bitlines cross two cells of Metal2 here, word nets run eight cells.
-Crbl0 RBL0 VSS 1.1f
-Crbl1 RBL1 VSS 1.1f
-Crbl2 RBL2 VSS 1.1f
-Crbl3 RBL3 VSS 1.1f
-Crbl4 RBL4 VSS 1.1f
-Crbl5 RBL5 VSS 1.1f
-Crbl6 RBL6 VSS 1.1f
-Crbl7 RBL7 VSS 1.1f
-Cwbl0 WBL0 VSS 1.1f
-Cwbl1 WBL1 VSS 1.1f
-Cwbl2 WBL2 VSS 1.1f
-Cwbl3 WBL3 VSS 1.1f
-Cwbl4 WBL4 VSS 1.1f
-Cwbl5 WBL5 VSS 1.1f
-Cwbl6 WBL6 VSS 1.1f
-Cwbl7 WBL7 VSS 1.1f
-Crwl0 rwl0 VSS 4.8f
-Cwwl0 wwl0 VSS 4.8f
-Crf0 rf0 VSS 4.8f
-Cvssw0 vssw0 VSS 4.8f
-Crwl1 rwl1 VSS 4.8f
-Cwwl1 wwl1 VSS 4.8f
-Crf1 rf1 VSS 4.8f
-Cvssw1 vssw1 VSS 4.8f
+Crbl0 RBL0 VSS 1.1f  $ two cell pitches, 5.6 um
+Crbl1 RBL1 VSS 1.1f  $ as Crbl0
+Crbl2 RBL2 VSS 1.1f  $ as Crbl0
+Crbl3 RBL3 VSS 1.1f  $ as Crbl0
+Crbl4 RBL4 VSS 1.1f  $ as Crbl0
+Crbl5 RBL5 VSS 1.1f  $ as Crbl0
+Crbl6 RBL6 VSS 1.1f  $ as Crbl0
+Crbl7 RBL7 VSS 1.1f  $ as Crbl0
+Cwbl0 WBL0 VSS 1.1f  $ as Crbl0
+Cwbl1 WBL1 VSS 1.1f  $ as Crbl0
+Cwbl2 WBL2 VSS 1.1f  $ as Crbl0
+Cwbl3 WBL3 VSS 1.1f  $ as Crbl0
+Cwbl4 WBL4 VSS 1.1f  $ as Crbl0
+Cwbl5 WBL5 VSS 1.1f  $ as Crbl0
+Cwbl6 WBL6 VSS 1.1f  $ as Crbl0
+Cwbl7 WBL7 VSS 1.1f  $ as Crbl0
+Crwl0 rwl0 VSS 4.8f  $ eight cell pitches, 24 um
+Cwwl0 wwl0 VSS 4.8f  $ as Crwl0
+Crf0 rf0 VSS 4.8f  $ as Crwl0
+Cvssw0 vssw0 VSS 4.8f  $ as Crwl0
+Crwl1 rwl1 VSS 4.8f  $ as Crwl0
+Cwwl1 wwl1 VSS 4.8f  $ as Crwl0
+Crf1 rf1 VSS 4.8f  $ as Crwl0
+Cvssw1 vssw1 VSS 4.8f  $ as Crwl0
 
 .ends wordpair

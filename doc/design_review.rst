@@ -51,17 +51,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - CI time rested on an unmeasured pattern run.
      - serious
      - A 10-cycle slice is timed at tt and ss before the pattern is fixed, and pattern runs are queued first.
-     - Slice times and per-run times in the README results
+     - Slice times and per-run times in the README results. The pattern takes 47 to 51 minutes a corner, so this finding is open in ``signoff/pending``.
    * - S1
      - Reading 0x00 from a column cleared to 0x00 at fs, 1.32 V, 105 C. Fifteen idle read devices clamp the bitline from RF at VDD against one pulling down, and the settled level may sit above the sense trip.
      - serious
-     - The sense stage trip is set against the clamp at every corner (block runs of a cleared column in ``rbl_sense``).
-     - ``pattern`` (word column 1 cleared, then words 1 and 31 read), ``read`` (0x00 read from an all-zero column at every corner)
+     - The sense inverter pulls down through three stacked minimum NMOS against a 2 um PMOS, which puts its trip above the clamp at every corner.
+     - ``read`` (word 0 read as 0x00 with the whole column at 0x00, no wrong bit at any of the five corners), ``pattern`` (word column 1 cleared, then words 1 and 31 read)
    * - S2
      - Write-1 margin with one 0 among seven 1s. Only that bit's pass gate lifts VSSW in phase A, so the margin is lower than with eight 0s.
      - serious
-     - The ``wm`` bench starts from one 0 among seven 1s and includes the VSSW wire estimate.
-     - ``wm``
+     - The ``wm`` bench starts from one 0 among seven 1s and includes the VSSW wire estimate. The long pass gate (1.0/0.5 um) and a 0.15 um PD2 give 171.6 mV at mean minus 4 sigma, so no PMOS pull-up on VSSW was added. Such a device raised the margin at ss by only 25 mV and at ff made the bench measure the trip of the WA-gate NAND2 instead of the cell.
+     - ``wm`` (100 samples at ss)
    * - S3
      - No mismatch run covers the race between the read bitline and the sense-done strobe. A 4-sigma weak read device is about 0.1 to 0.15 ns slower at ss.
      - serious

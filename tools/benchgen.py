@@ -202,6 +202,8 @@ def read_checks(checks):
     ]
     for n, word, data in checks:
         lines.append(f"let late = {window(f'{n + 1.5}*per - 0.5e-9', f'{n + 1.5}*per - 0.1e-9')}")
+        # a window with no time point (a run cut short) counts as a wrong read
+        lines.append("let errors = errors + (vecmax(late) lt 1)")
         for bit in range(BITS):
             node = f"v(dout{bit})"
             if (data >> bit) & 1:

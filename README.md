@@ -44,24 +44,25 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, simulated in ngspice 45 through `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER` (one thread a run). No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from a model.
+Every figure below is from the schematic, with estimated wire loads, and comes from one run of `make check` (`signoff run signoff/ashen_duet.toml`, one thread a simulation) on these circuits. No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from a model. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| Pattern, bits wrong | 0 | PATTERN_TT | tt | pattern |
+| Pattern, bits wrong in 91 reads | 0 | 0 at tt, ss, sf and fs. The ff run stopped at 1.83 us of 1.86 us (time step too small) and is open | all five | pattern |
+| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | not measured, the run had not finished after its 60-minute limit | ss | pattern |
 | Read access | 5.0 ns | 2.72 ns at ss (1.20 ns at ff, 1.60 ns at tt, 2.00 ns at sf, 1.58 ns at fs) | all five | read |
 | Write settling after WWL rises | 5.0 ns | 2.19 ns at ss (1.91 ns at tt, 1.91 ns at ff, 1.86 ns at sf, 2.09 ns at fs) | all five | write |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 334 mV (tt), 370 mV (ss), 291 mV (ff), 360 mV (sf), 295 mV (fs) | all five, 100 samples each | hold |
 | Write-1 margin, mean minus 4 sigma | 150 mV | 171.6 mV (mean 209.8, sigma 9.56) | ss, 100 samples | wm |
-| Read-1 bitline droop over 10 ns | 150 mV | 0.15 mV at ff | ff, fs | droop |
-| Power, one read and one write a cycle | 250 uW | 178.5 uW (random data 177.9, all-zero data 178.5) | tt | power |
-| Standby leakage a bit (stretch) | 500 pA | 39.2 nA, unmet | ff | leakage |
+| Read-1 bitline droop over 10 ns | 150 mV | 0.15 mV at ff, 0.18 mV at fs (no coupling capacitance before layout) | ff, fs | droop |
+| Power, one read and one write a cycle | 250 uW | 190.8 uW | tt | power |
+| Standby leakage a bit (stretch) | 500 pA | 39.8 nA, unmet | ff | leakage |
 
 The write-margin bench also prints a DC margin (`dc_margin_mv`, 682 to 1080 mV over the samples). It is not the row's figure, because with WA held off in DC the leakage of the seven idle PD2 devices floats VSSW to about VM1 and the word sets itself to ones with no wordline at all.
 
 ### Run time
 
-A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. The six pattern runs start first in CI and run side by side. CI_TIME
+A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. The six pattern runs start first in CI and run side by side. The whole `.ci/run` took 60 minutes on the 8-core machine, most of it in the pattern runs, which took 47 to 51 minutes each.
 
 
 ## Sign-off

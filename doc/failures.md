@@ -33,3 +33,11 @@ Symptom: a 7-cycle read bench on the whole macro took almost 5 minutes, and the 
 Cause: `.tran 10p` caps the time step at 10 ps, so ngspice took about 100 points a nanosecond through quiet time, and the operating point of 256 cells plus the latches needed about 500 gmin-stepping iterations. `reltol=1e-4` doubled the iterations again.
 
 Fix: `.tran 100p ... uic` with the cell states set by `.ic` (or by writes), and the default `reltol` of 1e-3 with gear integration. The same 45 ns window dropped from 3,600 transient iterations to about 1,900.
+
+## Pattern run stopped at ff
+
+Symptom: the pattern at ff (1.32 V, 105 C) stopped at 1.832 us of 1.86 us with "timestep too small" at node clk, at the rising clock edge of cycle 91. The reads checked up to then had no wrong bit, and the control script still printed a count, because a read window with no time point counted as a pass.
+
+Cause: not found yet. The run used gear integration with the default reltol of 1e-3, which was chosen to bring the pattern under an hour. The other four corners finished.
+
+Fix: a read window with no time point now counts as a wrong read. The time-step failure is open in signoff/pending.
