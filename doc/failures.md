@@ -41,3 +41,7 @@ Symptom: the pattern at ff (1.32 V, 105 C) stopped at 1.832 us of 1.86 us with "
 Cause: not found yet. The run used gear integration with the default reltol of 1e-3, which was chosen to bring the pattern under an hour. The other four corners finished.
 
 Fix: a read window with no time point now counts as a wrong read. The time-step failure is open in signoff/pending.
+
+## WBLs parked before WWL fell
+
+Symptom: in a ctrl block run at ss, WDCOL fell 1.06 ns after CLK fell while WWL fell at 1.17 ns. Cause: both came from the same replica node. Fix: WDCOL from a2 and PREB from dab passed block runs; it is not yet in the committed ctrl (see signoff/pending).
