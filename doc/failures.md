@@ -45,3 +45,23 @@ Fix: a read window with no time point now counts as a wrong read. The time-step 
 ## WBLs parked before WWL fell
 
 Symptom: in a ctrl block run at ss, WDCOL fell 1.06 ns after CLK fell while WWL fell at 1.17 ns. Cause: both came from the same replica node. Fix: WDCOL from a2 and PREB from dab passed block runs; it is not yet in the committed ctrl (see signoff/pending).
+
+## DOUT pass gates wired gate for drain
+
+Symptom: DOUT changed when STROBE fell, and the latch nodes sat at mid-rail. Cause: the data pin was on the gate of each transmission gate. Fix: drain, gate and source in their proper order.
+
+## DOUT setup too long at ss
+
+Symptom: the capture needed 130 to 160 ps of setup at ss. Cause: at 1.08 V and -40 C a transmission gate barely conducts at mid-rail, because Vtn (0.55 V) plus |Vtp| (0.57 V) is about VDD. Fix: the master stage is a clocked AOI22 with the word-column select merged in, and setup is now 50 ps or less.
+
+## Replica read path with two stacked read devices
+
+Symptom: STROBE came at 2.62 ns at ss, with 0.61 ns of margin at ss but 0.18 ns at ff. Cause: body effect makes two read devices in series much weaker at ss than at ff, so the replica did not track the real bitline. Fix: one read device with a 0.3 um footer (a real 0x00 word has 0.375 um of RS a bit) and a replica wordline with the same number of stages.
+
+## Column select too slow
+
+Symptom: RCOL rose 0.47 ns after the replica enable at tt. Cause: a NOR3 with three PMOS in series drove about 50 fF. Fix: NAND4 followed by an inverter.
+
+## Phase A too long
+
+Symptom: phase A lasted 2.07 ns at ss once PREB was gated from the end of the phase-A chain. Cause: the PREB gate loaded the slow chain. Fix: smaller devices on that node, and a 1.3 um first NMOS in the chain so that sf stays at 1.5 ns or more. This fix is with the park-order fix and not yet in the committed ctrl.
