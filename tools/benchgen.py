@@ -188,8 +188,9 @@ def presets(memory):
     return lines
 
 
-def stop_time(cycles):
-    return f"{{{len(cycles)}*period_ns*1n}}"
+def stop_time(cycles, extra=0):
+    """End of the last cycle, or extra periods later."""
+    return f"{{{len(cycles) + extra}*period_ns*1n}}"
 
 
 def read_checks(checks):
@@ -229,7 +230,8 @@ def pattern_deck(limit=None):
     lines += [
         "",
         ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
-        f".tran 100p {stop_time(cycles)} uic",
+        # a read's data is checked before the next rising edge, half a period after the last cycle
+        f".tran 100p {stop_time(cycles, 0.5)} uic",
         "",
         ".control",
         "run",

@@ -42,6 +42,14 @@ Cause: not found yet. The run used gear integration with the default reltol of 1
 
 Fix: a read window with no time point now counts as a wrong read. The time-step failure is open in signoff/pending.
 
+## Last read of the pattern never compared
+
+Symptom: once a read window with no time point counted as wrong, the pattern reported 1 wrong bit at every corner (CI run of `make check`: 1 bit at tt, and 1 bit in the 1.0 V, 40 ns run at ss), with no wrong data on DOUT.
+
+Cause: a read's data is compared in the 0.4 ns before the rising edge after its cycle, but the run stopped at the end of the last cycle, which holds a read. That window lay half a period past the end of the run. Before the void-window rule it passed silently, so the earlier figure of 0 wrong bits in 91 reads compared only 90.
+
+Fix: the pattern run ends half a period after its last cycle, at the rising edge that the last read's data is captured on (tools/benchgen.py, `stop_time(cycles, 0.5)`).
+
 ## WBLs parked before WWL fell
 
 Symptom: in a ctrl block run at ss, WDCOL fell 1.06 ns after CLK fell while WWL fell at 1.17 ns. Cause: both came from the same replica node. Fix: WDCOL from a2 and PREB from dab passed block runs; it is not yet in the committed ctrl (see signoff/pending).
