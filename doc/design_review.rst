@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - CI time rested on an unmeasured pattern run.
      - serious
      - A 10-cycle slice is timed at tt and ss before the pattern is fixed, and pattern runs are queued first.
-     - Slice times and per-run times in the README results. The pattern takes 47 to 51 minutes a corner, so this finding is open in ``signoff/pending``.
+     - Slice times and per-run times in the README results. The pattern takes 47 to 51 minutes a corner in CI, over the 20-minute budget, so this finding is open in ``signoff/pending`` (``pattern_runtime``) with the settings tried.
    * - S1
      - Reading 0x00 from a column cleared to 0x00 at fs, 1.32 V, 105 C. Fifteen idle read devices clamp the bitline from RF at VDD against one pulling down, and the settled level may sit above the sense trip.
      - serious

@@ -44,12 +44,12 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and comes from one run of `make check` (`signoff run signoff/ashen_duet.toml`, one thread a simulation) on these circuits. No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from a model. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below is from the schematic, with estimated wire loads. The pattern rows come from single runs of `signoff sim signoff/ashen_duet.toml pattern --corner CORNER` on this commit, and the other rows from the last whole run of `make check` (`signoff run signoff/ashen_duet.toml`, one thread a simulation), whose circuits and benches they share. No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from a model. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| Pattern, bits wrong in 91 reads | 0 | 0 at tt, ss, sf and fs. The ff run stopped at 1.83 us of 1.86 us (time step too small) and is open | all five | pattern |
-| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | not measured, the run had not finished after its 60-minute limit | ss | pattern |
+| Pattern, bits wrong in 91 reads | 0 | 0 at tt, ss, sf and fs. The ff run stops at 1.832 us of 1.87 us (time step too small) and is open | all five | pattern |
+| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0 in 91 reads | ss | pattern |
 | Read access | 5.0 ns | 2.72 ns at ss (1.20 ns at ff, 1.60 ns at tt, 2.00 ns at sf, 1.58 ns at fs) | all five | read |
 | Write settling after WWL rises | 5.0 ns | 2.19 ns at ss (1.91 ns at tt, 1.91 ns at ff, 1.86 ns at sf, 2.09 ns at fs) | all five | write |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 334 mV (tt), 370 mV (ss), 291 mV (ff), 360 mV (sf), 295 mV (fs) | all five, 100 samples each | hold |
@@ -62,8 +62,7 @@ The write-margin bench also prints a DC margin (`dc_margin_mv`, 682 to 1080 mV o
 
 ### Run time
 
-A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. The six pattern runs start first in CI and run side by side. The whole `.ci/run` took 60 minutes on the 8-core machine, most of it in the pattern runs, which took 47 to 51 minutes each.
-
+A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. ngspice's `rusage` on a 110 ns slice at tt puts 104 s of its 128 s in device evaluation, over 4,950 Newton iterations, so the cost follows the device count. The six pattern runs start first in CI and run side by side. The first whole `.ci/run` took 60 minutes on the 8-core machine, most of it in the pattern runs, which took 47 to 51 minutes each. Single runs of `signoff sim` with up to ten runs on the 8 cores took 51 to 60 minutes a corner, and 73 minutes for the 1.0 V, 40 ns stretch run. The time-step settings that were tried are in doc/failures.md and signoff/pending.
 
 ## Sign-off
 

@@ -36,11 +36,19 @@ Fix: `.tran 100p ... uic` with the cell states set by `.ic` (or by writes), and 
 
 ## Pattern run stopped at ff
 
-Symptom: the pattern at ff (1.32 V, 105 C) stopped at 1.832 us of 1.86 us with "timestep too small" at node clk, at the rising clock edge of cycle 91. The reads checked up to then had no wrong bit, and the control script still printed a count, because a read window with no time point counted as a pass.
+Symptom: the pattern at ff (1.32 V, 105 C) stopped at 1.832 us of 1.86 us with "timestep too small" at node clk. The reads checked up to then had no wrong bit, and the control script still printed a count, because a read window with no time point counted as a pass.
 
-Cause: not found yet. The run used gear integration with the default reltol of 1e-3, which was chosen to bring the pattern under an hour. The other four corners finished.
+Cause: a Newton failure of SG13G2's PSP devices with gear integration, 2.3 ns after the rising edge of cycle 91, which is about where phase A ends at ff. A run that saved every node and stopped in the same way (ff, 212 ns, with a trial ctrl and 1 ns steps) stopped during the fall of SETP into 32 WA gates and 16 WBL drivers at once: no node was outside the rails, the steps through the SETP edge were 0.1 ns, and then the step fell to 1e-21 s with 1,313 iterations at the last point. The reported node changes from run to run (clk there, ra0 or ckb in others) and is not on that edge.
 
-Fix: a read window with no time point now counts as a wrong read. The time-step failure is open in signoff/pending.
+Fix: a read window with no time point counts as a wrong read. The time-step failure itself is not fixed and stays open in signoff/pending. Tried, each on one run of `signoff sim`: trapezoidal integration (`.options method=trap` in the pattern deck) ran the whole ff pattern with no wrong bit in 91 reads, but stopped the sf pattern at 1.232 us in the same way, where gear passes, so it was not kept. On the short failing ff run (214 ns, 1 ns steps, trial ctrl): gear with reltol 1e-4 got through at about twice the iterations (17,937 against 8,716 with rshunt), rshunt=1e12 got through, and itl4=40 failed at the same point.
+
+## Pattern with 1 ns steps between edges
+
+Symptom: with the time step allowed to grow to 1 ns between edges (`.tran 100p STOP 0 1n uic`, the checks reading the run resampled every 100 ps by `linearize`), a 10-cycle slice at tt ran in 5.7 minutes against 8.8 for 100 ps steps, but whole pattern runs stopped with "timestep too small", each 2 to 12 ns after a clock edge: at tt at 794 ns and at ff at 212 ns with a trial ctrl, and with rshunt=1e12 added, at tt at 614 ns and at fs at 1.07 us with the committed one. Trapezoidal integration with rshunt stopped at 122 ns at tt; trtol=1 with rshunt got through 620 ns at tt, but at 44,396 iterations, where 100 ps steps need about 28,000 (4,950 iterations in a 110 ns slice at tt, scaled).
+
+Cause: the same PSP Newton failure as at ff, met more often with longer steps.
+
+Fix: none kept; the pattern keeps its 100 ps step, and its run time stays open in signoff/pending.
 
 ## Last read of the pattern never compared
 
