@@ -62,7 +62,7 @@ The write-margin bench also prints a DC margin (`dc_margin_mv`, 682 to 1080 mV o
 
 ### Run time
 
-A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. ngspice's `rusage` on a 110 ns slice at tt puts 104 s of its 128 s in device evaluation, over 4,950 Newton iterations, so the cost follows the device count. The six pattern runs start first in CI and run side by side. The first whole `.ci/run` took 60 minutes on the 8-core machine, most of it in the pattern runs, which took 47 to 51 minutes each. Single runs of `signoff sim` with up to ten runs on the 8 cores took 51 to 60 minutes a corner, and 73 minutes for the 1.0 V, 40 ns stretch run. The time-step settings that were tried are in doc/failures.md and signoff/pending.
+A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. ngspice's `rusage` on a 110 ns slice at tt puts 104 s of its 128 s in device evaluation, over 4,950 Newton iterations, so the cost follows the device count. The six pattern runs start first in CI and run side by side. The first whole `.ci/run` took 60 minutes on the 8-core machine, most of it in the pattern runs, which took 47 to 51 minutes each. The whole `.ci/run` on a fresh clone of the commit before this README change took 64 minutes, ending SIGNOFF OPEN. Single runs of `signoff sim` with up to ten runs on the 8 cores took 51 to 60 minutes a corner, and 73 minutes for the 1.0 V, 40 ns stretch run. The time-step settings that were tried are in doc/failures.md and signoff/pending.
 
 ## Sign-off
 
