@@ -11,6 +11,8 @@ BITS = 8
 EDGE = "0.15n"
 SOURCE_OHMS = 500
 DOUT_LOAD = "20f"
+# a read in cycle n is captured at the rising edge that ends cycle n + 1, 1.5 periods after cycle n starts
+CAPTURE = 1.5
 
 # state presets reach the cells through these instance names
 CELL = "xmem.xwp{column}_{tile}.xbit{row}_{bit}"
@@ -202,7 +204,7 @@ def read_checks(checks):
         "let errors = 0",
     ]
     for n, word, data in checks:
-        lines.append(f"let late = {window(f'{n + 1.5}*per - 0.5e-9', f'{n + 1.5}*per - 0.1e-9')}")
+        lines.append(f"let late = {window(f'{n + CAPTURE}*per - 0.5e-9', f'{n + CAPTURE}*per - 0.1e-9')}")
         # a window with no time point (a run cut short) counts as a wrong read
         lines.append("let errors = errors + (vecmax(late) lt 1)")
         for bit in range(BITS):
@@ -230,8 +232,8 @@ def pattern_deck(limit=None):
     lines += [
         "",
         ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
-        # a read's data is checked before the next rising edge, half a period after the last cycle
-        f".tran 100p {stop_time(cycles, 0.5)} uic",
+        # the last cycle may hold a read, so the run lasts until the edge that captures it
+        f".tran 100p {stop_time(cycles, CAPTURE - 1)} uic",
         "",
         ".control",
         "run",

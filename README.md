@@ -44,7 +44,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. The pattern rows come from single runs of `signoff sim signoff/ashen_duet.toml pattern --corner CORNER` on this commit, and the other rows from the last whole run of `make check` (`signoff run signoff/ashen_duet.toml`, one thread a simulation), whose circuits and benches they share. No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from a model. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below is from the schematic, with estimated wire loads, and comes from one whole run of `.ci/run` (`make check`, which runs `signoff run signoff/ashen_duet.toml` with one thread a simulation) on a fresh clone at commit 83b7ce2; later commits change no circuit or generated bench. No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from a model. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The write-margin bench also prints a DC margin (`dc_margin_mv`, 682 to 1080 mV o
 
 ### Run time
 
-A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. ngspice's `rusage` on a 110 ns slice at tt puts 104 s of its 128 s in device evaluation, over 4,950 Newton iterations, so the cost follows the device count. The six pattern runs start first in CI and run side by side. The first whole `.ci/run` took 60 minutes on the 8-core machine, most of it in the pattern runs, which took 47 to 51 minutes each. The whole `.ci/run` on a fresh clone of the commit before this README change took 64 minutes, ending SIGNOFF OPEN. Single runs of `signoff sim` with up to ten runs on the 8 cores took 51 to 60 minutes a corner, and 73 minutes for the 1.0 V, 40 ns stretch run. The time-step settings that were tried are in doc/failures.md and signoff/pending.
+A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. ngspice's `rusage` on a 110 ns slice at tt puts 104 s of its 128 s in device evaluation, over 4,950 Newton iterations, so the cost follows the device count. The six pattern runs start first in CI and run side by side. The first whole `.ci/run` took 60 minutes on the 8-core machine, most of it in the pattern runs, which took 47 to 51 minutes each. The run of 83b7ce2 that gave the results above took 64 minutes and ended SIGNOFF OPEN. Single runs of `signoff sim` with up to ten runs on the 8 cores took 51 to 60 minutes a corner, and 73 minutes for the 1.0 V, 40 ns stretch run. The time-step settings that were tried are in doc/failures.md and signoff/pending.
 
 ## Sign-off
 
