@@ -40,23 +40,23 @@ Symptom: the pattern at ff (1.32 V, 105 C) stopped at 1.832 us of 1.86 us with "
 
 Cause: a Newton failure of SG13G2's PSP devices with gear integration, 2.3 ns after the rising edge of cycle 91, which is about where phase A ends at ff. A run that saved every node and stopped in the same way (ff, 212 ns, with a trial ctrl and 1 ns steps) stopped during the fall of SETP into 32 WA gates and 16 WBL drivers at once: no node was outside the rails, the steps through the SETP edge were 0.1 ns, and then the step fell to 1e-21 s with 1,313 iterations at the last point. The reported node changes from run to run (clk there, ra0 or ckb in others) and is not on that edge.
 
-Fix: a read window with no time point counts as a wrong read. The time-step failure itself is not fixed and stays open in signoff/pending. Tried, each on one run of `signoff sim`: trapezoidal integration (`.options method=trap` in the pattern deck) ran the whole ff pattern with no wrong bit in 91 reads, but stopped the sf pattern at 1.232 us in the same way, where gear passes, so it was not kept. On the short failing ff run (214 ns, 1 ns steps, trial ctrl): gear with reltol 1e-4 got through at about twice the iterations (17,937 against 8,716 with rshunt), rshunt=1e12 got through, and itl4=40 failed at the same point.
+Fix: a read window with no time point counts as a wrong read. The time-step failure itself is not fixed and stays open in signoff/pending. Tried: trapezoidal integration (`.options method=trap` in the pattern deck) ran the whole ff pattern with no wrong bit in 91 reads, but stopped the sf pattern at 1.232 us in the same way, where gear passes, so it was not kept (one `signoff sim` run at ff and one at sf; its runs at tt, ss and fs were stopped unfinished). With ngspice on a copy of the short failing ff run (214 ns, 1 ns steps, trial ctrl): gear with reltol 1e-4 got through at about twice the iterations (17,937 against 8,716 with rshunt), rshunt=1e12 got through, and itl4=40 failed at the same point.
 
 ## Pattern with 1 ns steps between edges
 
 Symptom: with the time step allowed to grow to 1 ns between edges (`.tran 100p STOP 0 1n uic`, the checks reading the run resampled every 100 ps by `linearize`), a 10-cycle slice at tt ran in 5.7 minutes against 8.8 for 100 ps steps, but whole pattern runs stopped with "timestep too small", each 2 to 12 ns after a clock edge: at tt at 794 ns and at ff at 212 ns with a trial ctrl, and with rshunt=1e12 added, at tt at 614 ns and at fs at 1.07 us with the committed one. Trapezoidal integration with rshunt stopped at 122 ns at tt; trtol=1 with rshunt got through 620 ns at tt, but at 44,396 iterations, where 100 ps steps need about 28,000 (4,950 iterations in a 110 ns slice at tt, scaled).
 
-Cause: the same PSP Newton failure as at ff, met more often with longer steps.
+Cause: not traced beyond the ff case above; these stops look the same and come more often with longer steps.
 
 Fix: none kept; the pattern keeps its 100 ps step, and its run time stays open in signoff/pending.
 
 ## Last read of the pattern never compared
 
-Symptom: once a read window with no time point counted as wrong, the pattern reported 1 wrong bit at every corner (CI run of `make check`: 1 bit at tt, and 1 bit in the 1.0 V, 40 ns run at ss), with no wrong data on DOUT.
+Symptom: once a read window with no time point counted as wrong, the CI run of `make check` on 08d0850 reported 1 wrong bit at tt and 1 in the 1.0 V, 40 ns run at ss. With the fix below and no circuit change, the same runs read all 91 words with no wrong bit.
 
 Cause: a read's data is compared in the 0.4 ns before the rising edge after its cycle, but the run stopped at the end of the last cycle, which holds a read. That window lay half a period past the end of the run. Before the void-window rule it passed silently, so the earlier figure of 0 wrong bits in 91 reads compared only 90.
 
-Fix: the pattern run ends half a period after its last cycle, at the rising edge that the last read's data is captured on (tools/benchgen.py, `stop_time(cycles, 0.5)`).
+Fix: the read checks and the end of the run take the capture edge from one constant (`CAPTURE` in tools/benchgen.py, 1.5 periods after a read's cycle starts), so the run now lasts until the edge that captures the last read.
 
 ## WBLs parked before WWL fell
 
