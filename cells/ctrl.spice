@@ -11,26 +11,26 @@ XCKP2 ck ckb VDD VDD sg13_lv_pmos w=4.0u l=0.13u          $ twice the first stag
 XCKN2 ck ckb VSS VSS sg13_lv_nmos w=2.0u l=0.13u          $ half of XCKP2
 
 * input flops
-XFRE REQ ck RE VDD VDD VSS sg13g2_dfrbpq_1                $ kit cell at the smallest drive, outputs see 8 to 16 fF of wire
-XFRA0 RAQ0 ck RA0 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFRA1 RAQ1 ck RA1 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFRA2 RAQ2 ck RA2 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFRA3 RAQ3 ck RA3 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFRA4 RAQ4 ck RA4 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWE WEQ ck WE VDD VDD VSS sg13g2_dfrbpq_1                $ as XFRE
-XFWA0 WAQ0 ck WA0 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWA1 WAQ1 ck WA1 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWA2 WAQ2 ck WA2 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWA3 WAQ3 ck WA3 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWA4 WAQ4 ck WA4 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWD0 WDQ0 ck WD0 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWD1 WDQ1 ck WD1 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWD2 WDQ2 ck WD2 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWD3 WDQ3 ck WD3 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWD4 WDQ4 ck WD4 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWD5 WDQ5 ck WD5 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWD6 WDQ6 ck WD6 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
-XFWD7 WDQ7 ck WD7 VDD VDD VSS sg13g2_dfrbpq_1             $ as XFRE
+XFRE RE ck REQ VDD VSS dff                $ own 22-device flop in place of the kit's 32, since no reset is needed
+XFRA0 RA0 ck RAQ0 VDD VSS dff             $ as XFRE
+XFRA1 RA1 ck RAQ1 VDD VSS dff             $ as XFRE
+XFRA2 RA2 ck RAQ2 VDD VSS dff             $ as XFRE
+XFRA3 RA3 ck RAQ3 VDD VSS dff             $ as XFRE
+XFRA4 RA4 ck RAQ4 VDD VSS dff             $ as XFRE
+XFWE WE ck WEQ VDD VSS dff                $ as XFRE
+XFWA0 WA0 ck WAQ0 VDD VSS dff             $ as XFRE
+XFWA1 WA1 ck WAQ1 VDD VSS dff             $ as XFRE
+XFWA2 WA2 ck WAQ2 VDD VSS dff             $ as XFRE
+XFWA3 WA3 ck WAQ3 VDD VSS dff             $ as XFRE
+XFWA4 WA4 ck WAQ4 VDD VSS dff             $ as XFRE
+XFWD0 WD0 ck WDQ0 VDD VSS dff             $ as XFRE
+XFWD1 WD1 ck WDQ1 VDD VSS dff             $ as XFRE
+XFWD2 WD2 ck WDQ2 VDD VSS dff             $ as XFRE
+XFWD3 WD3 ck WDQ3 VDD VSS dff             $ as XFRE
+XFWD4 WD4 ck WDQ4 VDD VSS dff             $ as XFRE
+XFWD5 WD5 ck WDQ5 VDD VSS dff             $ as XFRE
+XFWD6 WD6 ck WDQ6 VDD VSS dff             $ as XFRE
+XFWD7 WD7 ck WDQ7 VDD VSS dff             $ as XFRE
 
 * replica of the flop and decoder delay
 XD1P d1 ck VDD VDD sg13_lv_pmos w=0.3u l=0.22u            $ L = 0.22 um sets the stage delay, four stages put d after the decoders settle
