@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := macro/ashen_duet.spice benches/pattern.sp benches/read.sp benches/write.sp \
              benches/droop.sp benches/power.sp benches/leakage.sp
 
-.PHONY: all generate regenerate tables test sim signoff check clean
+.PHONY: all generate regenerate tables test sim signoff check crossings clean
 
 all: generate
 
@@ -35,6 +35,20 @@ signoff: generate
 check: regenerate test signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# each block's shortest bench at the range crossings that no corner covers, outside CI
+CROSSING_BENCHES ?= hold wm read write
+CROSSINGS := ss:temp=-40:vdd=1.32 ss:temp=105:vdd=1.08 ff:temp=105:vdd=1.08 ff:temp=-40:vdd=1.32
+
+crossings: generate
+	@mkdir -p build/crossings
+	@for point in $(CROSSINGS); do \
+	  corner=$${point%%:*}; rest=$${point#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/ashen_duet.toml $$bench --corner $$corner --at $$temp --at $$vdd --samples 0 -j 1 \
+	      --out build/crossings/$$bench-$$corner-$${temp#temp=}-$${vdd#vdd=} | grep "^$$bench " || echo "$$bench $$corner $$temp $$vdd: no figures"; \
+	  done; \
+	done | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build
