@@ -81,3 +81,21 @@ Symptom: RCOL rose 0.47 ns after the replica enable at tt. Cause: a NOR3 with th
 ## Phase A too long
 
 Symptom: phase A lasted 2.07 ns at ss once PREB was gated from the end of the phase-A chain. Cause: the PREB gate loaded the slow chain. Fix: smaller devices on that node, and a 1.3 um first NMOS in the chain so that sf stays at 1.5 ns or more. This fix is with the park-order fix and not yet in the committed ctrl.
+
+## Standby leakage far above the stretch row
+
+Symptom: the leakage bench gave 39.8 nA a bit at ff and 105 C (CI run of 83b7ce2), against the 500 pA stretch row.
+
+Cause: the bit_leakage bench (one idle bit, WBL parked high, WA on) at ff gives the current of each device. A stored 0 draws 47.5 nA: the pass gate leaks 25.3 nA from the parked WBL into Q, which PD2 carries away, and PD1 leaks 20.7 nA from QB, which PU1 feeds. A stored 1 draws 5.3 nA, mostly PU2 (3.4 nA) and PD1 (3.1 nA at its gate). PG and PD1 are the long devices, and in sg13_lv a long NMOS has the lower threshold (reverse short-channel effect), so at ff and 105 C an L = 0.5 um NMOS leaks 25 nA/um against 3.7 nA/um at L = 0.13 um (tools/tables/drive.txt). The periphery adds the rest of the 39.8 nA. Even a cell with every device at L = 0.13 um leaks about 0.56 nA from one minimum off NMOS at full drain voltage, so the row cannot be met with sg13_lv devices at this corner.
+
+Attempts, each a copy of cells/bitcell.spice run through the bit_leakage deck at ff (stored 0 / stored 1, nA):
+
+| Trial | Stored 0 | Stored 1 | Why it was not kept |
+|---|---|---|---|
+| Committed cell (PG 1.0/0.5, PD1 0.8/0.5) | 47.5 | 5.3 | |
+| PG and PD1 at L = 1.0 um | 42.6 | 7.5 | 5% less on average, and the longer PG loses write margin |
+| PG and PD1 at L = 2.0 um | 29.8 | 11.6 | 22% less on average, the pass gate far too weak for a 1.5 ns phase A |
+| PG and PD1 at L = 0.13 um | 8.1 | 3.3 | still 11 times the row, and it undoes the VM1 and write-margin sizing (R2, R3) |
+| VSSW held at 0.2 V in standby | 1454 | 4.2 | Q rises with VSSW and turns the low-threshold PD1 partly on |
+
+Fix: none. The row stays unmet and listed in signoff/pending, with the cell's own figure printed by the stretch row cell_leakage.
