@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := macro/ashen_duet.spice benches/pattern.sp benches/read.sp benches/write.sp \
              benches/droop.sp benches/power.sp benches/leakage.sp
 
-.PHONY: all generate regenerate tables test sim signoff check clean
+.PHONY: all generate regenerate tables layout test sim signoff check clean
 
 all: generate
 
@@ -20,13 +20,16 @@ regenerate: generate
 tables:
 	$(PYTHON) tools/tables.py
 
+layout:
+	$(PYTHON) layout/wordpair.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 sim: generate
 	signoff sim signoff/ashen_duet.toml pattern --corner tt
 
-signoff: generate
+signoff: generate layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -1,6 +1,6 @@
 * ashen-duet word pair: two words of one word column with their drivers and assists
 
-.subckt wordpair RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 RROW0 RROW1 WROW0 WROW1 RCOL WCOL SETP VDD VSS
+.subckt wordpair RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 RROW0 RROW1 WROW0 WROW1 RCOL WCOL SETP VWL VDD VSS
 
 * word 0 cells
 Xbit0_0 WBL0 wwl0 RBL0 rf0 vssw0 VDD VSS bitcell
@@ -29,7 +29,7 @@ XWNP0a wsel0 WROW0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XWNP0b wsel0 WCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XWNN0a wsel0 WROW0 wstack0 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
 XWNN0b wstack0 WCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
-XWIP0 wwl0 wsel0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u  $ eight 1.0/0.5 pass gates, WWL up 0.20 ns after WCOL, 0.13 ns 10-90 at ss
+XWIP0 wwl0 wsel0 VWL VDD sg13_lv_pmos w=2.0u l=0.13u  $ eight 1.0/0.5 pass gates, WWL up 0.20 ns after WCOL, 0.13 ns 10-90 at ss
 XWIN0 wwl0 wsel0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u  $ WWL falls first at the clock edge
 
 * word 0 write assist
@@ -66,7 +66,7 @@ XWNP1a wsel1 WROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XWNP1b wsel1 WCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XWNN1a wsel1 WROW1 wstack1 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
 XWNN1b wstack1 WCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
-XWIP1 wwl1 wsel1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u  $ as XWIP0
+XWIP1 wwl1 wsel1 VWL VDD sg13_lv_pmos w=2.0u l=0.13u  $ as XWIP0
 XWIN1 wwl1 wsel1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u  $ as XWIN0
 
 * word 1 write assist
@@ -75,33 +75,5 @@ XANP1b wag1 SETP VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as XANP0a
 XANN1a wag1 wwl1 astack1 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XANN0a
 XANN1b astack1 SETP VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XANN0a
 XWA1 vssw1 wag1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XWA0
-
-* wire loads, to be dropped once the tile is drawn
-* Cell pitch 3.0 um along the word and 2.8 um along the bitlines, 0.2 fF/um.
-* Bitlines cross two cells of Metal2 here, word nets run eight cells.
-Crbl0 RBL0 VSS 1.1f  $ two cell pitches, 5.6 um
-Crbl1 RBL1 VSS 1.1f  $ as Crbl0
-Crbl2 RBL2 VSS 1.1f  $ as Crbl0
-Crbl3 RBL3 VSS 1.1f  $ as Crbl0
-Crbl4 RBL4 VSS 1.1f  $ as Crbl0
-Crbl5 RBL5 VSS 1.1f  $ as Crbl0
-Crbl6 RBL6 VSS 1.1f  $ as Crbl0
-Crbl7 RBL7 VSS 1.1f  $ as Crbl0
-Cwbl0 WBL0 VSS 1.1f  $ as Crbl0
-Cwbl1 WBL1 VSS 1.1f  $ as Crbl0
-Cwbl2 WBL2 VSS 1.1f  $ as Crbl0
-Cwbl3 WBL3 VSS 1.1f  $ as Crbl0
-Cwbl4 WBL4 VSS 1.1f  $ as Crbl0
-Cwbl5 WBL5 VSS 1.1f  $ as Crbl0
-Cwbl6 WBL6 VSS 1.1f  $ as Crbl0
-Cwbl7 WBL7 VSS 1.1f  $ as Crbl0
-Crwl0 rwl0 VSS 4.8f  $ eight cell pitches, 24 um
-Cwwl0 wwl0 VSS 4.8f  $ as Crwl0
-Crf0 rf0 VSS 4.8f  $ as Crwl0
-Cvssw0 vssw0 VSS 4.8f  $ as Crwl0
-Crwl1 rwl1 VSS 4.8f  $ as Crwl0
-Cwwl1 wwl1 VSS 4.8f  $ as Crwl0
-Crf1 rf1 VSS 4.8f  $ as Crwl0
-Cvssw1 vssw1 VSS 4.8f  $ as Crwl0
 
 .ends wordpair

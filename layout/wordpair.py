@@ -1,0 +1,444 @@
+#!/usr/bin/env python3
+"""Draws the word-pair tile (16 cells and the drivers of its two words) for IHP SG13G2."""
+
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+BOUNDARY = (189, 4)
+
+PIN_LAYERS = {
+    METAL1: (METAL1_PIN, METAL1_TEXT),
+    METAL2: (METAL2_PIN, METAL2_TEXT),
+    METAL4: (METAL4_PIN, METAL4_TEXT),
+}
+
+# word row, in um: VSS rail at 0, VDD rail at WORD_HEIGHT, the second word mirrored above it
+WORD_HEIGHT = 4.58
+CELL_PITCH = 2.86
+BITS = 8
+
+# driver rows
+N_TOP = 1.98
+P_BOTTOM = 3.04
+LOW = 2.27
+HIGH = 2.75
+DRIVER_WELL = 2.51
+CELL_WELL = 3.37
+CELL_PSD = 3.45
+PSD_TOP = 4.40
+
+# word lines on Metal3 and row lines on Metal4, word 0 side
+RF_Y = 1.0
+WWL_Y = 1.70
+VSSW_Y = 2.69
+RROW_Y = LOW
+WROW_Y = 3.50
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Sheet:
+    """A gdstk cell with rectangle, contact and via helpers."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, side):
+        self.rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def contact(self, x, y):
+        self.square(CONT, x, y, 0.16)
+
+    def via1(self, x, y, wide_x=True):
+        """Via1 with its Metal1 and Metal2 landings; the wide side takes the 0.05 end cap."""
+        self.square(VIA1, x, y, 0.19)
+        ex, ey = (0.145, 0.16) if wide_x else (0.105, 0.145)
+        self.rect(METAL1, x - ex, y - ey, x + ex, y + ey)
+        ex, ey = (0.145, 0.1) if wide_x else (0.1, 0.145)
+        self.rect(METAL2, x - ex, y - ey, x + ex, y + ey)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.19)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.19)
+
+    def poly_contact(self, x, y):
+        self.square(POLY, x, y, 0.30)
+        self.contact(x, y)
+
+    def label(self, layer, text, x, y, half=0.1):
+        pin, text_layer = PIN_LAYERS[layer]
+        self.rect(pin, x - half, y - half, x + half, y + half)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=text_layer[0], texttype=text_layer[1]))
+
+
+def contact_rows(y0, y1):
+    """Centers of a column of contacts inside an active strip from y0 to y1."""
+    count = max(1, math.floor((y1 - y0 - 0.14 + 0.18) / 0.34))
+    if count == 1:
+        return [(y0 + y1) / 2]
+    pitch = (y1 - y0 - 0.14 - 0.16) / (count - 1)
+    return [y0 + 0.15 + i * pitch for i in range(count)]
+
+
+def strip(sheet, contacts, gates, y0, y1, length=0.13):
+    """One active strip from y0 to y1, contacted at each x in contacts, with gates at each x in gates."""
+    left = min(contacts + gates) - 0.15
+    right = max(contacts + gates) + 0.15
+    sheet.rect(ACTIV, left, y0, right, y1)
+    rows = contact_rows(y0, y1)
+    for x in contacts:
+        for y in rows:
+            sheet.contact(x, y)
+    for x in gates:
+        sheet.rect(POLY, x - length / 2, y0 - 0.18, x + length / 2, y1 + 0.18)
+    return rows
+
+
+def bitcell():
+    """One cell of word 0; word 1 uses it mirrored about the VDD rail."""
+    sheet = Sheet("wp_bit")
+    rect = sheet.rect
+
+    # write pass gate PG, 1.0/0.5, and read device RD, 0.3/0.13
+    rect(ACTIV, 0.145, 1.18, 0.955, 1.48)
+    rect(POLY, 0.485, 1.00, 0.615, 1.75)
+    for x in (0.295, 0.805):
+        sheet.contact(x, 1.33)
+    rect(ACTIV, 1.165, 0.48, 2.345, 1.48)
+    rect(POLY, 1.505, 0.30, 2.005, 1.66)
+    rect(POLY, 1.505, 1.66, 1.805, 1.85)
+    sheet.contact(1.655, 1.70)
+    for y in (0.63, 0.98, 1.33):
+        sheet.contact(1.315, y)
+        sheet.contact(2.195, y)
+
+    # pull-downs: PD2 0.15/0.13 on VSSW, PD1 0.8/0.5 on VSS
+    rect(ACTIV, 0.595, 2.54, 0.895, 2.84)
+    rect(ACTIV, 0.895, 2.69, 1.165, 2.84)
+    rect(ACTIV, 1.165, 2.54, 1.465, 2.84)
+    sheet.contact(0.745, 2.69)
+    sheet.contact(1.315, 2.69)
+    rect(ACTIV, 1.695, 2.04, 2.875, 2.84)
+    rect(POLY, 2.035, 1.86, 2.535, 3.195)
+    for y in (2.19, 2.69):
+        sheet.contact(1.845, y)
+        sheet.contact(2.725, y)
+
+    # pull-ups: PU2 0.15/0.13, PU1 0.2/0.13
+    rect(ACTIV, 0.595, 3.90, 0.895, 4.20)
+    rect(ACTIV, 0.895, 3.90, 1.165, 4.05)
+    rect(ACTIV, 1.165, 3.90, 1.465, 4.20)
+    rect(ACTIV, 1.695, 3.90, 1.995, 4.20)
+    rect(ACTIV, 1.995, 3.90, 2.265, 4.10)
+    rect(ACTIV, 2.265, 3.90, 2.565, 4.20)
+    for x in (0.745, 1.315, 1.845, 2.415):
+        sheet.contact(x, 4.05)
+
+    # qb gate: PD2, PU2 and, through the jog below PD2, RD
+    rect(POLY, 0.485, 1.62, 1.095, 1.75)
+    rect(POLY, 0.965, 1.62, 1.095, 4.23)
+    rect(POLY, 1.095, 3.545, 1.555, 3.675)
+    rect(POLY, 1.555, 3.46, 1.855, 3.76)
+    sheet.contact(1.705, 3.61)
+
+    # q gate: PD1 below, PU1 above, branch to the q strap
+    rect(POLY, 2.065, 3.195, 2.195, 4.28)
+    rect(POLY, 1.575, 3.065, 2.035, 3.195)
+    rect(POLY, 1.275, 2.98, 1.575, 3.28)
+    sheet.contact(1.425, 3.13)
+
+    # cross-coupled straps
+    rect(METAL1, 1.235, 0.50, 1.395, 4.18)
+    rect(METAL1, 1.235, 3.05, 1.555, 3.21)
+    rect(METAL1, 1.765, 2.06, 1.925, 4.18)
+    rect(METAL1, 1.575, 3.53, 1.925, 3.69)
+
+    # bitlines
+    rect(METAL1, 0.19, 1.185, 0.40, 1.635)
+    sheet.square(VIA1, 0.295, 1.33, 0.19)
+    rect(METAL1, 2.09, 0.50, 2.30, 1.46)
+    sheet.square(VIA1, 2.195, 0.98, 0.19)
+
+    # read foot RF to its Metal3 line
+    rect(METAL1, 0.70, 1.185, 0.91, 1.635)
+    sheet.square(VIA1, 0.805, 1.33, 0.19)
+    rect(METAL2, 0.705, 0.75, 0.905, 1.48)
+    sheet.via2(0.805, RF_Y)
+
+    # write wordline WWL from the PG gate to its Metal3 line
+    rect(METAL1, 1.575, 1.50, 1.855, 1.845)
+    sheet.square(VIA1, 1.75, WWL_Y, 0.19)
+    rect(METAL2, 1.65, 1.33, 1.85, 2.07)
+    sheet.via2(1.75, WWL_Y)
+
+    # write rail VSSW from PD2 to its Metal3 line
+    rect(METAL1, 0.64, 2.39, 0.85, 2.835)
+    sheet.square(VIA1, 0.745, VSSW_Y, 0.19)
+    rect(METAL2, 0.645, 2.28, 0.845, 3.02)
+    sheet.via2(0.745, VSSW_Y)
+
+    # PD1 source to the VSS shield
+    rect(METAL1, 2.62, 2.06, 2.83, 2.82)
+    sheet.square(VIA1, 2.725, 2.44, 0.19)
+
+    # pull-up sources to the VDD rail
+    for x in (0.745, 2.415):
+        rect(METAL1, x - 0.08, 3.92, x + 0.08, WORD_HEIGHT - 0.1)
+    return sheet.cell
+
+
+def rails_to(sheet, x, rows, up):
+    """Metal1 strap from a contact column to the VSS rail (down) or the VDD rail (up)."""
+    if up:
+        sheet.rect(METAL1, x - 0.08, rows[0] - 0.13, x + 0.08, WORD_HEIGHT - 0.1)
+    else:
+        sheet.rect(METAL1, x - 0.08, 0.1, x + 0.08, rows[-1] + 0.13)
+
+
+def nand2(sheet, gate_b, n_width, p_width):
+    """NAND2 with input B next to VSS; both input pads sit on the low track, the output leaves on the high one."""
+    gate_a = gate_b + 0.9
+    n_out = gate_a + 0.45
+    p_out = gate_b + 0.45
+    n_rows = strip(sheet, [gate_b - 0.255, n_out], [gate_b, gate_a], N_TOP - n_width, N_TOP)
+    p_rows = strip(sheet, [gate_b - 0.255, p_out, gate_a + 0.255], [gate_b, gate_a], P_BOTTOM, P_BOTTOM + p_width)
+    for x in (gate_b, gate_a):
+        sheet.rect(POLY, x - 0.065, N_TOP, x + 0.065, P_BOTTOM)
+        sheet.poly_contact(x, LOW)
+    rails_to(sheet, gate_b - 0.255, n_rows, up=False)
+    rails_to(sheet, gate_b - 0.255, p_rows, up=True)
+    rails_to(sheet, gate_a + 0.255, p_rows, up=True)
+    sheet.rect(METAL1, n_out - 0.08, n_rows[0] - 0.13, n_out + 0.08, HIGH + 0.08)
+    sheet.rect(METAL1, p_out - 0.08, HIGH - 0.08, p_out + 0.08, p_rows[-1] + 0.13)
+    sheet.rect(METAL1, p_out - 0.08, HIGH - 0.08, n_out + 0.08, HIGH + 0.08)
+    return gate_a, n_out
+
+
+def inverter2(sheet, gate, n_width, p_width, level, p_source_up=True):
+    """Two-finger inverter, sources outside and output in the middle; the input pad sits left of the first gate."""
+    second = gate + 0.51
+    middle = gate + 0.255
+    sources = [gate - 0.255, second + 0.255]
+    n_rows = strip(sheet, [sources[0], middle, sources[1]], [gate, second], N_TOP - n_width, N_TOP)
+    for x in sources:
+        rails_to(sheet, x, n_rows, up=False)
+    top = level + 0.15
+    p_rows = None
+    if p_width:
+        p_rows = strip(sheet, [sources[0], middle, sources[1]], [gate, second], P_BOTTOM, P_BOTTOM + p_width)
+        top = P_BOTTOM
+        if p_source_up:
+            for x in sources:
+                rails_to(sheet, x, p_rows, up=True)
+    for x in (gate, second):
+        sheet.rect(POLY, x - 0.065, N_TOP, x + 0.065, top)
+    sheet.rect(POLY, gate - 0.45, level - 0.15, gate + 0.065, level + 0.15)
+    sheet.rect(POLY, gate, level - 0.065, second, level + 0.065)
+    sheet.contact(gate - 0.30, level)
+    strap_top = p_rows[-1] + 0.13 if p_rows else level + 0.08
+    sheet.rect(METAL1, middle - 0.08, n_rows[0] - 0.13, middle + 0.08, strap_top)
+    return middle, sources, n_rows, p_rows
+
+
+def wire(sheet, x0, x1, level):
+    sheet.rect(METAL1, x0, level - 0.08, x1, level + 0.08)
+
+
+def drivers(x0):
+    """Sub-wordline drivers of word 0, left to right: read NAND2, read inverter, read foot,
+    write NAND2, write inverter, WA-gate NAND2 and WA. Returns the cell and its column x."""
+    sheet = Sheet("wp_drive")
+    columns = {}
+
+    # read select: NAND2(RROW, RCOL), inverter to RWL, foot driver RS/RP to RF
+    gate_b = x0 + 0.405
+    gate_a, out = nand2(sheet, gate_b, 0.6, 0.4)
+    columns["RCOL"] = gate_b
+    sheet.via1(gate_b, LOW)
+    sheet.via1(gate_a, LOW)
+    sheet.via2(gate_a, LOW)
+    sheet.rect(METAL2, gate_a - 0.1, LOW - 0.37, gate_a + 0.1, LOW + 0.37)
+    sheet.rect(METAL3, gate_a - 0.1, LOW - 0.37, gate_a + 0.1, LOW + 0.37)
+    sheet.via3(gate_a, RROW_Y)
+
+    gate = out + 0.15 + 0.3 + 0.405
+    wire(sheet, out, gate - 0.17, HIGH)
+    out, sources, _, _ = inverter2(sheet, gate, 0.3, 0.6, HIGH)
+
+    gate = sources[1] + 0.15 + 0.3 + 0.405
+    wire(sheet, out, gate - 0.17, LOW)
+    out, sources, n_rows, _ = inverter2(sheet, gate, 1.5, 0.3, LOW)
+    sheet.via1(out, RF_Y, wide_x=False)
+    sheet.rect(METAL2, out - 0.1, RF_Y - 0.36, out + 0.1, RF_Y + 0.36)
+    sheet.via2(out, RF_Y)
+    rf_start = out
+
+    # write select: NAND2(WROW, WCOL), inverter from VWL to WWL
+    gate_b = sources[1] + 0.15 + 0.3 + 0.405
+    gate_a, out = nand2(sheet, gate_b, 0.6, 0.4)
+    columns["WCOL"] = gate_b
+    sheet.via1(gate_b, LOW)
+    sheet.via1(gate_a, LOW)
+    sheet.via2(gate_a, LOW)
+    sheet.rect(METAL2, gate_a - 0.1, LOW - 0.37, gate_a + 0.1, LOW + 0.37)
+    sheet.rect(METAL3, gate_a - 0.1, LOW - 0.15, gate_a + 0.1, WROW_Y + 0.15)
+    sheet.via3(gate_a, WROW_Y)
+
+    gate = out + 0.15 + 0.3 + 0.405 + 0.2
+    wire(sheet, out, gate - 0.17, HIGH)
+    out, sources, n_rows, p_rows = inverter2(sheet, gate, 0.4, 1.0, HIGH, p_source_up=False)
+    vwl_y = p_rows[1]
+    for x in sources:
+        sheet.rect(METAL1, x - 0.08, p_rows[0] - 0.13, x + 0.08, p_rows[-1] + 0.13)
+        sheet.via1(x, vwl_y, wide_x=False)
+    sheet.rect(METAL2, sources[0] - 0.1, vwl_y - 0.1, sources[1] + 0.1, vwl_y + 0.1)
+    columns["VWL"] = sources[0]
+    sheet.via1(out, WWL_Y, wide_x=False)
+    sheet.rect(METAL2, out - 0.1, WWL_Y - 0.36, out + 0.1, WWL_Y + 0.36)
+    sheet.via2(out, WWL_Y)
+    wwl_start = out
+
+    # write assist: NAND2(WWL, SETP) to the WA gate, WA from VSSW to VSS
+    gate_b = sources[1] + 0.15 + 0.3 + 0.405 + 0.2
+    gate_a, out = nand2(sheet, gate_b, 0.6, 0.3)
+    columns["SETP"] = gate_b
+    sheet.via1(gate_b, LOW)
+    sheet.via1(gate_a, LOW)
+    sheet.via2(gate_a, LOW)
+    sheet.rect(METAL2, gate_a - 0.1, LOW - 0.37, gate_a + 0.1, LOW + 0.37)
+    sheet.rect(METAL3, gate_a - 0.1, WWL_Y - 0.1, gate_a + 0.1, LOW + 0.15)
+
+    gate = out + 0.15 + 0.3 + 0.405
+    wire(sheet, out, gate - 0.17, HIGH)
+    out, sources, n_rows, _ = inverter2(sheet, gate, 0.3, None, HIGH)
+    sheet.via1(out, VSSW_Y, wide_x=False)
+    sheet.rect(METAL2, out - 0.1, VSSW_Y - 0.36, out + 0.1, VSSW_Y + 0.36)
+    sheet.via2(out, VSSW_Y)
+    vssw_start = out
+
+    right = sources[1] + 0.15
+    starts = {"RF": rf_start, "WWL": wwl_start, "VSSW": vssw_start}
+    return sheet.cell, columns, starts, right
+
+
+def word(bit):
+    """Word 0 row: drivers, eight cells, wells and the word's Metal3 and Metal4 lines."""
+    drive, columns, starts, drive_right = drivers(0.6)
+    sheet = Sheet("wp_word")
+    sheet.cell.add(gdstk.Reference(drive))
+    cells_left = drive_right + 0.1
+    right = cells_left + BITS * CELL_PITCH + 0.15
+    for index in range(BITS):
+        sheet.cell.add(gdstk.Reference(bit, (cells_left + index * CELL_PITCH, 0)))
+
+    # wells and implant
+    sheet.rect(NWELL, 0, DRIVER_WELL, cells_left, WORD_HEIGHT)
+    sheet.rect(NWELL, cells_left, CELL_WELL, right, WORD_HEIGHT)
+    sheet.rect(PSD, 0.3, DRIVER_WELL, cells_left, PSD_TOP)
+    sheet.rect(PSD, cells_left, CELL_PSD, right - 0.1, PSD_TOP)
+
+    # word lines
+    sheet.rect(METAL3, starts["RF"] - 0.15, RF_Y - 0.15, right - 0.1, RF_Y + 0.15)
+    sheet.rect(METAL3, starts["WWL"] - 0.15, WWL_Y - 0.1, right - 0.1, WWL_Y + 0.1)
+    sheet.rect(METAL3, starts["VSSW"] - 0.15, VSSW_Y - 0.1, right - 0.1, VSSW_Y + 0.1)
+
+    # row lines cross the whole tile
+    sheet.rect(METAL4, 0, RROW_Y - 0.1, right, RROW_Y + 0.1)
+    sheet.rect(METAL4, 0, WROW_Y - 0.1, right, WROW_Y + 0.1)
+    return sheet.cell, columns, cells_left, right
+
+
+def wordpair():
+    bit = bitcell()
+    row, columns, cells_left, right = word(bit)
+    top = Sheet("wordpair")
+    height = 2 * WORD_HEIGHT
+    top.cell.add(gdstk.Reference(row))
+    top.cell.add(gdstk.Reference(row, (0, height), x_reflection=True))
+
+    # supply rails with substrate and well ties
+    for y, tie in ((0, "p"), (WORD_HEIGHT, "n"), (height, "p")):
+        top.rect(METAL1, 0, y - 0.2, right, y + 0.2)
+        inset = 0.3 if tie == "n" else 0.2
+        top.rect(ACTIV, inset, y - 0.15, right - inset, y + 0.15)
+        if tie == "p":
+            top.rect(PSD, inset - 0.03, y - 0.18, right - inset + 0.03, y + 0.18)
+        count = int((right - 2 * inset - 0.3) / 0.5) + 1
+        for index in range(count):
+            top.contact(inset + 0.15 + index * 0.5, y)
+
+    # bit columns: read bitline, VDD shield, write bitline, VSS shield
+    for index in range(BITS):
+        x = cells_left + index * CELL_PITCH
+        top.rect(METAL2, x + 0.195, 0, x + 0.395, height)
+        top.rect(METAL2, x + 2.095, 0, x + 2.295, height)
+        top.rect(METAL2, x + 1.18, -0.15, x + 1.38, height + 0.15)
+        top.square(VIA1, x + 1.28, WORD_HEIGHT, 0.19)
+        top.rect(METAL2, x + 2.625, -0.15, x + 2.825, height + 0.15)
+        top.square(VIA1, x + 2.725, 0, 0.19)
+        top.square(VIA1, x + 2.725, height, 0.19)
+        top.label(METAL2, f"RBL{index}", x + 0.295, WORD_HEIGHT)
+        top.label(METAL2, f"WBL{index}", x + 2.195, WORD_HEIGHT)
+
+    # column selects and the write wordline supply
+    for name, x in columns.items():
+        top.rect(METAL2, x - 0.1, 0, x + 0.1, height)
+        top.label(METAL2, name, x, WORD_HEIGHT)
+
+    for word_index, mirror in ((0, False), (1, True)):
+        for name, y in (("RROW", RROW_Y), ("WROW", WROW_Y)):
+            top.label(METAL4, f"{name}{word_index}", 0.3, height - y if mirror else y)
+    top.label(METAL1, "VDD", 0.3, WORD_HEIGHT)
+    top.label(METAL1, "VSS", 0.3, 0)
+    top.rect(BOUNDARY, 0, 0, right, height)
+    return top.cell, right, height
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds/wordpair.gds")
+    args = parser.parse_args()
+
+    top, width, height = wordpair()
+    library = gdstk.Library("wordpair", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    print(f"{out}: {width:.2f} x {height:.2f} um, {width * height:.1f} um2, {width * height / 16:.2f} um2 a bit")
+
+
+if __name__ == "__main__":
+    main()
