@@ -400,6 +400,12 @@ def wordpair():
             top.contact(inset + 0.15 + index * 0.5, y)
 
     # bit columns: read bitline, VDD shield, write bitline, VSS shield
+    # RBL0 gets a VSS shield on its left too, so that every read bitline sees the same load
+    # and SETP, two drivers away, couples nothing into it.
+    x = cells_left - 0.135
+    top.rect(METAL2, x - 0.1, -0.15, x + 0.1, height + 0.15)
+    top.square(VIA1, x, 0, 0.19)
+    top.square(VIA1, x, height, 0.19)
     for index in range(BITS):
         x = cells_left + index * CELL_PITCH
         top.rect(METAL2, x + 0.195, 0, x + 0.395, height)
