@@ -80,12 +80,13 @@ class Sheet:
         self.square(CONT, x, y, 0.16)
 
     def via1(self, x, y, wide_x=True):
-        """Via1 with its Metal1 and Metal2 landings; the wide side takes the 0.05 end cap."""
+        """Via1 with its Metal1 and Metal2 landings, long along x or along y."""
         self.square(VIA1, x, y, 0.19)
-        ex, ey = (0.145, 0.16) if wide_x else (0.105, 0.145)
-        self.rect(METAL1, x - ex, y - ey, x + ex, y + ey)
-        ex, ey = (0.145, 0.1) if wide_x else (0.1, 0.145)
-        self.rect(METAL2, x - ex, y - ey, x + ex, y + ey)
+        # 0.32 tall along x, so that a landing that is a gate's only Metal1 meets the 0.09 um2 minimum area
+        metal1 = (0.145, 0.16) if wide_x else (0.105, 0.145)
+        metal2 = (0.145, 0.1) if wide_x else (0.1, 0.145)
+        for layer, (half_x, half_y) in ((METAL1, metal1), (METAL2, metal2)):
+            self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
     def via2(self, x, y):
         self.square(VIA2, x, y, 0.19)
@@ -145,6 +146,8 @@ def bitcell():
         sheet.contact(2.195, y)
 
     # pull-downs: PD2 0.15/0.13 on VSSW, PD1 0.8/0.5 on VSS
+    # PD2, PU2 and PU1 are narrower than a contact needs, so their active steps out to 0.3 um
+    # 0.07 um clear of the gate, which keeps the drawn width at the channel.
     rect(ACTIV, 0.595, 2.54, 0.895, 2.84)
     rect(ACTIV, 0.895, 2.69, 1.165, 2.84)
     rect(ACTIV, 1.165, 2.54, 1.465, 2.84)
