@@ -1,6 +1,6 @@
 * ashen-duet word pair: two words of one word column with their drivers and assists
 
-.subckt wordpair RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 RROW0 RROW1 WROW0 WROW1 RCOL WCOL SETP VDD VSS
+.subckt wordpair RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 RROW0 RROW1 WROW0 WROW1 RCOL WCOL SETP VWL VDD VSS
 
 * word 0 cells
 Xbit0_0 WBL0 wwl0 RBL0 rf0 vssw0 VDD VSS bitcell
@@ -29,7 +29,7 @@ XWNP0a wsel0 WROW0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XWNP0b wsel0 WCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XWNN0a wsel0 WROW0 wstack0 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
 XWNN0b wstack0 WCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
-XWIP0 wwl0 wsel0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u  $ eight 1.0/0.5 pass gates, WWL up 0.20 ns after WCOL, 0.13 ns 10-90 at ss
+XWIP0 wwl0 wsel0 VWL VDD sg13_lv_pmos w=2.0u l=0.13u  $ eight 1.0/0.5 pass gates, WWL up 0.20 ns after WCOL, 0.13 ns 10-90 at ss
 XWIN0 wwl0 wsel0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u  $ WWL falls first at the clock edge
 
 * word 0 write assist
@@ -66,7 +66,7 @@ XWNP1a wsel1 WROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XWNP1b wsel1 WCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XWNN1a wsel1 WROW1 wstack1 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
 XWNN1b wstack1 WCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
-XWIP1 wwl1 wsel1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u  $ as XWIP0
+XWIP1 wwl1 wsel1 VWL VDD sg13_lv_pmos w=2.0u l=0.13u  $ as XWIP0
 XWIN1 wwl1 wsel1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u  $ as XWIN0
 
 * word 1 write assist
@@ -103,5 +103,6 @@ Crwl1 rwl1 VSS 4.8f  $ as Crwl0
 Cwwl1 wwl1 VSS 4.8f  $ as Crwl0
 Crf1 rf1 VSS 4.8f  $ as Crwl0
 Cvssw1 vssw1 VSS 4.8f  $ as Crwl0
+
 
 .ends wordpair

@@ -50,7 +50,8 @@ def macro_netlist():
         wbl = " ".join(f"WBL{column}_{b}" for b in range(BITS))
         for tile in range(TILES):
             rows = f"RROW{2 * tile} RROW{2 * tile + 1} WROW{2 * tile} WROW{2 * tile + 1}"
-            lines.append(f"Xwp{column}_{tile} {rbl} {wbl} {rows} RCOL{column} WCOL{column} SETP VDD VSS wordpair")
+            # VWL, the write wordline supply, is VDD in the macro and a swept level in the wm bench
+            lines.append(f"Xwp{column}_{tile} {rbl} {wbl} {rows} RCOL{column} WCOL{column} SETP VDD VDD VSS wordpair")
         for b in range(BITS):
             lines.append(f"Xsense{column}_{b} RBL{column}_{b} PREB SO{column}_{b} VDD VSS rbl_sense")
         for b in range(BITS):
