@@ -104,5 +104,17 @@ Cwwl1 wwl1 VSS 4.8f  $ as Crwl0
 Crf1 rf1 VSS 4.8f  $ as Crwl0
 Cvssw1 vssw1 VSS 4.8f  $ as Crwl0
 
+* WBL to RBL coupling of each bit
+* A supply track runs between every RBL and its neighbours, so a WBL couples to its RBL only by
+* fringe over and under that track. It is taken as a tenth of the 0.1 fF/um of an unshielded
+* minimum-spaced pair (3.6 to 4.5 fF over 45 um), which puts 0.45 fF on a whole RBL.
+Cx0 WBL0 RBL0 0.056f  $ 5.6 um at 0.01 fF/um
+Cx1 WBL1 RBL1 0.056f  $ as Cx0
+Cx2 WBL2 RBL2 0.056f  $ as Cx0
+Cx3 WBL3 RBL3 0.056f  $ as Cx0
+Cx4 WBL4 RBL4 0.056f  $ as Cx0
+Cx5 WBL5 RBL5 0.056f  $ as Cx0
+Cx6 WBL6 RBL6 0.056f  $ as Cx0
+Cx7 WBL7 RBL7 0.056f  $ as Cx0
 
 .ends wordpair
