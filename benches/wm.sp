@@ -1,81 +1,133 @@
 ashen-duet write-1 margin of one word
 
+.param period_ns=20
+
 vdd vdd 0 {vdd}
 
-x1 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ rrow0 rrow1 wrow0 wrow1 rcol wcol setp vdd 0 wordpair
+* write wordline supply, VDD less the trial margin
+vwl vwl 0 {vdd}
 
-* bitlines parked high
-vbl bl 0 {vdd}
-rrbl0 bl rbl0 500
-rrbl1 bl rbl1 500
-rrbl2 bl rbl2 500
-rrbl3 bl rbl3 500
-rrbl4 bl rbl4 500
-rrbl5 bl rbl5 500
-rrbl6 bl rbl6 500
-rrbl7 bl rbl7 500
-rwbl0 bl wbl0 500
-rwbl1 bl wbl1 500
-rwbl2 bl wbl2 500
-rwbl3 bl wbl3 500
-rwbl4 bl wbl4 500
-rwbl5 bl wbl5 500
-rwbl6 bl wbl6 500
-rwbl7 bl wbl7 500
+* clock, one rising edge at 1 ns
+vclk clk_src 0 pulse(0 {vdd} 1n 0.15n 0.15n {0.5*period_ns*1n-0.15n} {period_ns*1n})
+rclk clk_src clk 500
 
-* row and column selects
-* WROW0 stays low, because the wordline of word 0 is imposed at the trial level below.
-vrrow0 rrow0_in 0 0
-vrrow1 rrow1_in 0 0
-vwrow0 wrow0_in 0 0
-vwrow1 wrow1_in 0 0
-vrcol rcol_in 0 0
-vwcol wcol_in 0 pwl(0 0 0.2n 0 0.35n {vdd})
-vsetp setp_in 0 pwl(0 0 0.1n 0 0.25n {vdd} 2.0n {vdd} 2.15n 0)
-rrrow0 rrow0_in rrow0 500
-rrrow1 rrow1_in rrow1 500
-rwrow0 wrow0_in wrow0 500
-rwrow1 wrow1_in wrow1 500
-rrcol rcol_in rcol 500
-rwcol wcol_in wcol 500
-rsetp setp_in setp 500
+* control writing 0xFF to word 0, read port idle
+* The real ctrl sets WCOL0, SETP and WDCOL0, so phase A and the wordline pulse are as long as at
+* this corner and sample. The rest of the macro on those nets stands in as wire and gate capacitance.
+xctrl clk 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd
++ raq0 raq1 raq2 raq3 raq4 waq0 waq1 waq2 waq3 waq4 wdq0 wdq1 wdq2 wdq3 wdq4 wdq5 wdq6 wdq7
++ req weq rcol0 rcol1 wcol0 wcol1 wdcol0 wdcol1 setp preb strobe vdd 0 ctrl
 
-* trial wordline
-* It sits at VDD less the trial margin for 1.5 ns (50% to 50%), the shortest phase A at ss,
-* and falls as SETP falls, so WA closes while the wordline drops.
-vfull full 0 pwl(0 0 0.5n 0 0.65n {vdd} 2.0n {vdd} 2.15n 0)
-vunit unit 0 pwl(0 0 0.5n 0 0.65n 1 2.0n 1 2.15n 0)
-ewwl x1.wwl0 drop full 0 1
-edrop drop 0 0 unit 0
+* word pair under test, row 0 decoded
+* WROW0 is held high: the replica delay in ctrl enables WCOL0 only after the row decoder settles.
+vrbl rbl 0 {vdd}
+x1 rbl rbl rbl rbl rbl rbl rbl rbl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
++ 0 0 vdd 0 rcol0 wcol0 setp vwl vdd 0 wordpair
 
-* WA gate held low, for the DC sweep only
-vwaoff waoff 0 0
-rwaoff waoff x1.wag0 1e12
+* write bitline drivers of word column 0
+xwbl0 wdq0 setp wdcol0 wbl0 vdd 0 wbl_driver
+xwbl1 wdq1 setp wdcol0 wbl1 vdd 0 wbl_driver
+xwbl2 wdq2 setp wdcol0 wbl2 vdd 0 wbl_driver
+xwbl3 wdq3 setp wdcol0 wbl3 vdd 0 wbl_driver
+xwbl4 wdq4 setp wdcol0 wbl4 vdd 0 wbl_driver
+xwbl5 wdq5 setp wdcol0 wbl5 vdd 0 wbl_driver
+xwbl6 wdq6 setp wdcol0 wbl6 vdd 0 wbl_driver
+xwbl7 wdq7 setp wdcol0 wbl7 vdd 0 wbl_driver
 
-* one 0 among seven 1s
+* WBL wire of the other seven word pairs
+cwbl0 wbl0 0 7.7f
+cwbl1 wbl1 0 7.7f
+cwbl2 wbl2 0 7.7f
+cwbl3 wbl3 0 7.7f
+cwbl4 wbl4 0 7.7f
+cwbl5 wbl5 0 7.7f
+cwbl6 wbl6 0 7.7f
+cwbl7 wbl7 0 7.7f
+
+* global wires, as in the macro
+cwsetp setp 0 40f
+cwpreb preb 0 20f
+cwstrobe strobe 0 12f
+cwrcol0 rcol0 0 20f
+cwrcol1 rcol1 0 20f
+cwwcol0 wcol0 0 20f
+cwwcol1 wcol1 0 20f
+cwwdcol0 wdcol0 0 20f
+cwwdcol1 wdcol1 0 20f
+cwreq req 0 8f
+cwweq weq 0 8f
+cwraq0 raq0 0 8f
+cwraq1 raq1 0 8f
+cwraq2 raq2 0 8f
+cwraq3 raq3 0 8f
+cwraq4 raq4 0 8f
+cwwaq0 waq0 0 8f
+cwwaq1 waq1 0 8f
+cwwaq2 waq2 0 8f
+cwwaq3 waq3 0 8f
+cwwaq4 waq4 0 8f
+cwwdq0 wdq0 0 16f
+cwwdq1 wdq1 0 16f
+cwwdq2 wdq2 0 16f
+cwwdq3 wdq3 0 16f
+cwwdq4 wdq4 0 16f
+cwwdq5 wdq5 0 16f
+cwwdq6 wdq6 0 16f
+cwwdq7 wdq7 0 16f
+
+* gates of the rest of the macro on the nets that switch
+xgsetpn 0 setp 0 0 sg13_lv_nmos w=19.2u l=0.13u  $ 30 WA-gate inputs (XANN0b, 0.6 um) and 8 WBL drivers of column 1 (XNN1, 0.15 um)
+xgsetpp vdd setp vdd vdd sg13_lv_pmos w=13.8u l=0.13u  $ 30 x XANP0b (0.3 um) and 8 x XNP1 (0.6 um)
+xgwcoln 0 wcol0 0 0 sg13_lv_nmos w=8.4u l=0.13u  $ 14 word write NAND2 inputs (XWNN0b, 0.6 um)
+xgwcolp vdd wcol0 vdd vdd sg13_lv_pmos w=5.6u l=0.13u  $ 14 x XWNP0b (0.4 um)
+xgprep vdd preb vdd vdd sg13_lv_pmos w=8.0u l=0.13u  $ 16 bitline precharge devices (XPRE, 0.5 um)
+
+* one 0 among seven 1s, word 1 at 0x00
 .ic v(x1.xbit0_0.q)=0 v(x1.xbit0_0.qb)={vdd} v(x1.xbit0_1.q)={vdd} v(x1.xbit0_1.qb)=0
 + v(x1.xbit0_2.q)={vdd} v(x1.xbit0_2.qb)=0 v(x1.xbit0_3.q)={vdd} v(x1.xbit0_3.qb)=0
 + v(x1.xbit0_4.q)={vdd} v(x1.xbit0_4.qb)=0 v(x1.xbit0_5.q)={vdd} v(x1.xbit0_5.qb)=0
 + v(x1.xbit0_6.q)={vdd} v(x1.xbit0_6.qb)=0 v(x1.xbit0_7.q)={vdd} v(x1.xbit0_7.qb)=0
-.nodeset v(x1.xbit0_0.q)=0 v(x1.xbit0_0.qb)={vdd} v(x1.xbit0_1.q)={vdd} v(x1.xbit0_1.qb)=0
-+ v(x1.xbit0_2.q)={vdd} v(x1.xbit0_2.qb)=0 v(x1.xbit0_3.q)={vdd} v(x1.xbit0_3.qb)=0
-+ v(x1.xbit0_4.q)={vdd} v(x1.xbit0_4.qb)=0 v(x1.xbit0_5.q)={vdd} v(x1.xbit0_5.qb)=0
-+ v(x1.xbit0_6.q)={vdd} v(x1.xbit0_6.qb)=0 v(x1.xbit0_7.q)={vdd} v(x1.xbit0_7.qb)=0
+.ic v(x1.xbit1_0.q)=0 v(x1.xbit1_0.qb)={vdd} v(x1.xbit1_1.q)=0 v(x1.xbit1_1.qb)={vdd}
++ v(x1.xbit1_2.q)=0 v(x1.xbit1_2.qb)={vdd} v(x1.xbit1_3.q)=0 v(x1.xbit1_3.qb)={vdd}
++ v(x1.xbit1_4.q)=0 v(x1.xbit1_4.qb)={vdd} v(x1.xbit1_5.q)=0 v(x1.xbit1_5.qb)={vdd}
++ v(x1.xbit1_6.q)=0 v(x1.xbit1_6.qb)={vdd} v(x1.xbit1_7.q)=0 v(x1.xbit1_7.qb)={vdd}
+.nodeset v(x1.xbit0_0.q)=0 v(x1.xbit0_0.qb)={vdd}
+
+* forcing for the DC sweep only, open in the transients
+rwaoff x1.wag0 0 1e12
+rwcolon wcol0 vdd 1e12
 
 .control
 save x1.xbit0_0.q x1.xbit0_0.qb x1.xbit0_1.q x1.xbit0_1.qb x1.xbit0_2.q x1.xbit0_2.qb x1.xbit0_3.q x1.xbit0_3.qb
-+ x1.xbit0_4.q x1.xbit0_4.qb x1.xbit0_5.q x1.xbit0_5.qb x1.xbit0_6.q x1.xbit0_6.qb x1.xbit0_7.q x1.xbit0_7.qb vdd x1.wwl0
++ x1.xbit0_4.q x1.xbit0_4.qb x1.xbit0_5.q x1.xbit0_5.qb x1.xbit0_6.q x1.xbit0_6.qb x1.xbit0_7.q x1.xbit0_7.qb
++ vdd x1.wwl0 setp
 
-* bisection on the drop, 900 mV in 8 halvings after a first trial at full level
+let top = @vdd[dc]
+
+* bisection on the drop, 512 mV in 8 halvings
 set pass_mv = 0
-set fail_mv = 900
-set trial_mv = 0
-repeat 9
-  let gain = $trial_mv / 1000
-  alter edrop gain = $&gain
-  tran 5p 3.2n
+set fail_mv = 512
+set trial_mv = 256
+set first = 1
+repeat 8
+  let level = top - $trial_mv / 1000
+  alter vwl dc = $&level
+
+  * The clock falls at 11 ns and ends WWL. uic skips an operating point of the flops in ctrl,
+  * which settle from zero long before the first edge.
+  tran 20p 12.5n 0 100p uic
   let last = length(time) - 1
+
+  * phase A from WWL up to SETP down, in the first trial
+  if $first eq 1
+    let wwl_half = level / 2
+    let supply_half = top / 2
+    meas tran wwl_up when v(x1.wwl0)=$&wwl_half rise=1
+    meas tran setp_down when v(setp)=$&supply_half fall=1
+    let phase_a = (setp_down - wwl_up) * 1e9
+    echo "phase_a_ns = $&phase_a"
+    set first = 0
+  end
   let written = 1
   if v(x1.xbit0_0.q)[last] lt v(x1.xbit0_0.qb)[last]
     let written = 0
@@ -113,16 +165,16 @@ end
 let margin = $pass_mv
 echo "write_margin_mv = $&margin"
 
-* DC sweep with WA held off
+* DC sweep with WA held off and WWL on
 * Bit 0 reads as written at the lowest level where q passes qb. If it never does, we print 0.
-alter edrop gain = 0
 alter rwaoff resistance = 1e-3
-dc vfull 0 1.4 2m
+alter rwcolon resistance = 1e-3
+dc vwl 0 $&top 10m
 let flipped = v(x1.xbit0_0.q) gt v(x1.xbit0_0.qb)
 let lowest = vecmin(v(x1.wwl0) + (1 - flipped) * 10)
 let dc_margin = 0
 if lowest lt 5
-  let dc_margin = (v(vdd)[0] - lowest) * 1000
+  let dc_margin = (top - lowest) * 1000
 end
 echo "dc_margin_mv = $&dc_margin"
 .endc
