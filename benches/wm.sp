@@ -83,23 +83,23 @@ xgwcolp vdd wcol0 vdd vdd sg13_lv_pmos w=5.6u l=0.13u  $ 14 x XWNP0b (0.4 um)
 xgprep vdd preb vdd vdd sg13_lv_pmos w=8.0u l=0.13u  $ 16 bitline precharge devices (XPRE, 0.5 um)
 
 * one 0 among seven 1s, word 1 at 0x00
-.ic v(x1.xbit0_0.q)=0 v(x1.xbit0_0.qb)={vdd} v(x1.xbit0_1.q)={vdd} v(x1.xbit0_1.qb)=0
-+ v(x1.xbit0_2.q)={vdd} v(x1.xbit0_2.qb)=0 v(x1.xbit0_3.q)={vdd} v(x1.xbit0_3.qb)=0
-+ v(x1.xbit0_4.q)={vdd} v(x1.xbit0_4.qb)=0 v(x1.xbit0_5.q)={vdd} v(x1.xbit0_5.qb)=0
-+ v(x1.xbit0_6.q)={vdd} v(x1.xbit0_6.qb)=0 v(x1.xbit0_7.q)={vdd} v(x1.xbit0_7.qb)=0
-.ic v(x1.xbit1_0.q)=0 v(x1.xbit1_0.qb)={vdd} v(x1.xbit1_1.q)=0 v(x1.xbit1_1.qb)={vdd}
-+ v(x1.xbit1_2.q)=0 v(x1.xbit1_2.qb)={vdd} v(x1.xbit1_3.q)=0 v(x1.xbit1_3.qb)={vdd}
-+ v(x1.xbit1_4.q)=0 v(x1.xbit1_4.qb)={vdd} v(x1.xbit1_5.q)=0 v(x1.xbit1_5.qb)={vdd}
-+ v(x1.xbit1_6.q)=0 v(x1.xbit1_6.qb)={vdd} v(x1.xbit1_7.q)=0 v(x1.xbit1_7.qb)={vdd}
-.nodeset v(x1.xbit0_0.q)=0 v(x1.xbit0_0.qb)={vdd}
+.ic v(x1.xbit0_0_q)=0 v(x1.xbit0_0_qb)={vdd} v(x1.xbit0_1_q)={vdd} v(x1.xbit0_1_qb)=0
++ v(x1.xbit0_2_q)={vdd} v(x1.xbit0_2_qb)=0 v(x1.xbit0_3_q)={vdd} v(x1.xbit0_3_qb)=0
++ v(x1.xbit0_4_q)={vdd} v(x1.xbit0_4_qb)=0 v(x1.xbit0_5_q)={vdd} v(x1.xbit0_5_qb)=0
++ v(x1.xbit0_6_q)={vdd} v(x1.xbit0_6_qb)=0 v(x1.xbit0_7_q)={vdd} v(x1.xbit0_7_qb)=0
+.ic v(x1.xbit1_0_q)=0 v(x1.xbit1_0_qb)={vdd} v(x1.xbit1_1_q)=0 v(x1.xbit1_1_qb)={vdd}
++ v(x1.xbit1_2_q)=0 v(x1.xbit1_2_qb)={vdd} v(x1.xbit1_3_q)=0 v(x1.xbit1_3_qb)={vdd}
++ v(x1.xbit1_4_q)=0 v(x1.xbit1_4_qb)={vdd} v(x1.xbit1_5_q)=0 v(x1.xbit1_5_qb)={vdd}
++ v(x1.xbit1_6_q)=0 v(x1.xbit1_6_qb)={vdd} v(x1.xbit1_7_q)=0 v(x1.xbit1_7_qb)={vdd}
+.nodeset v(x1.xbit0_0_q)=0 v(x1.xbit0_0_qb)={vdd}
 
 * forcing for the DC sweep only, open in the transients
 rwaoff x1.wag0 0 1e12
 rwcolon wcol0 vdd 1e12
 
 .control
-save x1.xbit0_0.q x1.xbit0_0.qb x1.xbit0_1.q x1.xbit0_1.qb x1.xbit0_2.q x1.xbit0_2.qb x1.xbit0_3.q x1.xbit0_3.qb
-+ x1.xbit0_4.q x1.xbit0_4.qb x1.xbit0_5.q x1.xbit0_5.qb x1.xbit0_6.q x1.xbit0_6.qb x1.xbit0_7.q x1.xbit0_7.qb
+save x1.xbit0_0_q x1.xbit0_0_qb x1.xbit0_1_q x1.xbit0_1_qb x1.xbit0_2_q x1.xbit0_2_qb x1.xbit0_3_q x1.xbit0_3_qb
++ x1.xbit0_4_q x1.xbit0_4_qb x1.xbit0_5_q x1.xbit0_5_qb x1.xbit0_6_q x1.xbit0_6_qb x1.xbit0_7_q x1.xbit0_7_qb
 + vdd x1.wwl0 setp
 
 let top = @vdd[dc]
@@ -129,28 +129,28 @@ repeat 8
     set first = 0
   end
   let written = 1
-  if v(x1.xbit0_0.q)[last] lt v(x1.xbit0_0.qb)[last]
+  if v(x1.xbit0_0_q)[last] lt v(x1.xbit0_0_qb)[last]
     let written = 0
   end
-  if v(x1.xbit0_1.q)[last] lt v(x1.xbit0_1.qb)[last]
+  if v(x1.xbit0_1_q)[last] lt v(x1.xbit0_1_qb)[last]
     let written = 0
   end
-  if v(x1.xbit0_2.q)[last] lt v(x1.xbit0_2.qb)[last]
+  if v(x1.xbit0_2_q)[last] lt v(x1.xbit0_2_qb)[last]
     let written = 0
   end
-  if v(x1.xbit0_3.q)[last] lt v(x1.xbit0_3.qb)[last]
+  if v(x1.xbit0_3_q)[last] lt v(x1.xbit0_3_qb)[last]
     let written = 0
   end
-  if v(x1.xbit0_4.q)[last] lt v(x1.xbit0_4.qb)[last]
+  if v(x1.xbit0_4_q)[last] lt v(x1.xbit0_4_qb)[last]
     let written = 0
   end
-  if v(x1.xbit0_5.q)[last] lt v(x1.xbit0_5.qb)[last]
+  if v(x1.xbit0_5_q)[last] lt v(x1.xbit0_5_qb)[last]
     let written = 0
   end
-  if v(x1.xbit0_6.q)[last] lt v(x1.xbit0_6.qb)[last]
+  if v(x1.xbit0_6_q)[last] lt v(x1.xbit0_6_qb)[last]
     let written = 0
   end
-  if v(x1.xbit0_7.q)[last] lt v(x1.xbit0_7.qb)[last]
+  if v(x1.xbit0_7_q)[last] lt v(x1.xbit0_7_qb)[last]
     let written = 0
   end
   if written eq 1
@@ -170,7 +170,7 @@ echo "write_margin_mv = $&margin"
 alter rwaoff resistance = 1e-3
 alter rwcolon resistance = 1e-3
 dc vwl 0 $&top 10m
-let flipped = v(x1.xbit0_0.q) gt v(x1.xbit0_0.qb)
+let flipped = v(x1.xbit0_0_q) gt v(x1.xbit0_0_qb)
 let lowest = vecmin(v(x1.wwl0) + (1 - flipped) * 10)
 let dc_margin = 0
 if lowest lt 5

@@ -102,7 +102,7 @@ XRWN5 rwlr rw3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u       $ as XRWP5
 XRDR rblr VDD rfr VSS sg13_lv_nmos w=0.3u l=0.13u         $ as RD, gate at VDD as for a stored 0
 XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ 0.3 um against the 0.375 um share of RS a bit in a 0x00 word, so the replica reads slower than the array
 XCLR rblr VDD VDD VSS sg13_lv_nmos w=4.5u l=0.13u         $ 15 idle RDs storing 0 (15 x 0.3 um) with RF at VDD, the worst clamp
-Crblr rblr VSS 8.8f                                       $ RBL wire of eight word pairs (8 x 1.1 fF), the drains come with XCLR and the sense
+Crblr rblr VSS 26.3f                                      $ RBL wire of eight extracted word pairs (8 x 3.29 fF), the drains come with XCLR and the sense
 XSR rblr PREB sor VDD VSS rbl_sense
 
 * strobe buffer

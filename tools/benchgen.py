@@ -18,6 +18,10 @@ CAPTURE = 1.5
 CELL = "xmem.xwp{column}_{tile}.xbit{row}_{bit}"
 WWL = "xmem.xwp{column}_{tile}.wwl{row}"
 
+# The extracted word pair is flat, so a cell's q is xbit0_0_q there and xbit0_0.q in the schematic.
+CELL_SEPARATOR = {"extracted": "_", "schematic": "."}
+view = "extracted"
+
 
 @dataclass
 class Cycle:
@@ -35,7 +39,7 @@ def place(word):
 
 def cell_node(word, bit, node):
     tile, row, column = place(word)
-    return CELL.format(column=column, tile=tile, row=row, bit=bit) + "." + node
+    return CELL.format(column=column, tile=tile, row=row, bit=bit) + CELL_SEPARATOR[view] + node
 
 
 def wwl_node(word):
@@ -514,12 +518,16 @@ DECKS = {
 
 
 def main():
+    global view
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*", default=sorted(DECKS))
     parser.add_argument("--out", default="benches")
     parser.add_argument("--slice", type=int, metavar="CYCLES",
                         help="write only the first CYCLES of the pattern, for run-time estimates")
+    parser.add_argument("--view", choices=sorted(CELL_SEPARATOR), default=view,
+                        help="word pair netlist that the decks probe")
     args = parser.parse_args()
+    view = args.view
     if args.slice:
         Path(args.out, "pattern.sp").write_text(pattern_deck(args.slice))
         return
