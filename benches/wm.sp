@@ -91,11 +91,6 @@ xgprep vdd preb vdd vdd sg13_lv_pmos w=8.0u l=0.13u  $ 16 bitline precharge devi
 + v(x1.xbit1_2.q)=0 v(x1.xbit1_2.qb)={vdd} v(x1.xbit1_3.q)=0 v(x1.xbit1_3.qb)={vdd}
 + v(x1.xbit1_4.q)=0 v(x1.xbit1_4.qb)={vdd} v(x1.xbit1_5.q)=0 v(x1.xbit1_5.qb)={vdd}
 + v(x1.xbit1_6.q)=0 v(x1.xbit1_6.qb)={vdd} v(x1.xbit1_7.q)=0 v(x1.xbit1_7.qb)={vdd}
-.nodeset v(x1.xbit0_0.q)=0 v(x1.xbit0_0.qb)={vdd}
-
-* forcing for the DC sweep only, open in the transients
-rwaoff x1.wag0 0 1e12
-rwcolon wcol0 vdd 1e12
 
 .control
 save x1.xbit0_0.q x1.xbit0_0.qb x1.xbit0_1.q x1.xbit0_1.qb x1.xbit0_2.q x1.xbit0_2.qb x1.xbit0_3.q x1.xbit0_3.qb
@@ -164,19 +159,6 @@ repeat 8
 end
 let margin = $pass_mv
 echo "write_margin_mv = $&margin"
-
-* DC sweep with WA held off and WWL on
-* Bit 0 reads as written at the lowest level where q passes qb. If it never does, we print 0.
-alter rwaoff resistance = 1e-3
-alter rwcolon resistance = 1e-3
-dc vwl 0 $&top 10m
-let flipped = v(x1.xbit0_0.q) gt v(x1.xbit0_0.qb)
-let lowest = vecmin(v(x1.wwl0) + (1 - flipped) * 10)
-let dc_margin = 0
-if lowest lt 5
-  let dc_margin = (top - lowest) * 1000
-end
-echo "dc_margin_mv = $&dc_margin"
 .endc
 
 .end

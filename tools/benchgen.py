@@ -11,6 +11,11 @@ BITS = 8
 EDGE = "0.15n"
 SOURCE_OHMS = 500
 DOUT_LOAD = "20f"
+STEP = "100p"
+MAX_STEP = "200p"
+# the leakage deck leaves out rshunt, whose current to ground would add to the leakage
+OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10"
+LEAK_OPTIONS = "vntol=1e-4 abstol=1e-10"
 # a read in cycle n is captured at the rising edge that ends cycle n + 1, 1.5 periods after cycle n starts
 CAPTURE = 1.5
 
@@ -147,7 +152,22 @@ def input_sources(cycles):
     return lines
 
 
-def header(title, cycles):
+LOAD_CELL = [
+    "* next-stage input: the D and CLK input stages of the kit's sg13g2_dfrbpq_1",
+    ".subckt flop_input D CLK VDD VSS",
+    "XP1 db D VDD VDD sg13_lv_pmos w=0.42u l=0.13u  $ as XP1 of sg13g2_dfrbpq_1, D into the NAND2 with RESET_B",
+    "XN0 db D n1 VSS sg13_lv_nmos w=0.42u l=0.13u  $ as XN0",
+    "XN1 n1 VDD VSS VSS sg13_lv_nmos w=0.42u l=0.13u  $ as XN1, RESET_B held high",
+    "XP0 db VDD VDD VDD sg13_lv_pmos w=0.42u l=0.13u  $ as XP0, off, its drain loads db",
+    "XP2 clkneg CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u  $ as XP2, first clock inverter",
+    "XN2 clkneg CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u  $ as XN2",
+    "XP3 clkpos clkneg VDD VDD sg13_lv_pmos w=1.12u l=0.13u  $ as XP3, second clock inverter, the load of clkneg",
+    "XN3 clkpos clkneg VSS VSS sg13_lv_nmos w=0.74u l=0.13u  $ as XN3",
+    ".ends flop_input",
+]
+
+
+def header(title, cycles, options=OPTIONS):
     ports = ("clk re " + " ".join(f"ra{i}" for i in range(5)) + " we "
              + " ".join(f"wa{i}" for i in range(5)) + " "
              + " ".join(f"wd{i}" for i in range(BITS)) + " "
@@ -158,6 +178,7 @@ def header(title, cycles):
         "",
         ".include macro/ashen_duet.spice",
         ".param period_ns=20",
+        f".options {options}",
         "",
         "* supplies: the macro alone on vdd, the output loads on vload",
         "Vdd vdd 0 {vdd}",
@@ -172,11 +193,18 @@ def header(title, cycles):
         "* inputs",
     ]
     lines += input_sources(cycles)
-    lines += ["", "* macro", f"xmem {ports} ashen_duet", "", "* output loads: a kit flip-flop and 20 fF"]
+    lines += ["", "* macro", f"xmem {ports} ashen_duet", ""]
+    lines += LOAD_CELL
+    lines += ["", "* output loads: a flip-flop input and 20 fF"]
     for i in range(BITS):
-        lines.append(f"xload{i} dload{i} clk dout{i} vload vload 0 sg13g2_dfrbpq_1")
+        lines.append(f"xload{i} dout{i} clk vload 0 flop_input")
         lines.append(f"Cload{i} dout{i} 0 {DOUT_LOAD}")
     return lines
+
+
+def transient(stop):
+    """Every check interpolates its crossings, so the step may grow to MAX_STEP."""
+    return f".tran {STEP} {stop} 0 {MAX_STEP} uic"
 
 
 def presets(memory):
@@ -193,6 +221,12 @@ def presets(memory):
 def stop_time(cycles, extra=0):
     """End of the last cycle, or extra periods later."""
     return f"{{{len(cycles) + extra}*period_ns*1n}}"
+
+
+def window_marks(checks):
+    """A breakpoint at the end of each read window, so the window holds a time point at any step."""
+    times = " ".join(f"{{{n + CAPTURE}*period_ns*1n-0.1n}} 0" for n, _, _ in checks)
+    return ["* time points in the read windows", f"Vmark mark 0 pwl(0 0 {times})"]
 
 
 def read_checks(checks):
@@ -229,11 +263,12 @@ def pattern_deck(limit=None):
         read = "-" if cycle.read is None else f"{cycle.read:2d}"
         write = "-" if cycle.write is None else f"{cycle.write:2d}=0x{cycle.data:02X}"
         lines.append(f"* {n:3d} read {read:>3} write {write:>8}  {cycle.note}")
+    lines += [""] + window_marks(checks)
     lines += [
         "",
         ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
         # the last cycle may hold a read, so the run lasts until the edge that captures it
-        f".tran 100p {stop_time(cycles, CAPTURE - 1)} uic",
+        transient(stop_time(cycles, CAPTURE - 1)),
         "",
         ".control",
         "run",
@@ -245,21 +280,54 @@ def pattern_deck(limit=None):
 
 def larger(a, b):
     """ngspice has no two-argument max."""
-    return f"(({a}) + ({b}) + abs(({a}) - ({b})))/2"
+    return f"((({a}) + ({b}) + abs(({a}) - ({b})))/2)"
 
 
 def smaller(a, b):
-    return f"(({a}) + ({b}) - abs(({a}) - ({b})))/2"
+    return f"((({a}) + ({b}) - abs(({a}) - ({b})))/2)"
 
 
 def window(start, stop):
     return f"((time ge {start}) * (time le {stop}))"
 
 
-def first_rise(vector, level, start, stop):
-    """Time of the first sample above level inside the window, or 1 s when there is none."""
+def sample_at(vector, instant):
+    """Value of vector at a time that is one of its samples."""
+    return f"vecmax({vector} * (time eq {instant}) - 1e3 * (time ne {instant}))"
+
+
+def between(name, vector, level, early, late):
+    """Lines that set name to the time vector passes level between the samples at early and late."""
+    return [
+        f"let v_early = {sample_at(vector, early)}",
+        f"let v_late = {sample_at(vector, late)}",
+        f"let part = ({level} - v_early) / {larger('v_late - v_early', '1e-12')}",
+        f"let {name} = {early} + ({late} - {early}) * {smaller(larger('part', '0'), '1')}",
+    ]
+
+
+def first_rise(name, vector, level, start, stop):
+    """Lines that set name to the time vector first rises through level inside the window,
+    interpolated between the samples either side, or 1 s when it never does."""
     inside = f"({vector} gt {level}) * {window(start, stop)}"
-    return f"vecmin(time * {inside} + (1 - {inside}))"
+    return [
+        f"let above = vecmin(time * {inside} + (1 - {inside}))",
+        "let below = vecmax(time * (time lt above))",
+        *between("crossed", vector, level, "below", "above"),
+        f"let {name} = (above lt 1) * crossed + (above ge 1)",
+    ]
+
+
+def last_rise(name, vector, level, start, stop):
+    """Lines that set name to the time vector last rises through level inside the window,
+    interpolated, or to the start when it is above level all through."""
+    outside = f"({vector} lt {level}) * {window(start, stop)}"
+    return [
+        f"let below = vecmax(time * {outside})",
+        "let above = vecmin(time * (time gt below) + (time le below))",
+        *between("crossed", vector, level, "below", "above"),
+        f"let {name} = (below gt 0) * crossed + (below eq 0) * {start}",
+    ]
 
 
 def common_vectors():
@@ -272,7 +340,7 @@ def common_vectors():
 
 def clock_edge(n, name="tclk"):
     """Rising clock edge of cycle n, at the macro pin."""
-    return f"let {name} = {first_rise('v(clk)', 'half', f'{n + 0.25}*per', f'{n + 0.75}*per')}"
+    return first_rise(name, "v(clk)", "half", f"{n + 0.25}*per", f"{n + 0.75}*per")
 
 
 def save_line(nodes):
@@ -304,11 +372,12 @@ def read_deck():
     checks, _ = expected_reads(cycles, READ_START)
     lines = header("ashen_duet read access", cycles)
     lines += ["", "* cell states"] + presets(READ_START)
+    lines += [""] + window_marks(checks)
     lines += [
         "",
         save_line(["clk", "vdd", "period"] + dout_nodes() + [f"xmem.rbl0_{b}" for b in range(BITS)]
                   + [f"xmem.rbl1_{b}" for b in range(BITS)]),
-        f".tran 100p {stop_time(cycles)} uic",
+        transient(stop_time(cycles)),
         "",
         ".control",
         "run",
@@ -318,11 +387,11 @@ def read_deck():
     # access of each bit, falling in cycle 2 and rising in cycle 4
     lines.append("let access = 0")
     for n, edge in ((2, "fall"), (4, "rise")):
-        lines.append(clock_edge(n))
+        lines += clock_edge(n)
         lines.append(f"let worst_{edge} = 0")
         for bit in range(BITS):
             node = f"v(dout{bit})" if edge == "rise" else f"(vsupply - v(dout{bit}))"
-            lines.append(f"let crossing = {first_rise(node, 'half', 'tclk', f'{n + 1}*per')}")
+            lines += first_rise("crossing", node, "half", "tclk", f"{n + 1}*per")
             lines.append(f"let worst_{edge} = {larger(f'worst_{edge}', 'crossing - tclk')}")
         lines.append(f"let access = {larger('access', f'worst_{edge}')}")
     lines += [
@@ -359,7 +428,7 @@ def read_deck():
 
 
 WRITE_START = {w: pattern_data(w) for w in range(WORDS)}
-WRITE_START.update({0: 0xFF, 2: 0x00})
+WRITE_START.update({0: 0xFF, 2: 0x00, 4: 0xFE})
 
 
 def write_cycles():
@@ -368,7 +437,8 @@ def write_cycles():
         Cycle(3, 0, 0x00, "0x00 over 0xFF"),
         Cycle(0, 2, 0xFF, "read back, 0xFF over 0x00"),
         Cycle(2, 0, 0xA5, "read back, 0xA5 over 0x00"),
-        Cycle(0, None, 0, "read back"),
+        Cycle(0, 4, 0xFF, "read back, 0xFF over 0xFE: one pass gate lifts VSSW"),
+        Cycle(4, None, 0, "read back"),
         Cycle(note="idle"),
     ]
 
@@ -385,22 +455,22 @@ def write_deck():
             nodes += [cell_node(word, bit, "q"), cell_node(word, bit, "qb")]
     lines = header("ashen_duet write settling", cycles)
     lines += ["", "* cell states"] + presets(WRITE_START)
-    lines += ["", save_line(nodes), f".tran 100p {stop_time(cycles)} uic", "", ".control", "run"]
+    lines += [""] + window_marks(checks)
+    lines += ["", save_line(nodes), transient(stop_time(cycles)), "", ".control", "run"]
     lines += common_vectors()
     lines += ["let settle = 0", "let vssw_fall = 0"]
     for n, word, data in writes:
         wwl = f"v({wwl_node(word)})"
-        lines.append(f"let twwl = {first_rise(wwl, 'half', f'{n + 0.25}*per', f'{n + 1}*per')}")
-        inside = window("twwl", f"{n + 1}*per")
+        lines += first_rise("twwl", wwl, "half", f"{n + 0.25}*per", f"{n + 1}*per")
+        # a wordline that never rose reads as 1 s of settling
+        lines.append(f"let settle = {larger('settle', 'twwl * (twwl ge 1)')}")
         for bit in range(BITS):
             q = f"v({cell_node(word, bit, 'q')})"
             qb = f"v({cell_node(word, bit, 'qb')})"
-            if (data >> bit) & 1:
-                outside = f"(({q} lt 0.9*vsupply) + ({qb} gt 0.1*vsupply) gt 0)"
-            else:
-                outside = f"(({q} gt 0.1*vsupply) + ({qb} lt 0.9*vsupply) gt 0)"
-            last = f"vecmax(time * {outside} * {inside}) - twwl"
-            lines.append(f"let settle = {larger('settle', last)}")
+            high, low = (q, qb) if (data >> bit) & 1 else (qb, q)
+            for node in (high, f"(vsupply - {low})"):
+                lines += last_rise("tin", node, "0.9*vsupply", "twwl", f"{n + 1}*per")
+                lines.append(f"let settle = {larger('settle', 'tin - twwl')}")
         # WA must stay on through the falling edge
         vssw = f"v({wwl_node(word).replace('wwl', 'vssw')})"
         peak = f"vecmax({vssw} * {window(f'{n + 1}*per', f'{n + 1.4}*per')})"
@@ -428,10 +498,11 @@ def droop_deck():
     checks, _ = expected_reads(cycles, DROOP_START)
     lines = header("ashen_duet read-1 bitline droop", cycles)
     lines += ["", "* cell states"] + presets(DROOP_START)
+    lines += [""] + window_marks(checks)
     lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes() + [f"xmem.rbl1_{b}" for b in range(BITS)]),
-              f".tran 100p {stop_time(cycles)} uic", "", ".control", "run"]
+              transient(stop_time(cycles)), "", ".control", "run"]
     lines += common_vectors()
-    lines.append(clock_edge(1))
+    lines += clock_edge(1)
     inside = window("tclk", "tclk + 10e-9")
     lines.append("let droop = 0")
     for bit in range(0, BITS, 2):
@@ -465,7 +536,7 @@ def power_deck():
     lines = header("ashen_duet supply power, one read and one write a cycle", cycles)
     lines += ["", "* cell states"] + presets(POWER_START)
     lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes()) + " i(vdd)",
-              f".tran 100p {stop_time(cycles)} uic", "", ".control", "run"]
+              transient(stop_time(cycles)), "", ".control", "run"]
     # charge from the supply in each window, integrated over the raw time points
     lines += [
         "let per = v(period)[0]*1e-9",
@@ -488,11 +559,11 @@ LEAK_START = {w: (0x55 if w % 2 else 0xAA) for w in range(WORDS)}
 
 def leakage_deck():
     cycles = [Cycle(note="clock stopped")] * 2
-    lines = header("ashen_duet standby leakage", cycles)
+    lines = header("ashen_duet standby leakage", cycles, LEAK_OPTIONS)
     # clock held low: replace the pulse source
     lines = [line if not line.startswith("Vclk ") else "Vclk clk_src 0 0" for line in lines]
     lines += ["", "* cell states"] + presets(LEAK_START)
-    lines += ["", save_line(["vdd", "period"]) + " i(vdd)", ".tran 100p 30n uic", "", ".control", "run",
+    lines += ["", save_line(["vdd", "period"]) + " i(vdd)", transient("30n"), "", ".control", "run",
               f"let charge = integ(-i(vdd) * {window('20e-9', '30e-9')})",
               "let leak = charge[length(time)-1] / 10e-9",
               f"let leak_per_bit_pa = leak * 1e12 / {WORDS * BITS}",
