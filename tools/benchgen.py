@@ -254,15 +254,20 @@ def read_checks(checks):
     return lines
 
 
-def pattern_deck(limit=None):
-    cycles = pattern_cycles()[:limit]
-    checks, _ = expected_reads(cycles)
-    lines = header("ashen_duet concurrent read/write pattern", cycles)
-    lines += ["", "* cycle table"]
+def cycle_table(cycles):
+    lines = ["* cycle table"]
     for n, cycle in enumerate(cycles):
         read = "-" if cycle.read is None else f"{cycle.read:2d}"
         write = "-" if cycle.write is None else f"{cycle.write:2d}=0x{cycle.data:02X}"
         lines.append(f"* {n:3d} read {read:>3} write {write:>8}  {cycle.note}")
+    return lines
+
+
+def pattern_deck(limit=None):
+    cycles = pattern_cycles()[:limit]
+    checks, _ = expected_reads(cycles)
+    lines = header("ashen_duet concurrent read/write pattern", cycles)
+    lines += [""] + cycle_table(cycles)
     lines += [""] + window_marks(checks)
     lines += [
         "",
@@ -454,23 +459,28 @@ def write_deck():
         for bit in range(BITS):
             nodes += [cell_node(word, bit, "q"), cell_node(word, bit, "qb")]
     lines = header("ashen_duet write settling", cycles)
+    lines += [""] + cycle_table(cycles)
     lines += ["", "* cell states"] + presets(WRITE_START)
     lines += [""] + window_marks(checks)
     lines += ["", save_line(nodes), transient(stop_time(cycles)), "", ".control", "run"]
     lines += common_vectors()
     lines += ["let settle = 0", "let vssw_fall = 0"]
+    prints = []
     for n, word, data in writes:
         wwl = f"v({wwl_node(word)})"
         lines += first_rise("twwl", wwl, "half", f"{n + 0.25}*per", f"{n + 1}*per")
         # a wordline that never rose reads as 1 s of settling
-        lines.append(f"let settle = {larger('settle', 'twwl * (twwl ge 1)')}")
+        lines.append("let word_settle = twwl * (twwl ge 1)")
         for bit in range(BITS):
             q = f"v({cell_node(word, bit, 'q')})"
             qb = f"v({cell_node(word, bit, 'qb')})"
             high, low = (q, qb) if (data >> bit) & 1 else (qb, q)
             for node in (high, f"(vsupply - {low})"):
                 lines += last_rise("tin", node, "0.9*vsupply", "twwl", f"{n + 1}*per")
-                lines.append(f"let settle = {larger('settle', 'tin - twwl')}")
+                lines.append(f"let word_settle = {larger('word_settle', 'tin - twwl')}")
+        lines.append(f"let settle_cycle{n}_ns = word_settle*1e9")
+        lines.append(f"let settle = {larger('settle', 'word_settle')}")
+        prints.append(f'echo "settle_cycle{n}_ns = $&settle_cycle{n}_ns"')
         # WA must stay on through the falling edge
         vssw = f"v({wwl_node(word).replace('wwl', 'vssw')})"
         peak = f"vecmax({vssw} * {window(f'{n + 1}*per', f'{n + 1.4}*per')})"
@@ -479,6 +489,7 @@ def write_deck():
     lines += read_checks(checks)
     lines += [
         'echo "settle_ns = $&settle_ns"',
+        *prints,
         'echo "vssw_fall_mv = $&vssw_fall_mv"',
         ".endc", ".end", "",
     ]

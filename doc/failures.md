@@ -81,3 +81,11 @@ Symptom: RCOL rose 0.47 ns after the replica enable at tt. Cause: a NOR3 with th
 ## Phase A too long
 
 Symptom: phase A lasted 2.07 ns at ss once PREB was gated from the end of the phase-A chain. Cause: the PREB gate loaded the slow chain. Fix: smaller devices on that node, and a 1.3 um first NMOS in the chain so that sf stays at 1.5 ns or more. This fix is with the park-order fix and not yet in the committed ctrl.
+
+## Write-margin DC sweep stalled with ctrl in the bench
+
+Symptom: once the wm bench held the real ctrl, the DC sweep of one mismatch sample at ss was still running 2.5 minutes after its eight search trials had finished in 54 s (`signoff sim` of wm at ss, 100 samples, stopped by hand).
+
+Cause: not traced. The sweep forced WA's gate and WCOL0 through 1 mOhm resistors and carried the 20 input flip-flops of ctrl through every point.
+
+Fix: wm no longer runs the DC sweep. Its figure fed no row, and with WA held off in DC the word set itself to ones through the floating VSSW, so it said little about the write.
