@@ -91,11 +91,6 @@ xgprep vdd preb vdd vdd sg13_lv_pmos w=8.0u l=0.13u  $ 16 bitline precharge devi
 + v(x1.xbit1_2_q)=0 v(x1.xbit1_2_qb)={vdd} v(x1.xbit1_3_q)=0 v(x1.xbit1_3_qb)={vdd}
 + v(x1.xbit1_4_q)=0 v(x1.xbit1_4_qb)={vdd} v(x1.xbit1_5_q)=0 v(x1.xbit1_5_qb)={vdd}
 + v(x1.xbit1_6_q)=0 v(x1.xbit1_6_qb)={vdd} v(x1.xbit1_7_q)=0 v(x1.xbit1_7_qb)={vdd}
-.nodeset v(x1.xbit0_0_q)=0 v(x1.xbit0_0_qb)={vdd}
-
-* forcing for the DC sweep only, open in the transients
-rwaoff x1.wag0 0 1e12
-rwcolon wcol0 vdd 1e12
 
 .control
 save x1.xbit0_0_q x1.xbit0_0_qb x1.xbit0_1_q x1.xbit0_1_qb x1.xbit0_2_q x1.xbit0_2_qb x1.xbit0_3_q x1.xbit0_3_qb
@@ -164,19 +159,6 @@ repeat 8
 end
 let margin = $pass_mv
 echo "write_margin_mv = $&margin"
-
-* DC sweep with WA held off and WWL on
-* Bit 0 reads as written at the lowest level where q passes qb. If it never does, we print 0.
-alter rwaoff resistance = 1e-3
-alter rwcolon resistance = 1e-3
-dc vwl 0 $&top 10m
-let flipped = v(x1.xbit0_0_q) gt v(x1.xbit0_0_qb)
-let lowest = vecmin(v(x1.wwl0) + (1 - flipped) * 10)
-let dc_margin = 0
-if lowest lt 5
-  let dc_margin = (top - lowest) * 1000
-end
-echo "dc_margin_mv = $&dc_margin"
 .endc
 
 .end

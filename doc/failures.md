@@ -99,3 +99,11 @@ Attempts, each a copy of cells/bitcell.spice run through the bit_leakage deck at
 | VSSW held at 0.2 V in standby | 1454 | 4.2 | Q rises with VSSW and turns the low-threshold PD1 partly on |
 
 Fix: none. The row stays unmet and listed in signoff/pending, with the cell's own figure printed by the stretch row cell_leakage.
+
+## Write-margin DC sweep stalled with ctrl in the bench
+
+Symptom: once the wm bench held the real ctrl, the DC sweep of one mismatch sample at ss was still running 2.5 minutes after its eight search trials had finished in 54 s (`signoff sim` of wm at ss, 100 samples, stopped by hand).
+
+Cause: not traced. The sweep forced WA's gate and WCOL0 through 1 mOhm resistors and carried the 20 input flip-flops of ctrl through every point.
+
+Fix: wm no longer runs the DC sweep. Its figure fed no row, and with WA held off in DC the word set itself to ones through the floating VSSW, so it said little about the write.
