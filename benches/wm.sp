@@ -19,7 +19,7 @@ xctrl clk 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd
 + req weq rcol0 rcol1 wcol0 wcol1 wdcol0 wdcol1 setp preb strobe vdd 0 ctrl
 
 * word pair under test, row 0 decoded
-* WROW0 is held high: the replica delay in ctrl enables WCOL0 only after the row decoder settles.
+* WROW0 is held high, since the replica delay in ctrl enables WCOL0 only after the row decoder settles.
 vrbl rbl 0 {vdd}
 x1 rbl rbl rbl rbl rbl rbl rbl rbl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
 + 0 0 vdd 0 rcol0 wcol0 setp vwl vdd 0 wordpair

@@ -25,13 +25,13 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - R3
      - The write-1 margin missed its 4-sigma goal, and a DC sweep does not measure the write the macro does.
      - serious
-     - Long pass gate. The margin is found by a search over the WWL level inside the phase-A pulse, on one word with its VSSW and WA, starting from one 0 among seven 1s. The DC figure is printed beside it.
-     - ``wm`` (100 samples at ss, ``write_margin_mv`` and ``dc_margin_mv``)
+     - Long pass gate. The margin is found by a search over the supply of the word's own write wordline driver through a whole write cycle, on one word with its VSSW, WA and WBL drivers, starting from one 0 among seven 1s. The real ctrl times phase A and the wordline pulse at each corner and sample.
+     - ``wm`` (100 samples at ss, and at sf as the project's own rows, ``write_margin_mv`` and ``phase_a_ns``)
    * - R4
      - A falling WBL couples into a read-1 bitline of the same column at ff.
      - serious
      - Supply track between every RBL and its neighbours in the drawn word pair, and a coupling term in the sense-trip budget.
-     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (0x55 read while the same column is written 0x00 over 0xFF). The extracted check waits for the drawn word pair.
+     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (0x55 read while the same column is written 0x00 over 0xFF). Until the word pair is drawn and extracted, its schematic carries an estimated coupling of 0.45 fF from each WBL to its RBL through the shield track.
    * - R5
      - The DOUT latch passed the precharged bitlines and DOUT glitched on every read.
      - minor
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - S2
      - Write-1 margin with one 0 among seven 1s. Only that bit's pass gate lifts VSSW in phase A, so the margin is lower than with eight 0s.
      - serious
-     - The ``wm`` bench starts from one 0 among seven 1s and includes the VSSW wire estimate. The long pass gate (1.0/0.5 um) and a 0.15 um PD2 give 171.6 mV at mean minus 4 sigma, so no PMOS pull-up on VSSW was added. Such a device raised the margin at ss by only 25 mV and at ff made the bench measure the trip of the WA-gate NAND2 instead of the cell.
+     - The ``wm`` bench starts from one 0 among seven 1s and includes the VSSW wire estimate. The long pass gate (1.0/0.5 um) and a 0.15 um PD2 give 198.0 mV at mean minus 4 sigma at ss and 197.4 mV at sf (``wm`` with the real ctrl, schematic, 100 samples at each corner), so no PMOS pull-up on VSSW was added. Such a device raised the margin at ss by only 25 mV and at ff made the bench measure the trip of the WA-gate NAND2 instead of the cell.
      - ``wm`` (100 samples at ss)
    * - S3
      - No mismatch run covers the race between the read bitline and the sense-done strobe. A 4-sigma weak read device is about 0.1 to 0.15 ns slower at ss.
