@@ -43,7 +43,7 @@ XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.22u             $ as XD1P, d into 3.1 
 XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.22u            $ as XD1N
 
 * phase A length
-XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u             $ 0.15/1.0, about 3 uA at ss (gmid_pmos_l1000.txt), a1 rises late so precharge follows the WBL park
+XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u             $ 0.15/1.0, about 3 uA at ss (gmid_pmos_l1000.txt), the slow chain puts the WBL park and then precharge after WWL falls
 XA1N a1 d VSS VSS sg13_lv_nmos w=0.15u l=1.0u              $ 0.15/1.0, about 16 uA at ss (gmid_nmos_l1000.txt)
 XA2P a2 a1 VDD VDD sg13_lv_pmos w=0.15u l=1.0u            $ as XA1P, the slow rise of a2 sets most of phase A
 XA2N a2 a1 VSS VSS sg13_lv_nmos w=0.15u l=1.0u            $ as XA1N
@@ -103,11 +103,15 @@ XRDR rblr VDD rfr VSS sg13_lv_nmos w=0.3u l=0.13u         $ as RD, gate at VDD a
 XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ 0.3 um against the 0.375 um share of RS a bit in a 0x00 word, so the replica reads slower than the array
 XCLR rblr VDD VDD VSS sg13_lv_nmos w=4.5u l=0.13u         $ 15 idle RDs storing 0 (15 x 0.3 um) with RF at VDD, the worst clamp
 Crblr rblr VSS 8.8f                                       $ RBL wire of eight word pairs (8 x 1.1 fF), the drains come with XCLR and the sense
-XSR rblr PREB sor VDD VSS rbl_sense
+XSR rblr prebr sor VDD VSS rbl_sense
 
 * strobe buffer
-XSTP1 stb sor VDD VDD sg13_lv_pmos w=0.5u l=0.13u         $ small, stb rises only in precharge, keeps the load on sor at 1.7 um
-XSTN1 stb sor VSS VSS sg13_lv_nmos w=1.2u l=0.13u         $ 277 uA at ss (drive.txt), stb falls at the strobe into 8.0 um of gate
+* stb falls through a copy of the DOUT master's pull-down (three NMOS in series, as XMAN1, XMAN2 and XMCN),
+* so the strobe trails the master node at every corner. A single inverter there ran 52 ps behind it at sf.
+XSTP1 stb sor VDD VDD sg13_lv_pmos w=0.5u l=0.13u         $ small, stb rises only in precharge, keeps the load on sor at 1.1 um
+XSTN1 stb sor stn1 VSS sg13_lv_nmos w=0.6u l=0.13u        $ as XMAN1 in dout, about 46 uA at ss (drive.txt) into 3.6 um of gate, the strobe margin over the master node
+XSTN3 stn1 VDD stn2 VSS sg13_lv_nmos w=0.6u l=0.13u       $ as XSTN1, stands for the select device
+XSTN4 stn2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u        $ as XSTN1, stands for the clocked foot
 XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=3.0u l=0.13u      $ 378 uA at ss (drive.txt), rising STROBE into eight dout latches (18 um) and 12 fF
 XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=0.6u l=0.13u      $ STROBE falls only in precharge
 
@@ -130,10 +134,11 @@ XWC1P4 WCOL1 wcol1b VDD VDD sg13_lv_pmos w=2.4u l=0.13u   $ as XWC0P4
 XWC1N4 WCOL1 wcol1b VSS VSS sg13_lv_nmos w=1.2u l=0.13u   $ as XWC0N4
 
 * write data column enables, held past the wordline fall
-XWDP1 dweb d VDD VDD sg13_lv_pmos w=0.6u l=0.13u           $ 76 uA at ss (drive.txt), dweb rises after d falls, so the WBL park follows WWL
-XWDP2 dweb WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u        $ as XWDP1
-XWDN1 dweb d wdn VSS sg13_lv_nmos w=0.8u l=0.13u           $ two in series at 0.8 um, dweb into two data-column NORs (5.2 um)
-XWDN2 wdn WEQ VSS VSS sg13_lv_nmos w=0.8u l=0.13u         $ as XWDN1
+* dweb takes a2, not d, because at ss WDCOL from d fell about 0.1 ns before WWL at the clock fall.
+XWDP1 dweb a2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u          $ small on the slow a2 node, 38 uA at ss (drive.txt), dweb rises only to park
+XWDP2 dweb WEQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ as XWDP1
+XWDN1 dweb a2 wdn VSS sg13_lv_nmos w=0.4u l=0.13u          $ two in series at 0.4 um, dweb into two data-column NORs (5.2 um), a2 load kept at 0.7 um
+XWDN2 wdn WEQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u         $ as XWDN1
 XWB0P1 wb0 WAQ0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u       $ two in series at 2.0 um pull WDCOL up like 1.0 um, 126 uA at ss (drive.txt), into eight WBL drivers (14 um) and 20 fF
 XWB0P2 WDCOL0 dweb wb0 VDD sg13_lv_pmos w=2.0u l=0.13u    $ as XWB0P1
 XWB0N1 WDCOL0 WAQ0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u    $ 139 uA at ss (drive.txt), parks the WBLs
@@ -153,10 +158,28 @@ XSAN3 san2 dab VSS VSS sg13_lv_nmos w=1.2u l=0.13u        $ as XSAN1
 XSAP4 SETP setpb VDD VDD sg13_lv_pmos w=4.0u l=0.13u      $ 504 uA at ss (drive.txt) into 40 fF of wire, 32 WA-gate NAND2s and 16 WBL drivers (41 um)
 XSAN4 SETP setpb VSS VSS sg13_lv_nmos w=2.0u l=0.13u      $ 462 uA at ss (drive.txt), the falling SETP ends phase A in every word at once
 
-* precharge, off from the clock rise until the WBLs have parked
-XPRP1 PREB ckb VDD VDD sg13_lv_pmos w=2.0u l=0.13u        $ 252 uA at ss (drive.txt) into 17 precharge gates (8.5 um) and 20 fF, precharge off at the clock rise
-XPRP2 PREB a1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u          $ precharge turns on after the WBL park
-XPRN1 PREB ckb prn VSS sg13_lv_nmos w=2.0u l=0.13u        $ two in series at 2.0 um pull PREB down like 1.0 um, precharge on once a1 rises
-XPRN2 prn a1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u           $ precharge turns on after the WBL park
+* read done, once the strobe has fired and both read column selects are down
+XDNP1 dnp1 stb VDD VDD sg13_lv_pmos w=0.6u l=0.13u        $ three in series at 0.6 um, the slow rise of done puts precharge after the RWL fall
+XDNP2 dnp2 RCOL0 dnp1 VDD sg13_lv_pmos w=0.6u l=0.13u     $ as XDNP1
+XDNP3 done RCOL1 dnp2 VDD sg13_lv_pmos w=0.6u l=0.13u     $ as XDNP1
+XDNN1 done stb VSS VSS sg13_lv_nmos w=0.3u l=0.13u        $ done falls when the replica is precharged, after the clock term holds PREB
+XDNN2 done RCOL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ as XDNN1
+XDNN3 done RCOL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ as XDNN1
+
+* replica precharge, low phase only
+* The replica bitline keeps its own precharge, so the strobe holds through the high phase while the array precharges again.
+XPRRP1 prebr ckb VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ prebr drives one 0.5 um precharge gate
+XPRRP2 prebr dab VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ as XPRRP1
+XPRRN1 prebr ckb prrn VSS sg13_lv_nmos w=0.3u l=0.13u     $ as XPRRP1
+XPRRN2 prrn dab VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ as XPRRP1
+
+* array precharge, off from the clock rise until the read is done or the WBLs have parked
+* The array precharges again after the strobe, so a read-0 bitline does not sit near the sense trip for the rest of the cycle.
+XPRP1 PREB ckb prp VDD sg13_lv_pmos w=4.0u l=0.13u        $ 504 uA at ss (drive.txt), in series with XPRP3 it pulls up like 2.0 um, precharge off at the clock rise
+XPRP2 PREB dab prp VDD sg13_lv_pmos w=4.0u l=0.13u        $ as XPRP1
+XPRP3 prp done VDD VDD sg13_lv_pmos w=4.0u l=0.13u        $ as XPRP1
+XPRN1 PREB ckb prn VSS sg13_lv_nmos w=2.0u l=0.13u        $ two in series at 2.0 um pull PREB down like 1.0 um into 17 precharge gates (8.5 um) and 20 fF
+XPRN2 prn dab VSS VSS sg13_lv_nmos w=2.0u l=0.13u         $ precharge turns on after the WBL park
+XPRN3 PREB done VSS VSS sg13_lv_nmos w=1.0u l=0.13u       $ 231 uA at ss (drive.txt), precharge on again after the read
 
 .ends ctrl
