@@ -81,3 +81,35 @@ Symptom: RCOL rose 0.47 ns after the replica enable at tt. Cause: a NOR3 with th
 ## Phase A too long
 
 Symptom: phase A lasted 2.07 ns at ss once PREB was gated from the end of the phase-A chain. Cause: the PREB gate loaded the slow chain. Fix: smaller devices on that node, and a 1.3 um first NMOS in the chain so that sf stays at 1.5 ns or more. This fix is with the park-order fix and not yet in the committed ctrl.
+
+## STROBE close behind the DOUT master node at sf
+
+Symptom: reading 0x00 from a cleared column at sf, STROBE rose 61 ps after the master node of bit 0 fell (first version of the strobe bench, schematic, no mismatch). With the strobe stage changed to three 1.2 um NMOS in series, the margin was 116 ps without mismatch and 101 ps mean with 42 ps sigma over 20 samples.
+
+Cause: the replica path had no copy of the master's three-NMOS pull-down, and its last edge is a PMOS rise, which is fast at sf. The master node's own time has 36 ps sigma at sf over 100 samples, mostly from the array's read device, so the spread cannot be designed out of the replica.
+
+Fix: stb falls through three 0.6 um NMOS in series, the master's own sizes, into the larger STROBE driver. The strobe bench now gives 204 ps mean and 45 ps sigma at sf and 380 ps mean and 81 ps sigma at ss, 100 samples each. A bench of the DOUT block alone captured correctly with the master node crossing up to 40 ps after STROBE at ss and 53 ps at sf (no mismatch), so no setup is added to the 4-sigma goal.
+
+## Read-0 bitline left near the sense trip after the read
+
+Symptom: after RWL fell at ss, a read-0 bitline climbed back on the idle read devices to 0.55 V within 1 ns and levelled off there, 60 mV under the 0.61 V sense trip, so SO stayed high and the keeper off (strobe bench with the committed ctrl, no mismatch, run to 4 ns after the clock edge).
+
+Cause: precharge came back only at the falling clock edge.
+
+Fix: the array precharge also turns on once the strobe has fired and both RCOL lines are down, which is after RWL has fallen (0.30 ns after it at sf, 0.40 ns at ss). The replica bitline keeps its own precharge from the clock, so STROBE stays high for the rest of the high phase, and the precharge from the strobe ends when the replica is precharged in the low phase.
+
+## Strobe bench stopped at start-up
+
+Symptom: the first mismatch sample of the strobe bench at sf stopped at 2.67 ns with "timestep too small" during the start-up from `uic`, before the clock edge. `rshunt=1e12` did not help, and a run with an operating point instead of `uic` failed the same way after 4.5 minutes.
+
+Cause: not traced. Default `reltol` also moved the margin by 10 to 13 ps against `reltol=1e-4`.
+
+Fix: the deck sets `reltol=1e-4`. All 200 samples at ss and sf then finished, at about 15 s each.
+
+## Wide first device in the phase-A chain delayed every read
+
+Symptom: with XA1N widened to 1.3 um to shorten phase A, RCOL and STROBE came about 0.2 ns later at sf.
+
+Cause: the 1.3 um by 1.0 um gate loads d, the replica enable node that starts every read.
+
+Fix: XA1N stays 0.15/1.0 um. The new dweb gate on a2 uses 0.3 and 0.4 um devices to keep the added load on a2 small.
