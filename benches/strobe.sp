@@ -137,6 +137,10 @@ Cw_strobe strobe 0 12f
 Cw_raq0 raq0 0 8f
 Cw_req req 0 8f
 
+* control in the state that a low phase leaves, so the run starts near the clock edge
+.ic v(xctrl.a1)={vdd} v(xctrl.a2)=0 v(xctrl.dab)={vdd} v(xctrl.dabb)=0 v(xctrl.dabd)={vdd}
+.ic v(xctrl.rblr)={vdd} v(xctrl.sor)=0 v(xctrl.stb)={vdd} v(xctrl.done)=0 v(strobe)=0
+
 * cleared column, DOUT at 1 before the read
 .ic v(xwp.xbit0_0.q)=0 v(xwp.xbit0_0.qb)={vdd}
 .ic v(xwp.xbit0_1.q)=0 v(xwp.xbit0_1.qb)={vdd}

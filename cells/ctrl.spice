@@ -45,6 +45,7 @@ XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.22u            $ as XD1N
 * phase A length
 XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u             $ 0.15/1.0, about 3 uA at ss (gmid_pmos_l1000.txt), the slow chain puts the WBL park and then precharge after WWL falls
 XA1N a1 d VSS VSS sg13_lv_nmos w=0.15u l=1.0u              $ 0.15/1.0, about 16 uA at ss (gmid_nmos_l1000.txt)
+XA1C VSS a1 VSS VSS sg13_lv_nmos w=1.6u l=0.5u          $ 0.8 um2 of gate load on a1, which XA1N discharges at about 16 uA at ss (gmid_nmos_l1000.txt), sets phase A
 XA2P a2 a1 VDD VDD sg13_lv_pmos w=0.15u l=1.0u            $ as XA1P, the slow rise of a2 sets most of phase A
 XA2N a2 a1 VSS VSS sg13_lv_nmos w=0.15u l=1.0u            $ as XA1N
 XA3P dab a2 VDD VDD sg13_lv_pmos w=0.15u l=1.0u           $ as XA1P
@@ -135,9 +136,9 @@ XWC1N4 WCOL1 wcol1b VSS VSS sg13_lv_nmos w=1.2u l=0.13u   $ as XWC0N4
 
 * write data column enables, held past the wordline fall
 * dweb takes a2, not d, because at ss WDCOL from d fell about 0.1 ns before WWL at the clock fall.
-XWDP1 dweb a2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u          $ small on the slow a2 node, 38 uA at ss (drive.txt), dweb rises only to park
+XWDP1 dweb a2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u         $ minimum on the slow a2 node, dweb rises only to park and has the low phase to do it
 XWDP2 dweb WEQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ as XWDP1
-XWDN1 dweb a2 wdn VSS sg13_lv_nmos w=0.4u l=0.13u          $ two in series at 0.4 um, dweb into two data-column NORs (5.2 um), a2 load kept at 0.7 um
+XWDN1 dweb a2 wdn VSS sg13_lv_nmos w=0.3u l=0.13u          $ 69 uA at ss (drive.txt), dweb into two data-column NORs (5.2 um), a2 load kept at 0.45 um
 XWDN2 wdn WEQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u         $ as XWDN1
 XWB0P1 wb0 WAQ0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u       $ two in series at 2.0 um pull WDCOL up like 1.0 um, 126 uA at ss (drive.txt), into eight WBL drivers (14 um) and 20 fF
 XWB0P2 WDCOL0 dweb wb0 VDD sg13_lv_pmos w=2.0u l=0.13u    $ as XWB0P1
@@ -166,20 +167,27 @@ XDNN1 done stb VSS VSS sg13_lv_nmos w=0.3u l=0.13u        $ done falls when the 
 XDNN2 done RCOL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ as XDNN1
 XDNN3 done RCOL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ as XDNN1
 
+* end of the phase-A chain, buffered
+* The precharge gates hang on dabd, not dab, because on dab they slowed its fall and lengthened phase A by 0.5 ns at ss.
+XBDP1 dabb dab VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ minimum load on dab, dabb drives one 1.2 um inverter
+XBDN1 dabb dab VSS VSS sg13_lv_nmos w=0.15u l=0.13u       $ as XBDP1
+XBDP2 dabd dabb VDD VDD sg13_lv_pmos w=0.8u l=0.13u       $ dabd into 6.6 um of precharge gates, rises only to turn precharge on
+XBDN2 dabd dabb VSS VSS sg13_lv_nmos w=0.4u l=0.13u       $ half of XBDP2
+
 * replica precharge, low phase only
 * The replica bitline keeps its own precharge, so the strobe holds through the high phase while the array precharges again.
 XPRRP1 prebr ckb VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ prebr drives one 0.5 um precharge gate
-XPRRP2 prebr dab VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ as XPRRP1
+XPRRP2 prebr dabd VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ as XPRRP1
 XPRRN1 prebr ckb prrn VSS sg13_lv_nmos w=0.3u l=0.13u     $ as XPRRP1
-XPRRN2 prrn dab VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ as XPRRP1
+XPRRN2 prrn dabd VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ as XPRRP1
 
 * array precharge, off from the clock rise until the read is done or the WBLs have parked
 * The array precharges again after the strobe, so a read-0 bitline does not sit near the sense trip for the rest of the cycle.
 XPRP1 PREB ckb prp VDD sg13_lv_pmos w=4.0u l=0.13u        $ 504 uA at ss (drive.txt), in series with XPRP3 it pulls up like 2.0 um, precharge off at the clock rise
-XPRP2 PREB dab prp VDD sg13_lv_pmos w=4.0u l=0.13u        $ as XPRP1
+XPRP2 PREB dabd prp VDD sg13_lv_pmos w=4.0u l=0.13u        $ as XPRP1
 XPRP3 prp done VDD VDD sg13_lv_pmos w=4.0u l=0.13u        $ as XPRP1
 XPRN1 PREB ckb prn VSS sg13_lv_nmos w=2.0u l=0.13u        $ two in series at 2.0 um pull PREB down like 1.0 um into 17 precharge gates (8.5 um) and 20 fF
-XPRN2 prn dab VSS VSS sg13_lv_nmos w=2.0u l=0.13u         $ precharge turns on after the WBL park
+XPRN2 prn dabd VSS VSS sg13_lv_nmos w=2.0u l=0.13u         $ precharge turns on after the WBL park
 XPRN3 PREB done VSS VSS sg13_lv_nmos w=1.0u l=0.13u       $ 231 uA at ss (drive.txt), precharge on again after the read
 
 .ends ctrl
