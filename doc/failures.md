@@ -60,7 +60,11 @@ Fix: the read checks and the end of the run take the capture edge from one const
 
 ## WBLs parked before WWL fell
 
-Symptom: in a ctrl block run at ss, WDCOL fell 1.06 ns after CLK fell while WWL fell at 1.17 ns. Cause: both came from the same replica node. Fix: WDCOL from a2 and PREB from dab passed block runs; it is not yet in the committed ctrl (see signoff/pending).
+Symptom: in the write bench at ss, WDCOL fell 1.08 to 1.11 ns after CLK fell while WWL fell at 1.11 to 1.23 ns (copy of the write deck with probes, whole macro, schematic). An earlier ctrl block run showed the same.
+
+Cause: WDCOL and WWL both followed the replica delay node d.
+
+Fix: dweb takes a2, two slow stages after d, and the array precharge takes the end of the chain through a buffer (dabd). In the same probed write deck, WWL falls 1.13 to 1.24 ns after CLK at ss, WDCOL at 3.29 to 3.33 ns and PREB at 4.09 ns (with reads off, since a read cycle has precharged again after its strobe). At sf the times are 0.90 to 1.00, 2.66 to 2.69 and 3.32 ns.
 
 ## DOUT pass gates wired gate for drain
 
@@ -78,13 +82,17 @@ Symptom: STROBE came at 2.62 ns at ss, with 0.61 ns of margin at ss but 0.18 ns 
 
 Symptom: RCOL rose 0.47 ns after the replica enable at tt. Cause: a NOR3 with three PMOS in series drove about 50 fF. Fix: NAND4 followed by an inverter.
 
-## Phase A too long
+## Phase A too long, then too short
 
-Symptom: phase A lasted 2.07 ns at ss once PREB was gated from the end of the phase-A chain. Cause: the PREB gate loaded the slow chain. Fix: smaller devices on that node, and a 1.3 um first NMOS in the chain so that sf stays at 1.5 ns or more. This fix is with the park-order fix and not yet in the committed ctrl.
+Symptom: with dweb on a2 and the precharge gates on dab, phase A lasted 2.02 ns at ss and 1.66 ns at sf (probed write deck, whole macro), against 1.49 ns at ss before. With the precharge gates moved behind a buffer, a block run gave 1.35 ns at ss and 1.15 ns at sf.
+
+Cause: phase A is set by the slow a1, a2 and dab chain, so every gate load on it moves the length. The 6.6 um of precharge gates on dab slowed its fall. Before the change, the old precharge gates on a1 had been setting the length without saying so.
+
+Fix: the precharge gates sit on dabd behind a small buffer, the dweb devices on a2 are 0.15 and 0.3 um, and a 1.6/0.5 um gate (XA1C) on a1 sets the length on purpose. Phase A is now 1.76 to 1.79 ns at ss and 1.55 to 1.56 ns at sf in the probed write deck, inside the budget of 1.5 to 2.0 ns.
 
 ## STROBE close behind the DOUT master node at sf
 
-Symptom: reading 0x00 from a cleared column at sf, STROBE rose 61 ps after the master node of bit 0 fell (first version of the strobe bench, schematic, no mismatch). With the strobe stage changed to three 1.2 um NMOS in series, the margin was 116 ps without mismatch and 101 ps mean with 42 ps sigma over 20 samples.
+Symptom: reading 0x00 from a cleared column at sf, STROBE rose 61 ps after the master node of bit 0 fell (first version of the strobe bench with the committed ctrl, schematic, no mismatch). With the strobe stage changed to three 1.2 um NMOS in series, the margin was 116 ps without mismatch and 101 ps mean with 42 ps sigma over 20 samples.
 
 Cause: the replica path had no copy of the master's three-NMOS pull-down, and its last edge is a PMOS rise, which is fast at sf. The master node's own time has 36 ps sigma at sf over 100 samples, mostly from the array's read device, so the spread cannot be designed out of the replica.
 
@@ -96,7 +104,7 @@ Symptom: after RWL fell at ss, a read-0 bitline climbed back on the idle read de
 
 Cause: precharge came back only at the falling clock edge.
 
-Fix: the array precharge also turns on once the strobe has fired and both RCOL lines are down, which is after RWL has fallen (0.30 ns after it at sf, 0.40 ns at ss). The replica bitline keeps its own precharge from the clock, so STROBE stays high for the rest of the high phase, and the precharge from the strobe ends when the replica is precharged in the low phase.
+Fix: the array precharge also turns on once the strobe has fired and both RCOL lines are down, which is after RWL has fallen (PREB falls 0.28 ns after RWL at sf and 0.41 ns at ss in the strobe bench). The replica bitline keeps its own precharge from the clock, so STROBE stays high for the rest of the high phase, and the precharge from the strobe ends when the replica is precharged in the low phase.
 
 ## Strobe bench stopped at start-up
 
@@ -104,7 +112,7 @@ Symptom: the first mismatch sample of the strobe bench at sf stopped at 2.67 ns 
 
 Cause: not traced. Default `reltol` also moved the margin by 10 to 13 ps against `reltol=1e-4`.
 
-Fix: the deck sets `reltol=1e-4`. All 200 samples at ss and sf then finished, at about 15 s each.
+Fix: the deck sets `reltol=1e-4`, and presets the slow nodes of the control block (a1, a2, dab, the replica bitline and the strobe) to the state a low phase leaves. All 200 samples at ss and sf then finished, at about 15 s each.
 
 ## Wide first device in the phase-A chain delayed every read
 
@@ -112,4 +120,4 @@ Symptom: with XA1N widened to 1.3 um to shorten phase A, RCOL and STROBE came ab
 
 Cause: the 1.3 um by 1.0 um gate loads d, the replica enable node that starts every read.
 
-Fix: XA1N stays 0.15/1.0 um. The new dweb gate on a2 uses 0.3 and 0.4 um devices to keep the added load on a2 small.
+Fix: XA1N stays 0.15/1.0 um, and a gate load on a1 sets phase A instead (XA1C, in the phase-A note above).
