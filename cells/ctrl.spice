@@ -137,9 +137,9 @@ XWC1N4 WCOL1 wcol1b VSS VSS sg13_lv_nmos w=1.2u l=0.13u   $ as XWC0N4
 * write data column enables, held past the wordline fall
 * dweb takes a2, not d, because at ss WDCOL from d fell about 0.1 ns before WWL at the clock fall.
 XWDP1 dweb a2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u         $ minimum on the slow a2 node, dweb rises only to park and has the low phase to do it
-XWDP2 dweb WEQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ as XWDP1
+XWDP2 dweb WEQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ 38 uA at ss (drive.txt), parks the WBLs when writes stop
 XWDN1 dweb a2 wdn VSS sg13_lv_nmos w=0.3u l=0.13u          $ 69 uA at ss (drive.txt), dweb into two data-column NORs (5.2 um), a2 load kept at 0.45 um
-XWDN2 wdn WEQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u         $ as XWDN1
+XWDN2 wdn WEQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u         $ 92 uA at ss (drive.txt), WEQ settles long before a2 moves
 XWB0P1 wb0 WAQ0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u       $ two in series at 2.0 um pull WDCOL up like 1.0 um, 126 uA at ss (drive.txt), into eight WBL drivers (14 um) and 20 fF
 XWB0P2 WDCOL0 dweb wb0 VDD sg13_lv_pmos w=2.0u l=0.13u    $ as XWB0P1
 XWB0N1 WDCOL0 WAQ0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u    $ 139 uA at ss (drive.txt), parks the WBLs
