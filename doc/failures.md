@@ -149,3 +149,25 @@ Symptom: with XA1N widened to 1.3 um to shorten phase A, RCOL and STROBE came ab
 Cause: the 1.3 um by 1.0 um gate loads d, the replica enable node that starts every read.
 
 Fix: XA1N stays 0.15/1.0 um, and a gate load on a1 sets phase A instead (XA1C, in the phase-A note above).
+
+## Read of 0 lost on the extracted word pair
+
+Symptom: with the drawn word pair in the macro, the read bench at tt read 0x00 as 0xFF (9 wrong bits in 5 reads). RBL0 fell and SO rose at 51.5 ns, but STROBE rose at the same moment, so the DOUT master was closed before its node fell.
+
+Cause: the extracted tile puts 3.29 fF of wiring on each read bitline, against the 1.1 fF a tile of the schematic estimate, while the replica bitline in ctrl still carried 8 x 1.1 fF. The array bitline slowed and the replica did not.
+
+Fix: the replica bitline load is eight extracted tiles (26.3 fF), and the strobe bench carries 23 fF for the other seven tiles. The read bench at tt then read every word with no wrong bit, with 1.78 ns of access.
+
+## Pattern run time
+
+Symptom: a whole pattern run took 47 to 60 minutes on one thread, against the 20-minute budget.
+
+Attempts, each a whole pattern run of `signoff sim` at tt on the schematic, with the own input flip-flop and a flip-flop's input stages in place of the kit flip-flops at DOUT, four runs sharing the machine with up to five other simulations:
+
+| Trial | Result |
+|---|---|
+| 200 ps maximum step, rshunt=1e12, vntol=1e-4, abstol=1e-10 | 30.9 minutes at tt, 0 wrong bits in 91 reads; the ff run finished in 31.1 minutes, also with no wrong bit |
+| the same and trtol=20 | stopped at 393 ns with "timestep too small" at node clk |
+| the same and klu | stopped at 252 ns with "timestep too small" at node clk |
+
+Fix: the first trial's settings are in every macro deck. The 20-minute budget is still missed and the row stays open in signoff/pending. The extracted word pair adds about 13,700 capacitors to the macro and made the read bench about 13% slower.
