@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - R4
      - A falling WBL couples into a read-1 bitline of the same column at ff.
      - serious
-     - Supply track between every RBL and its neighbours in the drawn word pair, and a coupling term in the sense-trip budget.
-     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (0x55 read while the same column is written 0x00 over 0xFF). Until the word pair is drawn and extracted, its schematic carries an estimated coupling of 0.45 fF from each WBL to its RBL through the shield track.
+     - Supply track between every RBL and its neighbours in the drawn word pair (``layout/wordpair.py``), and a coupling term in the sense-trip budget.
+     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (0x55 read while the same column is written 0x00 over 0xFF). Both run on the drawn and extracted word pair, whose only RBL-to-WBL capacitance is 0.028 fF across the VSS shield.
    * - R5
      - The DOUT latch passed the precharged bitlines and DOUT glitched on every read.
      - minor
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - CI time rested on an unmeasured pattern run.
      - serious
      - A 10-cycle slice is timed at tt and ss before the pattern is fixed, and pattern runs are queued first.
-     - Slice times and per-run times in the README results. The pattern takes 47 to 51 minutes a corner in CI, over the 20-minute budget, so this finding is open in ``signoff/pending`` (``pattern_runtime``) with the settings tried.
+     - Slice times and per-run times in the README results. The pattern run is still over the 20-minute budget, so this finding is open in ``signoff/pending`` (``pattern_runtime``) with the settings tried (D6).
    * - S1
      - Reading 0x00 from a column cleared to 0x00 at fs, 1.32 V, 105 C. Fifteen idle read devices clamp the bitline from RF at VDD against one pulling down, and the settled level may sit above the sense trip.
      - serious
@@ -67,3 +67,45 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - serious
      - STROBE comes from a replica read path with a deliberately weaker read device, and its strobe stage is a copy of the DOUT master's three-NMOS pull-down. On the schematic, 100 samples each of ``signoff sim`` give a margin of 204 ps mean and 45 ps sigma at sf, and 380 ps mean and 81 ps sigma at ss.
      - ``strobe`` (bit 0 of a cleared word column read as 0x00 with the real control block and replica, ``margin_ps`` from the master node falling to STROBE rising, 100 samples at ss and sf, goals ``strobe_margin_4sigma_ss`` and ``strobe_margin_4sigma_sf``), and the row ``strobe_margin`` without mismatch, which the planted fault ``strobe_without_master_copy`` fails
+
+The review of the first cut read its netlists and waveforms and added six findings (D1 to D6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - STROBE followed the DOUT master node by 52 ps for a 0x00 read at sf, so a 0 could be captured as 1 at about 1.5 sigma of mismatch.
+     - serious
+     - The strobe stage falls through a copy of the master's three-NMOS pull-down, and the replica bitline carries the extracted load of eight tiles.
+     - ``strobe`` (100 samples at ss and sf, goals ``strobe_margin_4sigma_ss`` and ``strobe_margin_4sigma_sf``, row ``strobe_margin`` without mismatch), planted fault ``strobe_without_master_copy``
+   * - D2
+     - The read-0 bitline settled near the sense trip at ff and fs, and after RWL fell it sat at about 0.6 V with every sense inverter near its trip.
+     - serious
+     - The array bitlines are precharged again from the strobe on, after RWL falls, and the precharge turns off again before the next RWL rises.
+     - ``strobe`` (rows ``read_precharge_off`` and ``read_precharge_on`` at every corner, ``rbl_floor_mv``), ``read``, ``power``
+   * - D3
+     - The write-margin bench forced WWL with an ideal source, fed the WBLs from ideal sources and fixed phase A at 1.5 ns.
+     - moderate
+     - The word's own WWL driver runs from the trial level on its supply port VWL, which the macro ties to VDD. The WBLs come from ``wbl_driver`` and phase A from the real ctrl at each corner and sample.
+     - ``wm`` (100 samples at ss, locked rows, and at sf, own rows, with ``phase_a_ns``)
+   * - D4
+     - The write bench never wrote a word in which one pass gate alone lifts VSSW in phase A.
+     - moderate
+     - A write of 0xFF over 0xFE is added, with both nodes of every bit checked.
+     - ``write`` (``settle_cycleN_ns`` for each write, every corner)
+   * - D5
+     - Every wire load went to VSS, so the droop row could not see a falling WBL.
+     - moderate
+     - The macro now simulates the drawn and extracted word pair, which carries every coupling capacitor of the tile (0.028 fF from one RBL to the next bit's WBL across the shield track).
+     - ``droop`` and ``pattern`` on the extracted word pair
+   * - D6
+     - A pattern run took 47 to 60 minutes and the ff run stopped with "timestep too small".
+     - serious
+     - 200 ps maximum step with rshunt, vntol and abstol from the tool notes, interpolated timing checks, an own 22-device input flip-flop in place of the kit's 32, and a flip-flop's input stages as the DOUT load.
+     - Pattern run times in the README. The 20-minute budget is still missed, so ``pattern_runtime`` stays open in ``signoff/pending``.
