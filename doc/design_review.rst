@@ -65,5 +65,5 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - S3
      - No mismatch run covers the race between the read bitline and the sense-done strobe. A 4-sigma weak read device is about 0.1 to 0.15 ns slower at ss.
      - serious
-     - STROBE comes from a replica read path with a deliberately weaker read device, and its strobe stage is a copy of the DOUT master's three-NMOS pull-down. On the schematic, 100 samples each of ``signoff sim`` give a margin of 204 ps mean and 45 ps sigma at sf, and 380 ps mean and 81 ps sigma at ss.
+     - STROBE comes from a replica read path with a deliberately weaker read device, and its strobe stage is a copy of the DOUT master's three-NMOS pull-down. On the schematic, 100 samples each of ``signoff sim`` give a margin of 208 ps mean and 47 ps sigma at sf, and 385 ps mean and 83 ps sigma at ss, so mean minus 4 sigma is 21 ps and 51 ps.
      - ``strobe`` (bit 0 of a cleared word column read as 0x00 with the real control block and replica, ``margin_ps`` from the master node falling to STROBE rising, 100 samples at ss and sf, goals ``strobe_margin_4sigma_ss`` and ``strobe_margin_4sigma_sf``), and the row ``strobe_margin`` without mismatch, which the planted fault ``strobe_without_master_copy`` fails

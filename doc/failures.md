@@ -94,9 +94,9 @@ Fix: the precharge gates sit on dabd behind a small buffer, the dweb devices on 
 
 Symptom: reading 0x00 from a cleared column at sf, STROBE rose 61 ps after the master node of bit 0 fell (first version of the strobe bench with the committed ctrl, schematic, no mismatch). With the strobe stage changed to three 1.2 um NMOS in series, the margin was 116 ps without mismatch and 101 ps mean with 42 ps sigma over 20 samples.
 
-Cause: the replica path had no copy of the master's three-NMOS pull-down, and its last edge is a PMOS rise, which is fast at sf. The master node's own time has 36 ps sigma at sf over 100 samples, mostly from the array's read device, so the spread cannot be designed out of the replica.
+Cause: the replica path had no copy of the master's three-NMOS pull-down, and its last edge is a PMOS rise, which is fast at sf. The master node's own time has 33 to 36 ps sigma at sf over 100 samples, mostly from the array's read device, so the spread cannot be designed out of the replica.
 
-Fix: stb falls through three 0.6 um NMOS in series, the master's own sizes, into the larger STROBE driver. The strobe bench now gives 204 ps mean and 45 ps sigma at sf and 380 ps mean and 81 ps sigma at ss, 100 samples each. A bench of the DOUT block alone captured correctly with the master node crossing up to 40 ps after STROBE at ss and 53 ps at sf (no mismatch), so no setup is added to the 4-sigma goal.
+Fix: stb falls through three 0.6 um NMOS in series, the master's own sizes, into the larger STROBE driver. The strobe bench now gives 208 ps mean and 47 ps sigma at sf and 385 ps mean and 83 ps sigma at ss, 100 samples each (signoff sim, schematic), so mean minus 4 sigma is 21 ps at sf and 51 ps at ss. A bench of the DOUT block alone captured correctly with the master node crossing up to 40 ps after STROBE at ss and 53 ps at sf (no mismatch), so no setup is added to the 4-sigma goal.
 
 ## Read-0 bitline left near the sense trip after the read
 
