@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vwl vwl 0 {vdd}
 
 * clock, one rising edge at 1 ns
-vclk clk_src 0 pulse(0 {vdd} 1n 0.15n 0.15n {0.5*period_ns*1n-0.15n} {period_ns*1n})
+vclk clk_src 0 pulse(0 {vdd} 4n 0.15n 0.15n {0.5*period_ns*1n-0.15n} {period_ns*1n})
 rclk clk_src clk 500
 
 * control writing 0xFF to word 0, read port idle
@@ -108,9 +108,9 @@ repeat 8
   let level = top - $trial_mv / 1000
   alter vwl dc = $&level
 
-  * The clock falls at 11 ns and ends WWL. uic skips an operating point of the flops in ctrl,
-  * which settle from zero long before the first edge.
-  tran 20p 12.5n 0 100p uic
+  * The clock rises at 4 ns and falls at 14 ns, which ends WWL. uic skips an operating point of
+  * ctrl, and at 105 C its phase-A chain took longer than 1 ns to settle from zero, so SETP never rose.
+  tran 20p 15.5n 0 100p uic
   let last = length(time) - 1
 
   * phase A from WWL up to SETP down, in the first trial

@@ -171,3 +171,11 @@ Attempts, each a whole pattern run of `signoff sim` at tt on the schematic, with
 | the same and klu | stopped at 252 ns with "timestep too small" at node clk |
 
 Fix: the first trial's settings are in every macro deck. The 20-minute budget is still missed and the row stays open in signoff/pending. The extracted word pair adds about 13,700 capacitors to the macro and made the read bench about 13% slower.
+
+## Write-margin bench started before ctrl had settled
+
+Symptom: at the range crossings of 105 C (ss and ff at 1.08 V) the wm bench found no fall of SETP, so it printed no phase A and no margin. At ss and -40 C the same bench gave a phase A of 1.20 ns, where the whole-macro write bench gives about 1.8 ns.
+
+Cause: the bench starts with uic, and its first clock edge came at 1 ns. The phase-A chain in ctrl had not settled from zero by then (dab at 0.2 V at the edge at 105 C), so SETP never rose there and rose late at -40 C.
+
+Fix: the first clock edge is at 4 ns. At ss the bench now gives a phase A of 1.60 ns and 230 mV of margin without mismatch, and at ff, 105 C and 1.08 V, 2.02 ns and 470 mV.
