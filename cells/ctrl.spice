@@ -107,12 +107,12 @@ Crblr rblr VSS 26.3f                                      $ RBL wire of eight ex
 XSR rblr prebr sor VDD VSS rbl_sense
 
 * strobe buffer
-* stb falls through a copy of the DOUT master's pull-down (three NMOS in series, as XMAN1, XMAN2 and XMCN),
+* stb falls through a narrower copy of the DOUT master's pull-down (three NMOS in series, as XMAN1, XMAN2 and XMCN),
 * so the strobe trails the master node at every corner. A single inverter there ran 52 ps behind it at sf.
 XSTP1 stb sor VDD VDD sg13_lv_pmos w=0.5u l=0.13u         $ small, stb rises only in precharge, keeps the load on sor at 1.1 um
-XSTN1 stb sor stn1 VSS sg13_lv_nmos w=0.6u l=0.13u        $ as XMAN1 in dout, about 46 uA at ss (drive.txt) into 3.6 um of gate, the strobe margin over the master node
-XSTN3 stn1 VDD stn2 VSS sg13_lv_nmos w=0.6u l=0.13u       $ as XSTN1, stands for the select device
-XSTN4 stn2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u        $ as XSTN1, stands for the clocked foot
+XSTN1 stb sor stn1 VSS sg13_lv_nmos w=0.45u l=0.13u       $ 0.45 against the master's 0.6 um, so STROBE trails the master node by 4 sigma with the extracted bitline (margin 73 ps sigma at sf)
+XSTN3 stn1 VDD stn2 VSS sg13_lv_nmos w=0.45u l=0.13u       $ as XSTN1, stands for the select device
+XSTN4 stn2 VDD VSS VSS sg13_lv_nmos w=0.45u l=0.13u        $ as XSTN1, stands for the clocked foot
 XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=3.0u l=0.13u      $ 378 uA at ss (drive.txt), rising STROBE into eight dout latches (18 um) and 12 fF
 XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=0.6u l=0.13u      $ STROBE falls only in precharge
 
