@@ -40,7 +40,7 @@ check: regenerate test signoff
 	@cat signoff/pending
 
 # each block's shortest bench at the range crossings that no corner covers, outside CI
-CROSSING_BENCHES ?= hold wm read write
+CROSSING_BENCHES ?= hold wm strobe read write
 CROSSINGS := ss:temp=-40:vdd=1.32 ss:temp=105:vdd=1.08 ff:temp=105:vdd=1.08 ff:temp=-40:vdd=1.32
 
 crossings: generate
