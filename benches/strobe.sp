@@ -182,7 +182,7 @@ Cw_req req 0 8f
 .ic v(xdout7.s)={vdd} v(xdout7.sb)=0
 
 .save v(clk) v(vdd) v(strobe) v(preb) v(rbl0) v(xdout0.m) v(xwp.rwl0) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.tran 100p {t0+4n} uic
+.tran 100p {t0+5n} uic
 
 .control
 run
