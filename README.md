@@ -45,25 +45,53 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and comes from one whole run of `.ci/run` (`make check`, which runs `signoff run signoff/ashen_duet.toml` with one thread a simulation) on a fresh clone at commit 83b7ce2; later commits change no circuit or generated bench. No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from a model. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 7654545, with an empty HOME, on the 8-core machine. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. No figure comes from a model, since the model is not built yet. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
-| Row | Limit | Figure | Corner | Bench |
+| Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
-| Pattern, bits wrong in 91 reads | 0 | 0 at tt, ss, sf and fs. The ff run stops at 1.832 us of 1.87 us (time step too small) and is open | all five | pattern |
+| Pattern, bits wrong in 91 reads | 0 | 0 at ss, ff and fs. At tt and sf ngspice stops with "timestep too small" (tt at 1.751 us, sf at 504 ns of 1.87 us), so those runs are void and open | all five | pattern |
 | Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0 in 91 reads | ss | pattern |
-| Read access | 5.0 ns | 2.72 ns at ss (1.20 ns at ff, 1.60 ns at tt, 2.00 ns at sf, 1.58 ns at fs) | all five | read |
-| Write settling after WWL rises | 5.0 ns | 2.19 ns at ss (1.91 ns at tt, 1.91 ns at ff, 1.86 ns at sf, 2.09 ns at fs) | all five | write |
-| Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 334 mV (tt), 370 mV (ss), 291 mV (ff), 360 mV (sf), 295 mV (fs) | all five, 100 samples each | hold |
-| Write-1 margin, mean minus 4 sigma | 150 mV | 171.6 mV (mean 209.8, sigma 9.56) | ss, 100 samples | wm |
-| Read-1 bitline droop over 10 ns | 150 mV | 0.15 mV at ff, 0.18 mV at fs (no coupling capacitance before layout) | ff, fs | droop |
-| Power, one read and one write a cycle | 250 uW | 190.8 uW | tt | power |
-| Standby leakage a bit (stretch) | 500 pA | 39.8 nA, unmet | ff | leakage |
+| Read access | 5.0 ns | 3.29 ns at ss (1.92 at tt, 1.42 at ff, 2.50 at sf, 1.84 at fs) | all five | read |
+| Write settling after WWL rises | 5.0 ns | 2.73 ns at ss (2.31 at tt, 2.35 at ff, 2.33 at sf, 2.61 at fs) | all five | write |
+| Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold |
+| Write-1 margin, mean minus 4 sigma | 150 mV | 193.8 mV at ss (mean 230.2, sigma 9.11), 194.0 mV at sf (own row) | ss, sf, 100 samples each | wm |
+| Read-1 bitline droop over 10 ns | 150 mV | 3.11 mV at ff, 3.59 mV at fs | ff, fs | droop |
+| Power, one read and one write a cycle | 250 uW | 191.9 uW | tt | power |
+| Standby leakage a bit (stretch) | 500 pA | 38.4 nA, unmet | ff | leakage |
 
-The write-margin bench also prints a DC margin (`dc_margin_mv`, 682 to 1080 mV over the samples). It is not the row's figure, because with WA held off in DC the leakage of the seven idle PD2 devices floats VSSW to about VM1 and the word sets itself to ones with no wordline at all.
+The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 363.6 ps at sf and 556.8 ps at ss without mismatch. Over 100 samples it is 363.4 ps mean and 73.8 ps sigma at sf, and 564.7 ps mean and 114.2 ps sigma at ss, so mean minus 4 sigma is 68.4 ps and 107.7 ps (strobe bench). The array precharge turns off at least 461 ps before RWL rises and back on at least 193 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
+
+### Word pair layout
+
+The word pair is drawn by layout/wordpair.py and signed off by `signoff run signoff/wordpair.toml`, which ended SIGNOFF PASS in the same CI run (DRC clean in the kit's deck, LVS matched on 134 devices and 26 ports, planted open on RBL5 caught). doc/layout.md describes the floorplan.
+
+| Quantity | Figure |
+|---|---|
+| Word pair, 16 bits with their word drivers and assists | 353.0 um2 from the extraction, 22.1 um2 a bit (36.92 by 9.16 um) |
+| One cell | 13.1 um2 (2.86 by 4.58 um) |
+| The kit's own two-port macro, with its periphery | 25.7 um2 a bit |
+| The published cell (the two-port 6T paper, Section 6.1) | 0.748 um2 for the cell alone, in the paper's own process |
+| Read bitline wiring in one tile | 3.29 fF (1.1 fF in the schematic estimate) |
+| RBL to WBL coupling in one tile | 0.028 fF, across the VSS shield |
+
+The read of a 0x00 word through the tile alone (tile_read bench, RCOL to the slowest RBL at VDD/2, 20 fF on each RBL) takes 0.568 ns at ss extracted against 0.501 ns on the schematic, and 0.355 against 0.318 ns at tt. At the macro level, the read bench at tt gave 1.62 ns of access with the schematic word pair and 1.78 ns with the extracted one, both before the strobe stage was narrowed (single `signoff sim` runs made while the macro was moved to the extracted tile, with the replica bitline load raised from 8.8 to 26.3 fF between them).
+
+### Range crossings
+
+`make crossings` ran each block's shortest bench once, outside CI, at the crossings that no corner covers, on commit 7654545 with the CI run sharing the machine. Every bench read and wrote with no wrong bit.
+
+| Crossing | Hold SNM | Write-1 margin | Strobe margin | Read access | Write settling |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.32 V | 464 mV | 366 mV | 286 ps | 1.87 ns | 1.97 ns |
+| ss, 105 C, 1.08 V | 352 mV | 376 mV | 543 ps | 3.17 ns | 3.88 ns |
+| ff, 105 C, 1.08 V | 320 mV | 470 mV | 316 ps | 1.96 ns | 2.89 ns |
+| ff, -40 C, 1.32 V | 413 mV | 484 mV | 185 ps | 1.27 ns | 1.51 ns |
+
+These figures are without mismatch. The first run of the crossings found that the write-margin bench started its clock before ctrl had settled, which is mended (doc/failures.md). The crossing of passives against transistors does not apply, because the design has no kit resistor or capacitor and the extracted wiring capacitance takes one value at every corner.
 
 ### Run time
 
-A 10-cycle slice of the pattern took 259 s at tt and 238 s at ss, each on one thread while six simulations shared the 8-core machine. That is about 25 s a cycle, so the 93-cycle pattern takes about 40 minutes at each corner, twice the 20-minute budget. ngspice's `rusage` on a 110 ns slice at tt puts 104 s of its 128 s in device evaluation, over 4,950 Newton iterations, so the cost follows the device count. The six pattern runs start first in CI and run side by side. The first whole `.ci/run` took 60 minutes on the 8-core machine, most of it in the pattern runs, which took 47 to 51 minutes each. The run of 83b7ce2 that gave the results above took 64 minutes and ended SIGNOFF OPEN. Single runs of `signoff sim` with up to ten runs on the 8 cores took 51 to 60 minutes a corner, and 73 minutes for the 1.0 V, 40 ns stretch run. The time-step settings that were tried are in doc/failures.md and signoff/pending.
+The whole `.ci/run` took 51 minutes. The six pattern runs start first and run side by side. In that run the pattern took 35 minutes at ss, 42 at ff and fs and 44 for the 1.0 V, 40 ns run, while tt stopped after 38 minutes and sf after 10. On the schematic word pair with the same settings, a whole tt run took 30.9 minutes with nine simulations sharing the machine. That is over the 20-minute budget, and the settings tried are in doc/failures.md. The rest of the run is mostly the 200 write-margin samples (about 28 s each) and the 200 strobe samples (about 15 s each). From these times, the whole run needs about 410 CPU-minutes, so a 2-core machine would take about 200 minutes, past the 120 minutes that CI allows.
 
 ## Sign-off
 

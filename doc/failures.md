@@ -179,3 +179,11 @@ Symptom: at the range crossings of 105 C (ss and ff at 1.08 V) the wm bench foun
 Cause: the bench starts with uic, and its first clock edge came at 1 ns. The phase-A chain in ctrl had not settled from zero by then (dab at 0.2 V at the edge at 105 C), so SETP never rose there and rose late at -40 C.
 
 Fix: the first clock edge is at 4 ns. At ss the bench now gives a phase A of 1.60 ns and 230 mV of margin without mismatch, and at ff, 105 C and 1.08 V, 2.02 ns and 470 mV.
+
+## Pattern runs stop with "timestep too small" on the extracted word pair
+
+Symptom: with the drawn word pair in every tile, 200 ps steps and the options above, whole pattern runs stop with "timestep too small" at node clk. On commit b98eac5 (`signoff sim`, all six runs side by side) ff stopped at 1.471 us and sf at 1.084 us, while tt, ss, fs and the 1.0 V, 40 ns run read all 91 words with no wrong bit. After the strobe stage was narrowed (7654545), the whole CI run stopped tt at 1.751 us and sf at 504 ns instead. No read compared before a stop was wrong.
+
+Cause: not found. The stop moves with small circuit changes, so it is a convergence failure of the transient and not a fault of one edge. ngspice reports node clk in every case, which is driven from the bench through 500 ohms and carries only the clock buffer's gates.
+
+Fix: none yet. The void runs are listed in signoff/pending. The next trials are a wire load on CLK, the 100 ps step on the extracted netlist, and gear with reltol 1e-4, each confirmed on whole runs at every corner.

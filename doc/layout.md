@@ -37,7 +37,7 @@ Every port of the subcircuit is labelled in the top cell with a pin shape and a 
 
 ## Results
 
-These figures come from `signoff run signoff/wordpair.toml` on commit 3da3d81 of this branch. Later commits change no shape. The row is simulated on the extracted netlist (capacitance only) and, for comparison, on the schematic with `signoff sim signoff/wordpair.toml tile_read --schematic`.
+These figures come from `signoff run signoff/wordpair.toml` on commit 3da3d81. Later commits change no shape. The row is simulated on the extracted netlist (capacitance only) and, for comparison, on the schematic with `signoff sim signoff/wordpair.toml tile_read --schematic`.
 
 | Check | Result |
 |---|---|
