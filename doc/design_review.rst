@@ -107,5 +107,5 @@ The review of the first cut read its netlists and waveforms and added six findin
    * - D6
      - A pattern run took 47 to 60 minutes and the ff run stopped with "timestep too small".
      - serious
-     - 200 ps maximum step with rshunt, vntol and abstol from the tool notes, interpolated timing checks, an own 22-device input flip-flop in place of the kit's 32, and a flip-flop's input stages as the DOUT load.
-     - Pattern run times in the README. The 20-minute budget is still missed, so ``pattern_runtime`` stays open in ``signoff/pending``.
+     - rshunt, vntol and abstol from the tool notes, interpolated timing checks, an own 22-device input flip-flop in place of the kit's 32, and a flip-flop's input stages as the DOUT load. The short macro decks take a 200 ps maximum step. The pattern keeps 100 ps, because at 200 ps on the extracted word pair some whole runs stopped with "timestep too small" (doc/failures.md).
+     - ``pattern`` at all five corners and the 1.0 V, 40 ns run, each read through to the end with no wrong bit, and the run times in the README. The 20-minute budget is still missed, so ``pattern_runtime`` stays open in ``signoff/pending``.

@@ -13,6 +13,9 @@ SOURCE_OHMS = 500
 DOUT_LOAD = "20f"
 STEP = "100p"
 MAX_STEP = "200p"
+# The whole pattern stops with "timestep too small" in some runs at 200 ps on the extracted
+# word pair (doc/failures.md); at 100 ps every corner ran through, so the pattern deck keeps it.
+PATTERN_MAX_STEP = "100p"
 # the leakage deck leaves out rshunt, whose current to ground would add to the leakage
 OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10"
 LEAK_OPTIONS = "vntol=1e-4 abstol=1e-10"
@@ -206,9 +209,9 @@ def header(title, cycles, options=OPTIONS):
     return lines
 
 
-def transient(stop):
-    """Every check interpolates its crossings, so the step may grow to MAX_STEP."""
-    return f".tran {STEP} {stop} 0 {MAX_STEP} uic"
+def transient(stop, max_step=MAX_STEP):
+    """Every check interpolates its crossings, so the step may grow to max_step."""
+    return f".tran {STEP} {stop} 0 {max_step} uic"
 
 
 def presets(memory):
@@ -277,7 +280,7 @@ def pattern_deck(limit=None):
         "",
         ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
         # the last cycle may hold a read, so the run lasts until the edge that captures it
-        transient(stop_time(cycles, CAPTURE - 1)),
+        transient(stop_time(cycles, CAPTURE - 1), PATTERN_MAX_STEP),
         "",
         ".control",
         "run",

@@ -184,6 +184,16 @@ Fix: the first clock edge is at 4 ns. At ss the bench now gives a phase A of 1.6
 
 Symptom: with the drawn word pair in every tile, 200 ps steps and the options above, whole pattern runs stop with "timestep too small" at node clk. On commit b98eac5 (`signoff sim`, all six runs side by side) ff stopped at 1.471 us and sf at 1.084 us, while tt, ss, fs and the 1.0 V, 40 ns run read all 91 words with no wrong bit. After the strobe stage was narrowed (7654545), the whole CI run stopped tt at 1.751 us and sf at 504 ns instead. No read compared before a stop was wrong.
 
-Cause: not found. The stop moves with small circuit changes, so it is a convergence failure of the transient and not a fault of one edge. ngspice reports node clk in every case, which is driven from the bench through 500 ohms and carries only the clock buffer's gates.
+Cause: a Newton failure from one accepted time point that no smaller step gets past, not a fault of the circuit. The sf stop is exact and repeatable: the first 26 cycles of the pattern at sf (`benchgen.py --slice 26`, 12 minutes) stop at 504.341 ns every time, 4.3 ns after the clock fall, where the replica precharge turns on, STROBE falls and the eight DOUT stages switch. No node was outside the rails, the accepted steps before it were 100 to 160 ps, and the step then fell to 2.5e-22 s. The same slice stopped at the same 504.341 ns with ngspice's default vntol and abstol, with itl4=100 and with gmin=1e-10, so neither the loosened tolerances nor the iteration limit causes it. Node clk is the first node of the matrix that is not held by a source, and ngspice names the first node that failed its convergence test, so it names clk whenever the whole solution fails; with 30 fF added on clk the tt run stopped at 771.8 ns and named ra0, the next such node.
 
-Fix: none yet. The void runs are listed in signoff/pending. The next trials are a wire load on CLK, the 100 ps step on the extracted netlist, and gear with reltol 1e-4, each confirmed on whole runs at every corner.
+Trials, each a whole pattern run of `signoff sim` on commit 4615923, eight runs side by side:
+
+| Trial | tt | sf |
+|---|---|---|
+| 200 ps maximum step and the options above, unchanged | stopped at 1.751 us (CI run of 7654545) | stopped at 504.3 ns |
+| reltol=5e-3, vntol=5e-5, abstol=1e-11, rshunt=1e11 (looser) | stopped at 950.8 ns | stopped at 160.4 ns |
+| 30 fF on clk | stopped at 771.8 ns | 0 wrong bits in 91 reads, 43 minutes |
+| reltol=1e-4 | 0 wrong bits, 86.5 minutes | 0 wrong bits, 83.5 minutes |
+| 100 ps maximum step | 0 wrong bits, 49 minutes | 0 wrong bits, 46 minutes |
+
+Fix: the pattern deck takes a 100 ps maximum step (`PATTERN_MAX_STEP` in tools/benchgen.py), as the schematic pattern did before the step was raised. Its runs at ss, ff, fs and the 1.0 V, 40 ns run are in the README. The other macro decks are short, ran through at 200 ps at every corner, and keep it. reltol=1e-4 also ran through, at about twice the time.
