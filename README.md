@@ -45,11 +45,11 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 7654545, with an empty HOME, on the 8-core machine. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. No figure comes from a model, since the model is not built yet. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 9676c46, with an empty HOME, on the 8-core machine. It ended with exit 0: SIGNOFF OPEN for ashen_duet, with everything that failed listed in signoff/pending, and SIGNOFF PASS for the word pair. Every row outside the pattern gave the same figure as the CI run of 7654545, because only the pattern deck changed between them. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. No figure comes from a model, since the model is not built yet. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
-| Pattern, bits wrong in 91 reads | 0 | 0 at ss, ff and fs. At tt and sf ngspice stops with "timestep too small" (tt at 1.751 us, sf at 504 ns of 1.87 us), so those runs are void and open | all five | pattern |
+| Pattern, bits wrong in 91 reads | 0 | 0 at every corner, each run read through to the end | all five | pattern |
 | Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0 in 91 reads | ss | pattern |
 | Read access | 5.0 ns | 3.29 ns at ss (1.92 at tt, 1.42 at ff, 2.50 at sf, 1.84 at fs) | all five | read |
 | Write settling after WWL rises | 5.0 ns | 2.73 ns at ss (2.31 at tt, 2.35 at ff, 2.33 at sf, 2.61 at fs) | all five | write |
@@ -67,7 +67,7 @@ The word pair is drawn by layout/wordpair.py and signed off by `signoff run sign
 
 | Quantity | Figure |
 |---|---|
-| Word pair, 16 bits with their word drivers and assists | 353.0 um2 from the extraction, 22.1 um2 a bit (36.92 by 9.16 um) |
+| Word pair, 16 bits with their word drivers and assists | 338.2 um2 inside the tile boundary (36.92 by 9.16 um), 21.1 um2 a bit; the extraction reports 353.0 um2 (22.1 um2 a bit) |
 | One cell | 13.1 um2 (2.86 by 4.58 um) |
 | The kit's own two-port macro, with its periphery | 25.7 um2 a bit |
 | The published cell (the two-port 6T paper, Section 6.1) | 0.748 um2 for the cell alone, in the paper's own process |
@@ -78,7 +78,7 @@ The read of a 0x00 word through the tile alone (tile_read bench, RCOL to the slo
 
 ### Range crossings
 
-`make crossings` ran each block's shortest bench once, outside CI, at the crossings that no corner covers, on commit 7654545 with the CI run sharing the machine. Every bench read and wrote with no wrong bit.
+`make crossings` ran each block's shortest bench once, outside CI, at the crossings that no corner covers, on commit 7654545 with a CI run sharing the machine. The pattern deck is not among these benches, so the later change to its step leaves the table as it was. Every bench read and wrote with no wrong bit.
 
 | Crossing | Hold SNM | Write-1 margin | Strobe margin | Read access | Write settling |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ These figures are without mismatch. The first run of the crossings found that th
 
 ### Run time
 
-The whole `.ci/run` took 51 minutes. The six pattern runs start first and run side by side. In that run the pattern took 35 minutes at ss, 42 at ff and fs and 44 for the 1.0 V, 40 ns run, while tt stopped after 38 minutes and sf after 10. On the schematic word pair with the same settings, a whole tt run took 30.9 minutes with nine simulations sharing the machine. That is over the 20-minute budget, and the settings tried are in doc/failures.md. The rest of the run is mostly the 200 write-margin samples (about 28 s each) and the 200 strobe samples (about 15 s each). From these times, the whole run needs about 410 CPU-minutes, so a 2-core machine would take about 200 minutes, past the 120 minutes that CI allows.
+The whole `.ci/run` of 9676c46 took 65 minutes on the 8-core machine. The six pattern runs start first and run side by side. They took 45 minutes at ss, 47 at sf, 50.5 at tt and 51 at ff and fs, and the 1.0 V, 40 ns run was last to finish. The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md). That costs about a fifth more time. A whole tt run alone on the otherwise idle machine had not finished after 40.5 minutes, when it was stopped so that CI could start. So the 20-minute budget is missed by at least a factor of two, and the row stays open in signoff/pending. The rest of the run is mostly the 200 write-margin samples (about 28 s each) and the 200 strobe samples (about 15 s each). From these times, the whole run needs about 460 CPU-minutes, so a 2-core machine would take about 230 minutes.
 
 ## Sign-off
 

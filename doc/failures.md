@@ -170,7 +170,7 @@ Attempts, each a whole pattern run of `signoff sim` at tt on the schematic, with
 | the same and trtol=20 | stopped at 393 ns with "timestep too small" at node clk |
 | the same and klu | stopped at 252 ns with "timestep too small" at node clk |
 
-Fix: the first trial's settings are in every macro deck. The 20-minute budget is still missed and the row stays open in signoff/pending. The extracted word pair adds about 13,700 capacitors to the macro and made the read bench about 13% slower.
+Fix: the first trial's settings are in every macro deck. The 20-minute budget is still missed and the row stays open in signoff/pending. The extracted word pair adds about 13,700 capacitors to the macro and made the read bench about 13% slower. Since the pattern went back to a 100 ps maximum step (next note), a whole tt run alone on the 8-core machine had not finished after 40.5 minutes, when it was stopped to free the machine for CI; with eight runs side by side the pattern took 46 to 52 minutes at the five corners and 62 minutes for the 1.0 V, 40 ns run.
 
 ## Write-margin bench started before ctrl had settled
 
