@@ -47,19 +47,19 @@ A read and a write of the same address in one cycle return undefined data.
 
 Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 9676c46, with an empty HOME, on the 8-core machine. It ended with exit 0: SIGNOFF OPEN for ashen_duet, with everything that failed listed in signoff/pending, and SIGNOFF PASS for the word pair. Every row outside the pattern gave the same figure as the CI run of 7654545, because only the pattern deck changed between them. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. No figure comes from a model, since the model is not built yet. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
-| Row | Limit | Figure | Corners | Bench |
-|---|---|---|---|---|
-| Pattern, bits wrong in 91 reads | 0 | 0 at every corner, each run read through to the end | all five | pattern |
-| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0 in 91 reads | ss | pattern |
-| Read access | 5.0 ns | 3.29 ns at ss (1.92 at tt, 1.42 at ff, 2.50 at sf, 1.84 at fs) | all five | read |
-| Write settling after WWL rises | 5.0 ns | 2.73 ns at ss (2.31 at tt, 2.35 at ff, 2.33 at sf, 2.61 at fs) | all five | write |
-| Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold |
-| Write-1 margin, mean minus 4 sigma | 150 mV | 193.8 mV at ss (mean 230.2, sigma 9.11), 194.0 mV at sf (own row) | ss, sf, 100 samples each | wm |
-| Read-1 bitline droop over 10 ns | 150 mV | 3.11 mV at ff, 3.59 mV at fs | ff, fs | droop |
-| Power, one read and one write a cycle | 250 uW | 191.9 uW | tt | power |
-| Standby leakage a bit (stretch) | 500 pA | 38.4 nA, unmet | ff | leakage |
+| Row | Limit | Figure | Corners | Bench | View |
+|---|---|---|---|---|---|
+| Pattern, bits wrong in 91 reads | 0 | 0 at every corner, each run read through to the end | all five | pattern | extracted word pair |
+| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0 in 91 reads | ss | pattern | extracted word pair |
+| Read access | 5.0 ns | 3.29 ns at ss (1.92 at tt, 1.42 at ff, 2.50 at sf, 1.84 at fs) | all five | read | extracted word pair |
+| Write settling after WWL rises | 5.0 ns | 2.73 ns at ss (2.31 at tt, 2.35 at ff, 2.33 at sf, 2.61 at fs) | all five | write | extracted word pair |
+| Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold | bitcell schematic |
+| Write-1 margin, mean minus 4 sigma | 150 mV | 193.8 mV at ss (mean 230.2, sigma 9.11), 194.0 mV at sf (own row) | ss, sf, 100 samples each | wm | extracted word pair |
+| Read-1 bitline droop over 10 ns | 150 mV | 3.11 mV at ff, 3.59 mV at fs | ff, fs | droop | extracted word pair |
+| Power, one read and one write a cycle | 250 uW | 191.9 uW | tt | power | extracted word pair |
+| Standby leakage a bit (stretch) | 500 pA | 38.4 nA, unmet | ff | leakage | extracted word pair |
 
-The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 363.6 ps at sf and 556.8 ps at ss without mismatch. Over 100 samples it is 363.4 ps mean and 73.8 ps sigma at sf, and 564.7 ps mean and 114.2 ps sigma at ss, so mean minus 4 sigma is 68.4 ps and 107.7 ps (strobe bench). The array precharge turns off at least 461 ps before RWL rises and back on at least 193 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
+The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 363.6 ps at sf and 556.8 ps at ss without mismatch. Over 100 samples it is 363.4 ps mean and 73.8 ps sigma at sf, and 564.7 ps mean and 114.2 ps sigma at ss, so mean minus 4 sigma is 68.4 ps and 107.7 ps (strobe bench, extracted word pair). The array precharge turns off at least 461 ps before RWL rises and back on at least 193 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
 
 ### Word pair layout
 
@@ -91,7 +91,7 @@ These figures are without mismatch. The first run of the crossings found that th
 
 ### Run time
 
-The whole `.ci/run` of 9676c46 took 65 minutes on the 8-core machine. The six pattern runs start first and run side by side. They took 45 minutes at ss, 47 at sf, 50.5 at tt and 51 at ff and fs, and the 1.0 V, 40 ns run was last to finish. The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md). That costs about a fifth more time. A whole tt run alone on the otherwise idle machine had not finished after 40.5 minutes, when it was stopped so that CI could start. So the 20-minute budget is missed by at least a factor of two, and the row stays open in signoff/pending. The rest of the run is mostly the 200 write-margin samples (about 28 s each) and the 200 strobe samples (about 15 s each). From these times, the whole run needs about 460 CPU-minutes, so a 2-core machine would take about 230 minutes.
+The whole `.ci/run` of 9676c46 took 65 minutes on the 8-core machine. The six pattern runs start first and run side by side. They took 45 minutes at ss, 47 at sf, 50.5 at tt, 51 at ff and fs, and 64 for the 1.0 V, 40 ns run, which ended last. The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md). That costs about a fifth more time. A whole tt run alone on the otherwise idle machine had not finished after 40.5 minutes, when it was stopped so that CI could start. So the 20-minute budget is missed by at least a factor of two, and the row stays open in signoff/pending. The rest of the run is mostly the 200 write-margin samples (about 28 s each) and the 200 strobe samples (about 15 s each). From these times, the whole run needs about 460 CPU-minutes, so a 2-core machine would take about 230 minutes.
 
 ## Sign-off
 
