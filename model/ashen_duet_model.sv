@@ -1,0 +1,87 @@
+// ashen-duet real-number model: one read port, one write port, 32 words of 8 bits
+//
+// A read takes its access time from the stages of the read path. A bit that reads 0 waits for
+// the data path, which runs from the clock through the later of the row and column selects, the
+// read wordline, the bitline down to the sense trip and the DOUT master node. Every bit waits for
+// the strobe path, the replica chain from the clock to STROBE. DOUT then follows STROBE through
+// the output stage, so
+//
+//     access of a 0 = max(data path, strobe path) + output stage, falling
+//     access of a 1 = strobe path + output stage, rising
+//
+// since a bit that reads 1 leaves its bitline and master node where precharge put them.
+// The strobe must come after the master node has settled. If the data path is the later one,
+// the latch takes whatever the master node holds, and the model gives X.
+// A read and a write of one address in the same cycle also give X.
+
+`timescale 1ns/1ps
+
+module ashen_duet_model #(
+    // stage delays in ns; the defaults are the tt figures of tools/model_bench.py
+    parameter real T_ROW         = 0.66,  // CLK to the selected read row line
+    parameter real T_COLUMN      = 0.70,  // CLK to the read column select, replica timed
+    parameter real T_WORDLINE    = 0.125, // later select to the read foot falling
+    parameter real T_BITLINE     = 0.417, // read foot to the sense output, word 0x00
+    parameter real T_MASTER      = 0.107, // sense output to the DOUT master node
+    parameter real T_STROBE      = 1.672, // CLK to STROBE through the replica bitline
+    parameter real T_OUTPUT_FALL = 0.222, // STROBE to DOUT falling, 20 fF and a flip-flop input
+    parameter real T_OUTPUT_RISE = 0.271, // STROBE to DOUT rising
+    // The write is taken as done at the settling limit of the write port, 5.0 ns after CLK.
+    parameter real T_WRITE       = 5.00
+) (
+    input  logic       CLK,
+    input  logic       RE,
+    input  logic [4:0] RA,
+    input  logic       WE,
+    input  logic [4:0] WA,
+    input  logic [7:0] WD,
+    output logic [7:0] DOUT,
+    input  logic       VDD,
+    input  logic       VSS
+);
+
+    // read path
+    localparam real SELECT      = (T_ROW > T_COLUMN) ? T_ROW : T_COLUMN;
+    localparam real DATA_PATH   = SELECT + T_WORDLINE + T_BITLINE + T_MASTER;
+    localparam real CAPTURE     = (DATA_PATH > T_STROBE) ? DATA_PATH : T_STROBE;
+    localparam real ACCESS_ZERO = CAPTURE + T_OUTPUT_FALL;
+    localparam real ACCESS_ONE  = T_STROBE + T_OUTPUT_RISE;
+    localparam bit  LATE_DATA   = DATA_PATH > T_STROBE;
+
+    logic [7:0] memory [0:31];
+    logic [7:0] word;
+    logic       powered;
+
+    assign powered = (VDD === 1'b1) && (VSS === 1'b0);
+
+    initial DOUT = 'x;
+
+    always @(posedge CLK) begin
+        if (!powered) begin
+            DOUT <= 'x;
+        end else begin
+            if (RE !== 1'b0) begin
+                if (RE !== 1'b1 || $isunknown(RA) || LATE_DATA)
+                    word = 'x;
+                else if (WE !== 1'b0 && (WA === RA || $isunknown(WA)))
+                    word = 'x;
+                else
+                    word = memory[RA];
+                for (int bit_index = 0; bit_index < 8; bit_index++) begin
+                    if (word[bit_index] === 1'b1)
+                        DOUT[bit_index] <= #(ACCESS_ONE) 1'b1;
+                    else if (word[bit_index] === 1'b0)
+                        DOUT[bit_index] <= #(ACCESS_ZERO) 1'b0;
+                    else
+                        DOUT[bit_index] <= #(ACCESS_ZERO) 1'bx;
+                end
+            end
+
+            if (WE === 1'b1 && !$isunknown(WA))
+                memory[WA] <= #(T_WRITE) WD;
+            else if (WE !== 1'b0)
+                for (int index = 0; index < 32; index++) memory[index] <= #(T_WRITE) 'x;
+        end
+    end
+
+endmodule
