@@ -53,5 +53,31 @@ crossings: generate
 	  done; \
 	done | tee build/crossings/summary.txt
 
+# March C- sequencer benches in Icarus; a missing figure line fails the target
+.PHONY: march reset
+march: LOGIC_BENCH = benches/march_tb.sv benches/faulty_memory.sv
+march: LOGIC_FIGURES = failures reads_checked faults_planted faults_caught
+reset: LOGIC_BENCH = benches/reset_tb.sv
+reset: LOGIC_FIGURES = unknown_outputs
+march reset:
+	@mkdir -p build/logic
+	@iverilog -g2012 -o build/logic/$@.vvp $(LOGIC_BENCH) model/ashen_duet_model.sv rtl/march_c.sv
+	@vvp -N build/logic/$@.vvp > build/logic/$@.log; status=$$?; cat build/logic/$@.log; exit $$status
+	@for figure in $(LOGIC_FIGURES); do \
+	  grep -q "^$$figure = [0-9][0-9]*$$" build/logic/$@.log || { echo "$@: no $$figure line" >&2; exit 1; }; \
+	done
+
+# March C- sequencer through the stock ORFS flow, timed at slow and fast
+.PHONY: flow
+flow:
+	@bash flow/run_flow.sh
+
+# datasheet plots in doc/plots from a whole run's folder, outside CI (needs matplotlib)
+.PHONY: plots
+PLOT_RUN ?= build/signoff/ashen_duet
+PLOT_OUT ?= doc/plots
+plots:
+	$(PYTHON) tools/plots.py $(PLOT_RUN) --out $(PLOT_OUT)
+
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: read-path stage delays from block simulations, the model's access in Icarus,
-and the transistors' read access at the same corner."""
+"""Model bench: read-path stages from block simulations, the model in Icarus, the read bench beside it."""
 
 import os
 import re
@@ -302,6 +301,13 @@ def figures(text, names, deck):
     return values
 
 
+def latest(times):
+    """Latest of the bits' crossing times, the one the read waits for."""
+    if not times:
+        raise BenchError("no crossing times")
+    return max(times)
+
+
 def run_model(workdir, stages):
     """The model in Icarus with these stage delays: writes 0x00 and 0xFF, reads them in turn."""
     binary = workdir / "model_tb.vvp"
@@ -333,8 +339,8 @@ def main():
     body, names = front_deck(vdd, loads, macro_wires())
     front = figures(run_ngspice(workdir, "front", body, header, netlist_path), names, "front")
     clock = front["t_clk"]
-    rise = [front[f"t_dout{b}"] - front["t_strobe"] for b in range(4)]
-    fall = [front[f"t_dout{b}"] - front["t_strobe"] for b in range(4, BITS)]
+    rise = latest([front[f"t_dout{b}"] for b in range(4)]) - front["t_strobe"]
+    fall = latest([front[f"t_dout{b}"] for b in range(4, BITS)]) - front["t_strobe"]
     timing = {
         "row": front["t_row"] - clock,
         "column": front["t_column"] - clock,
@@ -347,8 +353,8 @@ def main():
     # word line, bitline and sense on the word column
     body, names = column_deck(vdd, timing, separator)
     column = figures(run_ngspice(workdir, "column", body, header, netlist_path), names, "column")
-    sense = max(column[f"t_so{b}"] for b in range(BITS))
-    master = max(column[f"t_m{b}"] for b in range(BITS))
+    sense = latest([column[f"t_so{b}"] for b in range(BITS)])
+    master = latest([column[f"t_m{b}"] for b in range(BITS)])
     stages = {
         "T_ROW": ns(timing["row"]),
         "T_COLUMN": ns(timing["column"]),
@@ -356,8 +362,8 @@ def main():
         "T_BITLINE": ns(sense - column["t_foot"]),
         "T_MASTER": ns(master - sense),
         "T_STROBE": ns(front["t_strobe"] - clock),
-        "T_OUTPUT_FALL": ns(max(fall)),
-        "T_OUTPUT_RISE": ns(max(rise)),
+        "T_OUTPUT_FALL": ns(fall),
+        "T_OUTPUT_RISE": ns(rise),
     }
     for name, value in stages.items():
         if not 0 < value < 10:
