@@ -197,3 +197,19 @@ Trials, each a whole pattern run of `signoff sim` on commit 4615923, eight runs 
 | 100 ps maximum step | 0 wrong bits, 49 minutes | 0 wrong bits, 46 minutes |
 
 Fix: the pattern deck takes a 100 ps maximum step (`PATTERN_MAX_STEP` in tools/benchgen.py), as the schematic pattern did before the step was raised. Its runs at ss, ff, fs and the 1.0 V, 40 ns run are in the README. The other macro decks are short, ran through at 200 ps at every corner, and keep it. reltol=1e-4 also ran through, at about twice the time.
+
+## Model read X on every read
+
+Symptom: the first March testbench run against the model printed 1504 failed checks, and the reset test counted fail as unknown.
+
+Cause: the model's first default stage delays were estimates that put the data path (1.45 ns) after the strobe path (1.40 ns). The model then returns X on every read, as the circuit would capture whatever the DOUT master node holds.
+
+Fix: the defaults are now the tt figures of the model bench, with the strobe 0.32 ns after the data path. The model bench prints that lead at every corner and the row model_strobe_lead holds it above zero.
+
+## Icarus reports an unknown in a known concatenation
+
+Symptom: a check for X on the sequencer's outputs in the March testbench fired on outputs that were all 0 or 1.
+
+Cause: in Icarus 13, `$isunknown` applied to a concatenation returned 1 even when every bit was known.
+
+Fix: the testbench tests each vector with an XOR reduction, which is X only when a bit is X or Z, and a comment there says why.

@@ -1,0 +1,157 @@
+# ashen-duet datasheet
+
+ashen-duet is a 32-word by 8-bit SRAM with one read port and one write port, built from sg13_lv devices of IHP SG13G2. Both ports share one clock, so a DMA engine can write a word while the CPU reads another in the same 50 MHz cycle. The cell has six transistors: a cross-coupled pair, one write pass gate and one read device. Each word shares a read foot driver and a write assist across its eight bits. The array is word-oriented, 16 rows by 16 columns with two words to a row, and has no column multiplexing inside a word.
+
+Every figure on this page comes from the CI run of eb4ae43 (`.ci/run`, which calls `make check` and so `signoff run` on each configuration) unless a row names another run. The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | in | Clock for both ports. Inputs are captured on the rising edge |
+| RE | in | Read enable |
+| RA[4:0] | in | Read address. RA[4:1] selects the row, RA[0] the word column |
+| DOUT[7:0] | out | Read data. It changes once per read, at the access time after CLK rises, and holds until the next read's access time |
+| WE | in | Write enable |
+| WA[4:0] | in | Write address |
+| WD[7:0] | in | Write data |
+| VDD, VSS | supply | One supply for the array and the periphery |
+
+## Operation
+
+A cycle starts on the rising edge of CLK. The high phase reads and writes, and the low phase precharges the read bitlines and parks the write bitlines high. A write is done in two phases. In phase A the word's cell ground is opened by its write assist and every bit of the word is set to 1 from the bitlines, which are still high. In phase B the bits to be written 0 are pulled down. The write is complete before the next rising edge, so a read of the same word in the next cycle returns the new data.
+
+```
+            ____________            ____________            ______
+CLK   _____|            |__________|            |__________|
+       ____ ____________ __________ ____________ __________ ______
+RE,RA  ____X__ read A __X__________X__ read B __X__________X______
+       ____ ____________ __________ ____________ __________ ______
+WE,WA  ____X_ write C __X__________X_ write D __X__________X______
+           |<- tacc ->|            |<- tacc ->|
+DOUT   ================X== data A =============X== data B ========
+```
+
+Inputs must be stable around the rising edge. The setup and hold times of the input flip-flops have not been characterised. The self-test logic below was placed and routed with 1.5 ns of setup and 0.5 ns of hold allowed at the macro's pins.
+
+A read and a write of the same address in one cycle return undefined data on DOUT, and the model gives X for that read. The write itself completes. Reads and writes of different words in one cycle are independent, including words that share a row or a column.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Clock | 50 MHz (20 ns), 50% duty cycle |
+| DOUT load | 20 fF and one flip-flop input, as simulated |
+
+The corners simulated are tt (1.20 V, 25 C), ss (1.08 V, -40 C), ff (1.32 V, 105 C), sf (1.08 V, -40 C) and fs (1.32 V, 105 C). At the stretch point of 1.0 V, ss, -40 C and 25 MHz the pattern also reads back with no error. The crossings that no corner covers (ss at 1.32 V and at 105 C, ff at 1.08 V and at -40 C) were run once outside CI on commit 7654545 and are listed in the README.
+
+## Characteristics
+
+Limits are those of the specification. Mismatch rows use 100 fixed-seed samples and give mean minus 4 sigma.
+
+| Quantity | Limit | tt | ss | ff | sf | fs | View | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Pattern, bits read wrong in 91 reads | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | pattern |
+| Read access, CLK to DOUT | 5.0 ns | 1.92 ns | 3.29 ns | 1.42 ns | 2.50 ns | 1.84 ns | extracted word pair | read |
+| Read access of the model | within 15% | 1.94 ns (1.1%) | 3.27 ns (0.83%) | 1.44 ns (1.05%) | 2.49 ns (0.51%) | 1.87 ns (1.65%) | model | model |
+| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 2.31 ns | 2.73 ns | 2.35 ns | 2.33 ns | 2.61 ns | extracted word pair | write |
+| Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 mV | 370.1 mV | 290.7 mV | 360.3 mV | 295.4 mV | bitcell schematic | hold |
+| Write-1 margin, mean minus 4 sigma | 150 mV | | 193.8 mV | | 194.0 mV | | extracted word pair | wm |
+| Read-1 bitline droop over 10 ns | 150 mV | | | 3.11 mV | | 3.59 mV | extracted word pair | droop |
+| Power, one read and one write a cycle, 50 MHz | 250 uW | 191.9 uW | | | | | extracted word pair | power |
+| Standby leakage a bit (stretch, not met) | 500 pA | | | 38.4 nA | | | extracted word pair | leakage |
+
+The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 230.2 mV and its sigma 9.11 mV.
+
+Two rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 556.8 ps at ss and 363.6 ps at sf without mismatch, and mean minus 4 sigma is 107.7 ps at ss and 68.4 ps at sf (strobe bench, extracted word pair). The model bench checks the same order from its measured stages at every corner (`model_strobe_lead`).
+
+The standby leakage misses its stretch row by a factor of about 77. One idle bit leaks 26.4 nA at ff and 105 C, mostly through the long write pass gate and the pull-down of the stored 0 (bit_leakage bench, bitcell schematic). The long pass gate is what gives the write margin at ss, so the row is left unmet rather than traded against it.
+
+## Timing model
+
+model/ashen_duet_model.sv is a SystemVerilog model with the macro's ports. It takes the delays of the read path's stages as real parameters and builds the access time from them:
+
+    access of a 0 = max(data path, strobe path) + output stage, falling
+    access of a 1 = strobe path + output stage, rising
+    data path     = max(row select, column select) + read wordline + bitline + DOUT master
+
+A bit that reads 1 leaves its bitline and master node where precharge put them, so it waits only for STROBE. If the data path ends after STROBE, the latch would capture whatever the master node holds, and the model returns X. The stages are measured at each corner by tools/model_bench.py on block simulations: ctrl and the read row decoder with the dout blocks on STROBE, and one word column of eight extracted word pairs with its sense and dout blocks. The same bench then runs the model in Icarus and the read bench on the whole macro, and prints the error between them.
+
+| Stage, ns | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| T_ROW, CLK to the read row line | 0.661 | 1.022 | 0.472 | 0.819 | 0.579 |
+| T_COLUMN, CLK to the read column select | 0.703 | 1.038 | 0.543 | 0.856 | 0.639 |
+| T_WORDLINE, column select to the read foot | 0.125 | 0.231 | 0.082 | 0.171 | 0.096 |
+| T_BITLINE, read foot to the sense output, 0x00 | 0.417 | 0.796 | 0.287 | 0.598 | 0.382 |
+| T_MASTER, sense output to the DOUT master node | 0.107 | 0.177 | 0.084 | 0.143 | 0.098 |
+| T_STROBE, CLK to STROBE | 1.672 | 2.813 | 1.254 | 2.145 | 1.626 |
+| T_OUTPUT_FALL, STROBE to DOUT falling | 0.222 | 0.373 | 0.153 | 0.303 | 0.186 |
+| T_OUTPUT_RISE, STROBE to DOUT rising | 0.271 | 0.453 | 0.184 | 0.345 | 0.243 |
+| Strobe lead over the data path | 0.321 | 0.572 | 0.258 | 0.377 | 0.410 |
+
+The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model's defaults are the tt column. The table comes from `signoff sim signoff/ashen_duet.toml model --corner CORNER` runs of 597ad15, and the CI run reproduces it.
+
+## Built-in self-test
+
+rtl/march_c.sv is a March C- sequencer for this macro. It runs the six elements over all 32 words with 0x00 and 0xFF data, 160 reads and 160 writes. Every read and every write gets its own cycle, so the two ports are never active together and no address is read and written in one cycle. A run takes 322 cycles.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | The macro's clock |
+| rst_n | in | Asynchronous reset, active low |
+| start | in | A rising edge starts one run |
+| busy, done | out | busy is high during a run, done from its end until the next start |
+| fail | out | Set by any read that returns other than expected, held until the next start |
+| mem_re, mem_ra, mem_we, mem_wa, mem_wd | out | To RE, RA, WE, WA and WD |
+| mem_dout | in | From DOUT |
+
+Against the model in Icarus (benches/march_tb.sv) the sequencer issues every operation in March C- order, every read matches, and fail stays low. On eight faulty copies of the model it catches stuck-at 0 and 1, both transition faults, and three coupling faults between neighbouring words. It misses a coupling between two bits of one word, because 0x00 and 0xFF data never make the aggressor rise without writing the victim too (tests/cases/memory_faults.md). The reset test finds no unknown output after reset.
+
+The sequencer goes through the kit's stock OpenROAD flow for sg13g2_stdcell by flow/run_flow.sh, with a 20 ns clock, the slow and fast libraries as corners and a 5% on-chip derate.
+
+| Figure | Value |
+|---|---|
+| Detailed-route violations | 0 |
+| Setup slack, slow and fast | 8.06 ns and 9.19 ns |
+| Hold slack, slow and fast | 0.161 ns and 0.105 ns |
+
+## Area
+
+The word pair, 16 bits with their word drivers and assists, is 36.92 by 9.16 um (338.2 um2, 21.1 um2 a bit) inside its tile boundary. One cell is 2.86 by 4.58 um. The periphery is not drawn yet, so the macro's area is not known.
+
+## Against the published 1.0 V design
+
+The cell and its word organisation follow the two-port 6T bitcell with shared read- and write-assist transistors (Singh, Mohanty and co-authors, Sections 3 and 4). We kept the topology and changed the sizing, the supply and the word width.
+
+| | Published design | ashen-duet |
+|---|---|---|
+| Supply | 1.0 V (Section 5) | 1.08 to 1.32 V, and the pattern passes at 1.0 V, ss, -40 C, 25 MHz |
+| Word width | 32 bits (Figure 3) | 8 bits, two words to a row |
+| Cell area | 0.748 um2, 0.55 by 1.36 um (Section 6.1) | 13.1 um2, 2.86 by 4.58 um, under ordinary logic rules |
+| Write pass gate | not legible in the copy used here | 1.0/0.5 um |
+| Cross-coupled pair | not legible in the copy used here | PU1 0.2/0.13, PD1 0.8/0.5, PU2 0.15/0.13, PD2 0.15/0.13 um |
+| Read device | not legible in the copy used here | 0.3/0.13 um |
+| Read foot, a word | shared read-assist transistor | 3.0/0.13 um NMOS with a 0.6 um PMOS that parks the foot at VDD |
+| Read access of the cell, wordline to sense output | about 10% above the 7T cell's 2.48 ns mean (Section 6.3) | 0.54 ns at tt and 1.03 ns at ss (T_WORDLINE plus T_BITLINE above) |
+
+The pass gate is long because sg13_lv has a strong reverse short-channel effect. At ss and -40 C its threshold drops from 0.56 V at L = 0.13 um to 0.37 V at 0.5 um (0.61 and 0.43 V with 0.5 V of source bias), so a long pass gate lifts the storage node higher during a write of 1 and keeps the write margin without a boosted wordline. It also costs the standby leakage row. The read foot parks at VDD instead of floating, so idle words on a read bitline clamp it no lower than about VDD less a threshold.
+
+## Plots
+
+The plots are made by tools/plots.py from the CI run's output folder.
+
+![Butterfly curves at 1.08 V](plots/butterfly.png)
+
+![Write-1 margin over 100 samples](plots/write_margin.png)
+
+![Strobe margin over 100 samples](plots/strobe_margin.png)
+
+![Read access against corner](plots/read_access.png)
+
+![Word pair layout](wordpair.png)
+
+## Not yet characterised
+
+The macro has no Liberty or LEF view, and the setup and hold times of its inputs are not measured. The periphery is not drawn, so the macro's area and the extracted figures of the periphery are not known. The pattern runs take about 50 minutes each in CI against a 20-minute budget (README). A second read port is planned.
