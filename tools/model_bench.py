@@ -325,6 +325,8 @@ def run_model(workdir, stages):
 
 
 def main():
+    # --stages stops after the model, for the short bench that checks the stage order alone
+    stages_only = "--stages" in sys.argv[1:]
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ["SIGNOFF_HEADER"]
     netlist_path = os.environ["SIGNOFF_NETLIST"]
@@ -369,28 +371,29 @@ def main():
         if not 0 < value < 10:
             raise BenchError(f"stage {name} = {value:.4f} ns is outside 0 to 10 ns")
 
-    # the model, then the transistors
-    model = run_model(workdir, stages)
-    access = max(model["access_fall_ns"], model["access_rise_ns"])
-    transistors = figures(run_ngspice(workdir, "read", read_bench_deck(), header, netlist_path),
-                          ["access_ns", "access_fall_ns", "access_rise_ns", "bit_errors"], "read")
-    error = 100 * abs(access - transistors["access_ns"]) / transistors["access_ns"]
-
     data_path = (max(stages["T_ROW"], stages["T_COLUMN"]) + stages["T_WORDLINE"] + stages["T_BITLINE"]
                  + stages["T_MASTER"])
+    model = run_model(workdir, stages)
+    access = max(model["access_fall_ns"], model["access_rise_ns"])
 
     for name, value in stages.items():
         print(f"{name.lower()}_ns = {value:.4f}")
     print(f"data_path_ns = {data_path:.4f}")
     print(f"strobe_lead_ns = {stages['T_STROBE'] - data_path:.4f}")
     print(f"model_reads_wrong = {model['read_errors']:g}")
-    print(f"read_bits_wrong = {transistors['bit_errors']:g}")
     print(f"access_fall_ns = {model['access_fall_ns']:.4f}")
     print(f"access_rise_ns = {model['access_rise_ns']:.4f}")
     print(f"access_ns = {access:.4f}")
+    if stages_only:
+        return
+
+    # the transistors at the same corner
+    transistors = figures(run_ngspice(workdir, "read", read_bench_deck(), header, netlist_path),
+                          ["access_ns", "access_fall_ns", "access_rise_ns", "bit_errors"], "read")
+    error = 100 * abs(access - transistors["access_ns"]) / transistors["access_ns"]
+    print(f"read_bits_wrong = {transistors['bit_errors']:g}")
     print(f"read_access_ns = {transistors['access_ns']:.4f}")
     print(f"access_error_pct = {error:.2f}")
-
 
 if __name__ == "__main__":
     try:

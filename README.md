@@ -49,7 +49,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit eb4ae43, with an empty HOME, on the 8-core machine. It ended with exit 0: SIGNOFF OPEN for ashen_duet, with everything that failed listed in signoff/pending, and SIGNOFF PASS for the word pair. The circuits are those of 9676c46, and every row on transistors gave the same figure as in the CI run of that commit. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit eb4ae43, with an empty HOME, on the 8-core machine. Every row of the specification passed there or is listed in signoff/pending, and the word pair ended SIGNOFF PASS. ashen_duet ended SIGNOFF FAIL, only because one planted fault gave no value at fs (doc/failures.md), which the stages bench now avoids. The circuits are those of 9676c46, and every row on transistors gave the same figure as in the CI run of that commit. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The project adds its own rows on the read path. The strobe margin, from the DOUT
 
 ### Model and self-test
 
-The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 1.65% of the transistors' at every corner, and its strobe comes 0.26 ns (ff) to 0.57 ns (ss) after its data path. doc/datasheet.md gives every stage at every corner.
+The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 1.65% of the transistors' at every corner. The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.26 ns (ff) to 0.57 ns (ss) after the data path. doc/datasheet.md gives every stage at every corner.
 
 The March C- sequencer (rtl/march_c.sv) runs 160 reads and 160 writes, one operation a cycle. Against the model its testbench finds no failed check, and it catches seven of eight planted memory faults. The miss, a coupling between two bits of one word, is a listed miss that solid 0x00 and 0xFF data cannot show (tests/cases/memory_faults.md). The stock OpenROAD flow routes it with no violation in about a minute.
 

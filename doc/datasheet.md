@@ -65,7 +65,7 @@ Limits are those of the specification. Mismatch rows use 100 fixed-seed samples 
 
 The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 230.2 mV and its sigma 9.11 mV.
 
-Two rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 556.8 ps at ss and 363.6 ps at sf without mismatch, and mean minus 4 sigma is 107.7 ps at ss and 68.4 ps at sf (strobe bench, extracted word pair). The model bench checks the same order from its measured stages at every corner (`model_strobe_lead`).
+Two rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 556.8 ps at ss and 363.6 ps at sf without mismatch, and mean minus 4 sigma is 107.7 ps at ss and 68.4 ps at sf (strobe bench, extracted word pair). The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`).
 
 The standby leakage misses its stretch row by a factor of about 77. One idle bit leaks 26.4 nA at ff and 105 C, mostly through the long write pass gate and the pull-down of the stored 0 (bit_leakage bench, bitcell schematic). The long pass gate is what gives the write margin at ss, so the row is left unmet rather than traded against it.
 
@@ -140,7 +140,7 @@ The pass gate is long because sg13_lv has a strong reverse short-channel effect.
 
 ## Plots
 
-The plots are made by tools/plots.py from the CI run's output folder.
+The plots are made by tools/plots.py (`make plots`) from the output folder of the CI run of eb4ae43.
 
 ![Butterfly curves at 1.08 V](plots/butterfly.png)
 

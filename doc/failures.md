@@ -213,3 +213,11 @@ Symptom: a check for X on the sequencer's outputs in the March testbench fired o
 Cause: in Icarus 13, `$isunknown` applied to a concatenation returned 1 even when every bit was known.
 
 Fix: the testbench tests each vector with an XOR reduction, which is X only when a bit is X or Z, and a comment there says why.
+
+## Planted row-driver fault gave no value at fs
+
+Symptom: in the CI run of eb4ae43 the planted fault with a narrow row-0 driver turned the strobe lead negative at tt, ss, ff and sf (-0.38 to -1.65 ns), but at fs the model bench's copy of the read bench stopped with "timestep too small" at 51.2 ns. That run gave no value, so sign-off counted the fault as not caught.
+
+Cause: the row held its figure in the same bench as the whole-macro read, whose 200 ps step is the one that stopped some whole pattern runs. The fault changes the row decoder, and with it the numerics of that run.
+
+Fix: the block simulations and the model run alone as the bench stages (`tools/model_bench.py --stages`), which carries the row model_strobe_lead and needs no whole-macro run. The model bench still runs them, then the read bench, for model_access.
