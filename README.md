@@ -49,7 +49,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit cf62761, with an empty HOME, on the 8-core machine. It ended with exit 0 and SIGNOFF PASS for both ashen_duet and the word pair. The rows still open in signoff/pending are stretch rows and the project's own run-time row, which gate nothing. Every figure equals that of the CI run of eb4ae43, where ashen_duet ended SIGNOFF FAIL only because one planted fault gave no value at fs (doc/failures.md). The stages bench was split off after that run. The circuits are those of 9676c46, and every row on transistors gave the same figure as in the CI run of that commit. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit cf62761, with an empty HOME, on the 8-core machine. It ended with exit 0 and SIGNOFF PASS for both ashen_duet and the word pair, and the CI run of 40d5b66, which changed only documents, gave the same verdicts and every figure again. The rows still open in signoff/pending are stretch rows and the project's own run-time row, which gate nothing. Every figure equals that of the CI run of eb4ae43, where ashen_duet ended SIGNOFF FAIL only because one planted fault gave no value at fs (doc/failures.md). The stages bench was split off after that run. The circuits are those of 9676c46, and every row on transistors gave the same figure as in the CI run of that commit. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ These figures are without mismatch. The first run of the crossings found that th
 
 ### Run time
 
-The whole `.ci/run` of cf62761 took 66 minutes on the 8-core machine. The six pattern runs start first and run side by side. From the times of their run folders and logs, they took about 39 minutes at ss, 40 at sf, 43 at tt, 44 at ff and fs, and 56 for the 1.0 V, 40 ns run, which ended last. In the CI run of 9676c46 the same runs took 45 to 51 minutes and 64, so the times move by a fifth with what shares the machine. The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md). That costs about a fifth more time. A whole tt run alone on the otherwise idle machine had not finished after 40.5 minutes, when it was stopped so that CI could start. So the 20-minute budget is missed by at least a factor of two, and the row stays open in signoff/pending. The rest of the run is mostly the 200 write-margin samples (about 28 s each) and the 200 strobe samples (about 15 s each). From these times, the whole run needs about 460 CPU-minutes, so a 2-core machine would take about 230 minutes.
+The last whole `.ci/run`, of 40d5b66, took 74 minutes on the 8-core machine. The six pattern runs start first and run side by side. From the times of their run folders and logs, they took 45 minutes at ss, 46 at sf, 50 at tt, 52 at ff, 53 at fs and 66 for the 1.0 V, 40 ns run, which ended last. The CI run of cf62761 took 66 minutes, with the same runs at 39 to 44 minutes and 56, so the times move by a fifth from run to run on the same machine. The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md). That costs about a fifth more time. A whole tt run alone on the otherwise idle machine had not finished after 40.5 minutes, when it was stopped so that CI could start. So the 20-minute budget is missed by at least a factor of two, and the row stays open in signoff/pending. The rest of the run is mostly the 200 write-margin samples (about 28 s each) and the 200 strobe samples (about 15 s each). From these times, the whole run needs about 460 CPU-minutes, so a 2-core machine would take about 230 minutes.
 
 ## Sign-off
 
