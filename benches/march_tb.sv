@@ -214,10 +214,23 @@ module march_tb;
                 flag($sformatf("unknown sequencer output (re %b ra %b we %b wa %b wd %b busy %b done %b fail %b)",
                                mem_re, mem_ra, mem_we, mem_wa, mem_wd, busy, done, fail));
 
+            // The sequencer's flops take this edge's comparison, and check_pending still holds
+            // its value from before the edge, so it marks a read that the sequencer compares now.
+            if (sequencer.check_pending === 1'b1 && !read_pending)
+                flag("sequencer compares read data with no read presented");
+            else if (read_pending && sequencer.check_pending !== 1'b1)
+                flag($sformatf("read of word %0d not compared by the sequencer", read_address));
+            else if (read_pending && read_expected !== {8{sequencer.check_one}})
+                flag($sformatf("sequencer compares the read of word %0d with %h, %h was written",
+                               read_address, {8{sequencer.check_one}}, read_expected));
+            else if (read_pending && sequencer.mismatch !== (mem_dout !== read_expected))
+                flag($sformatf("sequencer comparator gives %b on the read of word %0d, %h against %h",
+                               sequencer.mismatch, read_address, mem_dout, read_expected));
+            else if (read_pending && count_reads)
+                reads_checked++;
+
             // data of the read taken at the previous edge
             if (read_pending) begin
-                if (count_reads)
-                    reads_checked++;
                 if ((^read_expected) === 1'bx)
                     flag($sformatf("read of word %0d before any write to it", read_address));
                 else if (mem_dout !== read_expected)
@@ -287,7 +300,6 @@ module march_tb;
 
     // stimulus
     initial begin : stimulus
-        string note;
         int caught;
         int cycles;
 
@@ -309,17 +321,26 @@ module march_tb;
         count_reads = 1'b0;
 
         // planted faults, started together with run 1
+        // Each outcome is printed past the message limit. A listed miss that is caught fails as
+        // well, because the list no longer says what the sequencer does.
         caught = 0;
         for (int fault = 0; fault < FAULTS; fault++) begin
             if (fault_done[fault] !== 1'b1) begin
-                flag($sformatf("fault %s: done not reached", fault_name[fault]));
+                failures++;
+                $display("march_tb: FAIL: fault %s: done not reached", fault_name[fault]);
             end else if (fault_fail[fault] === 1'b1) begin
                 caught++;
-                note = fault_expected[fault] ? "" : ", though listed as a miss";
-                $display("march_tb: fault %s caught%s", fault_name[fault], note);
+                if (fault_expected[fault]) begin
+                    $display("march_tb: fault %s caught", fault_name[fault]);
+                end else begin
+                    failures++;
+                    $display("march_tb: FAIL: fault %s caught, though listed as a miss", fault_name[fault]);
+                end
+            end else if (fault_expected[fault]) begin
+                failures++;
+                $display("march_tb: FAIL: fault %s missed, not a listed miss", fault_name[fault]);
             end else begin
-                note = fault_expected[fault] ? ", not a listed miss" : ", a listed miss";
-                $display("march_tb: fault %s MISSED%s", fault_name[fault], note);
+                $display("march_tb: fault %s missed, a listed miss", fault_name[fault]);
             end
         end
 

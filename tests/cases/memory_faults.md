@@ -1,6 +1,6 @@
 # Memory faults planted under the March C- sequencer
 
-The March testbench (benches/march_tb.sv) runs the sequencer on the good model and, side by side from the same start, on one copy of the model for each fault below. Each fault is planted by benches/faulty_memory.sv, which keeps its own copy of the faulty bit, follows the writes on the macro's ports and returns the faulty value when the word is read. The model in model/ is not changed. A fault is caught when fail is 1 at done.
+The March testbench (benches/march_tb.sv) runs the sequencer on the good model and, side by side from the same start, on one copy of the model for each fault below. Each fault is planted by benches/faulty_memory.sv, which keeps its own copy of the faulty bit, follows the writes on the macro's ports and returns the faulty value when the word is read. The model in model/ is not changed. A fault is caught when fail is 1 at done. Every fault that is expected to be caught and is missed adds to the testbench's failure count, so a sequencer whose comparator never fires fails the bench even though the good memory reads back correctly.
 
 Words and bits count from 0. In a coupling fault the aggressor is the bit whose write transition disturbs the victim bit.
 
@@ -19,4 +19,8 @@ The coupling from word 9 to word 10 is the case that a pipelined two-port schedu
 
 ## Listed miss
 
-cf_id_rise_set_within_word12 is missed by design of the test, not by a fault in the sequencer. March C- writes only 0x00 and 0xFF, so the aggressor bit rises only when the whole word is written to 0xFF, and that write sets the victim to 1 as well. The disturbed value equals the written value, so no read can tell them apart. Catching coupling inside a word needs more data backgrounds than the solid pair. The testbench prints the run as a listed miss, and it does not add to the failure count.
+cf_id_rise_set_within_word12 is missed by design of the test, not by a fault in the sequencer. March C- writes only 0x00 and 0xFF, so the aggressor bit rises only when the whole word is written to 0xFF, and that write sets the victim to 1 as well. The disturbed value equals the written value, so no read can tell them apart. Catching coupling inside a word needs more data backgrounds than the solid pair. The testbench prints the run as a listed miss, and it does not add to the failure count. If the sequencer catches it after all, the testbench counts that as a failure too, because the table no longer describes the sequencer and must be updated along with it.
+
+## Reads compared
+
+The count of reads checked is taken inside the sequencer. At each clock edge the testbench looks at the sequencer's check_pending, which marks the edge where its comparator result is taken into fail, and counts the read only when that read was presented in the cycle before, the sequencer compares it with the data that the testbench's own copy of the memory holds, and the comparator output agrees with the testbench's own comparison. A read that the sequencer presents but never compares is a failure. The first run has 160 such reads (five read elements over 32 words).
