@@ -17,12 +17,14 @@ XRNP0a rsel0 RROW0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ drives one inverter in
 XRNP0b rsel0 RCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XRNN0a rsel0 RROW0 rstack0 VSS sg13_lv_nmos w=0.6u l=0.13u  $ stack of two for the inverter input
 XRNN0b rstack0 RCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
-XRIP0 rwl0 rsel0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ drives RS and RP, RWL up 0.17 ns after RCOL at ss
-XRIN0 rwl0 rsel0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ ends the read pulse at STROBE
+XRIP0 rwl0 rsel0 VDD VDD sg13_lv_pmos w=1.8u l=0.13u  $ 126 uA/um at ss (drive.txt) into 7.0 um of RS and RP gate, RWL up 0.17 ns after RCOL at ss
+XRIN0 rwl0 rsel0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u  $ half of XRIP0, RWL down 0.23 ns after RCOL falls at ss, which ends the read at STROBE
 
 * word 0 read foot
+* An idle 0x00 word beside a read of 0x02 feeds seven read-0 bitlines from its foot, and RP must hold RF near
+* VDD against that current. Below about 2.2 um at fs, RF folds to 0.2 V and joins the read-1 bitline to them.
 XRS0 rf0 rwl0 VSS VSS sg13_lv_nmos w=3.0u l=0.13u  $ 10 x RD, 35 uA a bit at ss for 0x00 against 50 uA for a lone 0
-XRP0 rf0 rwl0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ RF back to 90% 0.6 ns after RWL falls, 0x00 at ss
+XRP0 rf0 rwl0 VDD VDD sg13_lv_pmos w=4.0u l=0.13u  $ 237 uA/um at fs (drive.txt), over twice the 420 uA of seven read-0 bitlines, RF at 1.05 V
 
 * word 0 write driver
 XWNP0a wsel0 WROW0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
@@ -54,12 +56,12 @@ XRNP1a rsel1 RROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XRNP1b rsel1 RCOL VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a
 XRNN1a rsel1 RROW1 rstack1 VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
 XRNN1b rstack1 RCOL VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRNN0a
-XRIP1 rwl1 rsel1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ as XRIP0
-XRIN1 rwl1 rsel1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ as XRIN0
+XRIP1 rwl1 rsel1 VDD VDD sg13_lv_pmos w=1.8u l=0.13u  $ as XRIP0
+XRIN1 rwl1 rsel1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u  $ as XRIN0
 
 * word 1 read foot
 XRS1 rf1 rwl1 VSS VSS sg13_lv_nmos w=3.0u l=0.13u  $ as XRS0
-XRP1 rf1 rwl1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ as XRP0
+XRP1 rf1 rwl1 VDD VDD sg13_lv_pmos w=4.0u l=0.13u  $ as XRP0
 
 * word 1 write driver
 XWNP1a wsel1 WROW1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ as XRNP0a

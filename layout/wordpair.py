@@ -249,30 +249,37 @@ def nand2(sheet, gate_b, n_width, p_width):
     return gate_a, n_out
 
 
-def inverter2(sheet, gate, n_width, p_width, level, p_source_up=True):
-    """Two-finger inverter, sources outside and output in the middle; the input pad sits left of the first gate."""
-    second = gate + 0.51
-    middle = gate + 0.255
-    sources = [gate - 0.255, second + 0.255]
-    n_rows = strip(sheet, [sources[0], middle, sources[1]], [gate, second], N_TOP - n_width, N_TOP)
+def inverter(sheet, gate, n_width, p_width, level, fingers=2, p_source_up=True):
+    """Inverter of an even number of fingers, sources outside and outputs between them; the input pad sits
+    left of the first gate. Returns the first output column."""
+    gates = [gate + 0.51 * i for i in range(fingers)]
+    contacts = [gate - 0.255 + 0.51 * i for i in range(fingers + 1)]
+    sources = contacts[0::2]
+    outputs = contacts[1::2]
+    n_rows = strip(sheet, contacts, gates, N_TOP - n_width, N_TOP)
     for x in sources:
         rails_to(sheet, x, n_rows, up=False)
     top = level + 0.15
     p_rows = None
     if p_width:
-        p_rows = strip(sheet, [sources[0], middle, sources[1]], [gate, second], P_BOTTOM, P_BOTTOM + p_width)
+        p_rows = strip(sheet, contacts, gates, P_BOTTOM, P_BOTTOM + p_width)
         top = P_BOTTOM
         if p_source_up:
             for x in sources:
                 rails_to(sheet, x, p_rows, up=True)
-    for x in (gate, second):
+    for x in gates:
         sheet.rect(POLY, x - 0.065, N_TOP, x + 0.065, top)
     sheet.rect(POLY, gate - 0.45, level - 0.15, gate + 0.065, level + 0.15)
-    sheet.rect(POLY, gate, level - 0.065, second, level + 0.065)
+    sheet.rect(POLY, gate, level - 0.065, gates[-1], level + 0.065)
     sheet.contact(gate - 0.30, level)
     strap_top = p_rows[-1] + 0.13 if p_rows else level + 0.08
-    sheet.rect(METAL1, middle - 0.08, n_rows[0] - 0.13, middle + 0.08, strap_top)
-    return middle, sources, n_rows, p_rows
+    for x in outputs:
+        sheet.rect(METAL1, x - 0.08, n_rows[0] - 0.13, x + 0.08, strap_top)
+
+    # outputs joined on the other track, which passes between the inner source straps
+    if len(outputs) > 1:
+        wire(sheet, outputs[0] - 0.08, outputs[-1] + 0.08, HIGH if level == LOW else LOW)
+    return outputs[0], sources, n_rows, p_rows
 
 
 def wire(sheet, x0, x1, level):
@@ -298,18 +305,20 @@ def drivers(x0):
 
     gate = out + 0.15 + 0.3 + 0.405
     wire(sheet, out, gate - 0.17, HIGH)
-    out, sources, _, _ = inverter2(sheet, gate, 0.3, 0.6, HIGH)
+    out, sources, _, _ = inverter(sheet, gate, 0.45, 0.9, HIGH)
 
-    gate = sources[1] + 0.15 + 0.3 + 0.405
+    # four fingers, because RP needs 4.0 um and the P strip takes 1.0 um a finger
+    gate = sources[-1] + 0.15 + 0.3 + 0.405
     wire(sheet, out, gate - 0.17, LOW)
-    out, sources, n_rows, _ = inverter2(sheet, gate, 1.5, 0.3, LOW)
+    out, sources, n_rows, _ = inverter(sheet, gate, 0.75, 1.0, LOW, fingers=4)
+    sheet.rect(METAL1, out - 0.08, RF_Y, out + 0.08, n_rows[0])
     sheet.via1(out, RF_Y, wide_x=False)
     sheet.rect(METAL2, out - 0.1, RF_Y - 0.36, out + 0.1, RF_Y + 0.36)
     sheet.via2(out, RF_Y)
     rf_start = out
 
     # write select: NAND2(WROW, WCOL), inverter from VWL to WWL
-    gate_b = sources[1] + 0.15 + 0.3 + 0.405
+    gate_b = sources[-1] + 0.15 + 0.3 + 0.405
     gate_a, out = nand2(sheet, gate_b, 0.6, 0.4)
     columns["WCOL"] = gate_b
     sheet.via1(gate_b, LOW)
@@ -321,7 +330,7 @@ def drivers(x0):
 
     gate = out + 0.15 + 0.3 + 0.405 + 0.2
     wire(sheet, out, gate - 0.17, HIGH)
-    out, sources, n_rows, p_rows = inverter2(sheet, gate, 0.4, 1.0, HIGH, p_source_up=False)
+    out, sources, n_rows, p_rows = inverter(sheet, gate, 0.4, 1.0, HIGH, p_source_up=False)
     vwl_y = p_rows[1]
     for x in sources:
         sheet.rect(METAL1, x - 0.08, p_rows[0] - 0.13, x + 0.08, p_rows[-1] + 0.13)
@@ -334,7 +343,7 @@ def drivers(x0):
     wwl_start = out
 
     # write assist: NAND2(WWL, SETP) to the WA gate, WA from VSSW to VSS
-    gate_b = sources[1] + 0.15 + 0.3 + 0.405 + 0.2
+    gate_b = sources[-1] + 0.15 + 0.3 + 0.405 + 0.2
     gate_a, out = nand2(sheet, gate_b, 0.6, 0.3)
     columns["SETP"] = gate_b
     sheet.via1(gate_b, LOW)
@@ -345,13 +354,13 @@ def drivers(x0):
 
     gate = out + 0.15 + 0.3 + 0.405
     wire(sheet, out, gate - 0.17, HIGH)
-    out, sources, n_rows, _ = inverter2(sheet, gate, 0.3, None, HIGH)
+    out, sources, n_rows, _ = inverter(sheet, gate, 0.3, None, HIGH)
     sheet.via1(out, VSSW_Y, wide_x=False)
     sheet.rect(METAL2, out - 0.1, VSSW_Y - 0.36, out + 0.1, VSSW_Y + 0.36)
     sheet.via2(out, VSSW_Y)
     vssw_start = out
 
-    right = sources[1] + 0.15
+    right = sources[-1] + 0.15
     starts = {"RF": rf_start, "WWL": wwl_start, "VSSW": vssw_start}
     return sheet.cell, columns, starts, right
 
