@@ -124,8 +124,9 @@ def source(name, node, points):
     return [f"V{name} {node}_src 0 pwl({text})", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
 
 
-def input_sources(cycles):
-    """Bench drivers: inputs change at the falling edge before their cycle."""
+def input_sources(cycles, after_edge=None):
+    """Bench drivers: inputs change at the falling edge before their cycle, or after_edge
+    past the rising edge of the cycle before, as a flip-flop upstream would move them."""
     signals = {"RE": [], "WE": []}
     for i in range(5):
         signals[f"RA{i}"] = []
@@ -153,8 +154,9 @@ def input_sources(cycles):
         points = [("0", level(values[0]))]
         for n in range(1, len(values)):
             if values[n] != values[n - 1]:
-                points.append((f"{{{n}*period_ns*1n}}", level(values[n - 1])))
-                points.append((f"{{{n}*period_ns*1n+{EDGE}}}", level(values[n])))
+                change = f"{n}*period_ns*1n" if after_edge is None else f"({n}-0.5)*period_ns*1n+{after_edge}"
+                points.append((f"{{{change}}}", level(values[n - 1])))
+                points.append((f"{{{change}+{EDGE}}}", level(values[n])))
         lines += source(name.lower(), name.lower(), points)
     return lines
 
@@ -174,7 +176,7 @@ LOAD_CELL = [
 ]
 
 
-def header(title, cycles, options=OPTIONS):
+def header(title, cycles, options=OPTIONS, after_edge=None):
     ports = ("clk re " + " ".join(f"ra{i}" for i in range(5)) + " we "
              + " ".join(f"wa{i}" for i in range(5)) + " "
              + " ".join(f"wd{i}" for i in range(BITS)) + " "
@@ -185,7 +187,7 @@ def header(title, cycles, options=OPTIONS):
         "",
         ".include macro/ashen_duet.spice",
         ".param period_ns=20",
-        f".options {options}",
+        *([f".options {options}"] if options else []),
         "",
         "* supplies: the macro alone on vdd, the output loads on vload",
         "Vdd vdd 0 {vdd}",
@@ -199,7 +201,7 @@ def header(title, cycles, options=OPTIONS):
         "",
         "* inputs",
     ]
-    lines += input_sources(cycles)
+    lines += input_sources(cycles, after_edge)
     lines += ["", "* macro", f"xmem {ports} ashen_duet", ""]
     lines += LOAD_CELL
     lines += ["", "* output loads: a flip-flop input and 20 fF"]
@@ -503,32 +505,30 @@ def write_deck():
     return "\n".join(lines)
 
 
-DROOP_START = {w: 0xFF for w in range(WORDS)}
-DROOP_START.update({3: 0x55, 5: 0xFF})
+# The macro's netlist alone, with no simulator options, through a read of one word of a row while
+# the other word of that row is written 0xFF, with inputs that move 1 ns after the clock edge.
+ROW_SHARE_START = {w: pattern_data(w) for w in range(WORDS)}
+ROW_SHARE_START.update({0: 0x5A, 1: 0x35})
 
 
-def droop_deck():
+def no_options_deck():
     cycles = [
         Cycle(note="idle"),
-        Cycle(3, 5, 0x00, "read 0x55 while the same column is written 0x00"),
+        Cycle(0, 1, 0xFF, "read word 0 while word 1 of its row is written 0xFF"),
+        Cycle(1, 0, 0xFF, "read word 1 back while word 0 is written 0xFF"),
+        Cycle(0, 1, 0x00, "read word 0 back while word 1 is written 0x00"),
+        Cycle(1, None, 0, "read word 1 back"),
         Cycle(note="idle"),
     ]
-    checks, _ = expected_reads(cycles, DROOP_START)
-    lines = header("ashen_duet read-1 bitline droop", cycles)
-    lines += ["", "* cell states"] + presets(DROOP_START)
+    checks, _ = expected_reads(cycles, ROW_SHARE_START)
+    lines = header("ashen_duet netlist without simulator options", cycles, None, "1n")
+    lines += [""] + cycle_table(cycles)
+    lines += ["", "* cell states"] + presets(ROW_SHARE_START)
     lines += [""] + window_marks(checks)
-    lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes() + [f"xmem.rbl1_{b}" for b in range(BITS)]),
-              transient(stop_time(cycles)), "", ".control", "run"]
-    lines += common_vectors()
-    lines += clock_edge(1)
-    inside = window("tclk", "tclk + 10e-9")
-    lines.append("let droop = 0")
-    for bit in range(0, BITS, 2):
-        low = f"vecmin(v(xmem.rbl1_{bit}) * {inside} + (1 - {inside}) * vsupply)"
-        lines.append(f"let droop = {larger('droop', f'vsupply - {low}')}")
-    lines += ["let droop_mv = droop*1e3"]
+    lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes()), transient(stop_time(cycles)),
+              "", ".control", "run"]
     lines += read_checks(checks)
-    lines += ['echo "droop_mv = $&droop_mv"', ".endc", ".end", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -596,8 +596,8 @@ DECKS = {
     "pattern": pattern_deck,
     "read": read_deck,
     "write": write_deck,
-    "droop": droop_deck,
     "power": power_deck,
+    "no_options": no_options_deck,
     "leakage": leakage_deck,
 }
 
