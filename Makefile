@@ -3,11 +3,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := macro/ashen_duet.spice benches/pattern.sp benches/read.sp benches/write.sp \
-             benches/droop.sp benches/power.sp benches/leakage.sp
+             benches/power.sp benches/leakage.sp benches/no_options.sp
 
-.PHONY: all generate regenerate tables layout test sim signoff check crossings clean
+.PHONY: all setup generate regenerate tables layout test sim signoff check crossings clean
 
 all: generate
+
+# Python packages that the generators, the layout script and the tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy gdstk
 
 generate:
 	$(PYTHON) tools/gen_macro.py
@@ -26,7 +30,7 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-sim: generate
+sim: generate layout
 	signoff sim signoff/ashen_duet.toml pattern --corner tt
 
 signoff: generate layout
