@@ -6,8 +6,8 @@ module model_tb;
 
     parameter real T_ROW = 0.66;
     parameter real T_COLUMN = 0.70;
-    parameter real T_WORDLINE = 0.125;
-    parameter real T_BITLINE = 0.417;
+    parameter real T_WORDLINE = 0.144;
+    parameter real T_BITLINE = 0.432;
     parameter real T_MASTER = 0.107;
     parameter real T_STROBE = 1.672;
     parameter real T_OUTPUT_FALL = 0.222;

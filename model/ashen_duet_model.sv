@@ -20,8 +20,8 @@ module ashen_duet_model #(
     // stage delays in ns; the defaults are the tt figures of tools/model_bench.py
     parameter real T_ROW         = 0.66,  // CLK to the selected read row line
     parameter real T_COLUMN      = 0.70,  // CLK to the read column select, replica timed
-    parameter real T_WORDLINE    = 0.125, // later select to the read foot falling
-    parameter real T_BITLINE     = 0.417, // read foot to the sense output, word 0x00
+    parameter real T_WORDLINE    = 0.144, // later select to the read foot falling
+    parameter real T_BITLINE     = 0.432, // read foot to the sense output, word 0x00
     parameter real T_MASTER      = 0.107, // sense output to the DOUT master node
     parameter real T_STROBE      = 1.672, // CLK to STROBE through the replica bitline
     parameter real T_OUTPUT_FALL = 0.222, // STROBE to DOUT falling, 20 fF and a flip-flop input

@@ -13,9 +13,10 @@ SOURCE_OHMS = 500
 DOUT_LOAD = "20f"
 STEP = "100p"
 MAX_STEP = "200p"
-# The whole pattern stops with "timestep too small" in some runs at 200 ps on the extracted
-# word pair (doc/failures.md); at 100 ps every corner ran through, so the pattern deck keeps it.
-PATTERN_MAX_STEP = "100p"
+# The whole pattern and the 22-cycle power deck stop with "timestep too small" in some runs at
+# 200 ps on the extracted word pair (doc/failures.md); at 100 ps every corner ran through, so the
+# two long decks keep it.
+LONG_MAX_STEP = "100p"
 # the leakage deck leaves out rshunt, whose current to ground would add to the leakage
 OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10"
 LEAK_OPTIONS = "vntol=1e-4 abstol=1e-10"
@@ -282,7 +283,7 @@ def pattern_deck(limit=None):
         "",
         ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
         # the last cycle may hold a read, so the run lasts until the edge that captures it
-        transient(stop_time(cycles, CAPTURE - 1), PATTERN_MAX_STEP),
+        transient(stop_time(cycles, CAPTURE - 1), LONG_MAX_STEP),
         "",
         ".control",
         "run",
@@ -554,7 +555,7 @@ def power_deck():
     lines = header("ashen_duet supply power, one read and one write a cycle", cycles)
     lines += ["", "* cell states"] + presets(POWER_START)
     lines += ["", save_line(["clk", "vdd", "period"] + dout_nodes()) + " i(vdd)",
-              transient(stop_time(cycles)), "", ".control", "run"]
+              transient(stop_time(cycles), LONG_MAX_STEP), "", ".control", "run"]
     # charge from the supply in each window, integrated over the raw time points
     lines += [
         "let per = v(period)[0]*1e-9",
