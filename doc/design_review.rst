@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A floating read foot joins the bitlines of an idle word. Reading 0xFE beside a 0xFC word in the same column gives 0xFC at tt.
      - serious
      - Each word has a foot driver. RS is the read select and RP parks RF at VDD while the word is idle, so idle read devices carry no current from a high bitline.
-     - ``pattern`` (0xFC, 0xFE, 0x00 and 0x02 in word column 0, their complements, and 0xFE and 0x02 read beside a cleared column), ``read`` (read-1 beside fifteen 0x00 words, lowest bitline printed as ``rbl1_low_mv``)
+     - ``pattern`` (0xFC, 0xFE, 0x00 and 0x02 in word column 0, their complements, and 0xFE and 0x02 read beside a cleared column), ``read`` (read-1 beside fifteen 0x00 words, lowest bitline printed as ``rbl1_low_mv``), ``droop`` (read-1 beside a lone 0x00 word among 0xFF words for 10 ns on the keeper alone, which needed RP of 4.0 um so that the parked foot holds against seven read-0 bitlines, doc/failures.md)
    * - R2
      - A strongly skewed INV1 fails hold when hot and the write of 0 when cold.
      - serious
@@ -25,13 +25,13 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - R3
      - The write-1 margin missed its 4-sigma goal, and a DC sweep does not measure the write the macro does.
      - serious
-     - Long pass gate. The margin is found by a search over the supply of the word's own write wordline driver through a whole write cycle, on one word with its VSSW, WA and WBL drivers, starting from one 0 among seven 1s. The real ctrl times phase A and the wordline pulse at each corner and sample.
+     - Long pass gate. The margin is found by a search over the supply of the word's own write wordline driver through a whole write cycle, on one word with its VSSW, WA and WBL drivers, starting from one 0 among seven 1s. The real timing block (``cells/timing.spice``, split out of ctrl) times phase A and the wordline pulse at each corner and sample.
      - ``wm`` (100 samples at ss, and at sf as the project's own rows, ``write_margin_mv`` and ``phase_a_ns``)
    * - R4
      - A falling WBL couples into a read-1 bitline of the same column at ff.
      - serious
      - Supply track between every RBL and its neighbours in the drawn word pair (``layout/wordpair.py``), and a coupling term in the sense-trip budget.
-     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (0x55 read while the same column is written 0x00 over 0xFF). Both run on the drawn and extracted word pair, whose only RBL-to-WBL capacitance is 0.028 fF across the VSS shield.
+     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (word 6 read as 0x02 on the keeper alone for 10 ns while word 4 of the same column is written 0x00 over 0xFF, so WBL1 falls inside the window). Both run on the drawn and extracted word pair, whose only RBL-to-WBL capacitance is 0.028 fF across the VSS shield.
    * - R5
      - The DOUT latch passed the precharged bitlines and DOUT glitched on every read.
      - minor
@@ -92,7 +92,7 @@ The review of the first cut read its netlists and waveforms and added six findin
    * - D3
      - The write-margin bench forced WWL with an ideal source, fed the WBLs from ideal sources and fixed phase A at 1.5 ns.
      - moderate
-     - The word's own WWL driver runs from the trial level on its supply port VWL, which the macro ties to VDD. The WBLs come from ``wbl_driver`` and phase A from the real ctrl at each corner and sample.
+     - The word's own WWL driver runs from the trial level on its supply port VWL, which the macro ties to VDD. The WBLs come from ``wbl_driver`` and phase A from the real timing block at each corner and sample.
      - ``wm`` (100 samples at ss, locked rows, and at sf, own rows, with ``phase_a_ns``)
    * - D4
      - The write bench never wrote a word in which one pass gate alone lifts VSSW in phase A.
@@ -109,3 +109,50 @@ The review of the first cut read its netlists and waveforms and added six findin
      - serious
      - rshunt, vntol and abstol from the tool notes, interpolated timing checks, an own 22-device input flip-flop in place of the kit's 32, and a flip-flop's input stages as the DOUT load. The short macro decks take a 200 ps maximum step. The pattern keeps 100 ps, because at 200 ps on the extracted word pair some whole runs stopped with "timestep too small" (doc/failures.md).
      - ``pattern`` at all five corners and the 1.0 V, 40 ns run, each read through to the end with no wrong bit, and the run times in the README. The 20-minute budget is still missed, so ``pattern_runtime`` stays open in ``signoff/pending``.
+
+The review of the complete macro added seven findings (E1 to E7). E2 stays open until the decoders are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A sequencer whose comparator is tied low passed both March rows: a missed fault was only printed, and reads_checked counted the reads presented at the port.
+     - serious
+     - A planted fault that the sequencer misses and that is not the listed miss adds to ``failures``; the listed miss stays listed. ``reads_checked`` counts a read only when the sequencer's own ``check_pending`` marks it compared, against the data that the testbench's copy of the memory holds, with the comparator output agreeing with the testbench's own comparison.
+     - ``march`` (``failures`` 0, ``reads_checked`` 160, seven of eight faults caught on the committed sequencer), planted fault ``march_comparator_tied_low`` (``failures`` 7, ``faults_caught`` 0, fails ``march_failures``)
+   * - E2
+     - The old row line is still high when the new column select of the same word column rises, at ss and sf.
+     - moderate
+     - Open. It goes with the decoders when they are drawn; ``row_change_overlap`` in ``signoff/pending``.
+     - open
+   * - E3
+     - The droop bench saw under 2 ns of floating bitline, because the precharge came back on.
+     - moderate
+     - The bench is now a word column of eight extracted word pairs with their sense and DOUT blocks and eight write drivers. PREB is held high from the bench, RWL of word 6 is held for 10 ns while it reads 0x02, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The bench found a lone 0x00 word draining the read-1 bitline through its foot (doc/failures.md), which the 4.0 um RP fixed.
+     - ``droop`` at ff and fs (``rbl_droop``, with ``droop_at_wbl_mv``, ``wbl_step_mv``, ``so_peak_mv`` and ``read_one_lost`` printed)
+   * - E4
+     - The strobe limit's reason quoted a sigma of 45 to 47 ps, and no row held the margin at fs or fast and cold.
+     - minor
+     - The reason of ``strobe_margin`` says that 180 ps guards the nominal design and what it is in today's sigma. Own rows hold mean minus 4 sigma at fs and at ff, -40 C, 1.32 V over 100 samples each.
+     - ``strobe`` (goals ``strobe_margin_4sigma_fs`` and ``strobe_margin_4sigma_fastcold``)
+   * - E5
+     - A fresh clone could not run ``make sim``: the word pair's GDS and gdstk came only from other targets.
+     - moderate
+     - ``make setup`` installs the Python packages and ``make sim`` draws the word pair and generates the decks first. The README opens with the two commands and their times.
+     - ``make setup sim`` on a fresh clone with an empty HOME (README)
+   * - E6
+     - The sign-off run needed about 460 CPU-minutes, too many for a 2-core machine.
+     - serious
+     - ctrl is split into its input flip-flops and the timing block (``cells/timing.spice``). ``wm`` and ``strobe`` simulate the timing block with the 20 flip-flops' clock load as scaled flip-flops, one word pair or one read column, and one DOUT block beside one scaled for the other seven bits. Their figures at one corner agree with the old decks (README).
+     - CPU-minutes of the CI run in the README; the 300 CPU-minute aim is still missed, so ``ci_cpu_minutes`` stays open in ``signoff/pending``
+   * - E7
+     - An independent pattern deck with no options stopped with "timestep too small" at tt; with ``rshunt=1e12`` it read through.
+     - moderate
+     - No node could be named after three recorded attempts (datasheet, simulation note): the extracted word pair has no node with only capacitors or only gates on it, a deck with no options runs the failing cycle at every corner, and the whole pattern without the shunt read through at tt and sf. The netlist needs only ``method=gear``; the project's decks keep ``rshunt``, ``vntol`` and ``abstol`` as numerical aids.
+     - ``no_options`` (the E7 cycle, no ``.options`` line, every corner, rows ``no_options_reads`` and ``no_options_reads_checked``)

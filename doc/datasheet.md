@@ -2,7 +2,7 @@
 
 ashen-duet is a 32-word by 8-bit SRAM with one read port and one write port, built from sg13_lv devices of IHP SG13G2. Both ports share one clock, so a DMA engine can write a word while the CPU reads another in the same 50 MHz cycle. The cell has six transistors: a cross-coupled pair, one write pass gate and one read device. Each word shares a read foot driver and a write assist across its eight bits. The array is word-oriented, 16 rows by 16 columns with two words to a row, and has no column multiplexing inside a word.
 
-Every figure on this page comes from the CI runs of cf62761 and 40d5b66, which agree in every figure (`.ci/run`, which calls `make check` and so `signoff run` on each configuration) unless a row names another run. The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
+Every figure on this page comes from the CI run of be93722 (`.ci/run`, which calls `make check` and so `signoff run` on each configuration) unless a row names another run. In that run the power deck stopped at tt and gave no value; its figure comes from a `signoff sim` run of the deck of b7ff37d, which takes a 100 ps maximum step (doc/failures.md). The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
 
 ## Ports
 
@@ -54,18 +54,21 @@ Limits are those of the specification. Mismatch rows use 100 fixed-seed samples 
 | Quantity | Limit | tt | ss | ff | sf | fs | View | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Pattern, bits read wrong in 91 reads | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | pattern |
-| Read access, CLK to DOUT | 5.0 ns | 1.92 ns | 3.29 ns | 1.42 ns | 2.50 ns | 1.84 ns | extracted word pair | read |
-| Read access of the model | within 15% | 1.94 ns (1.1%) | 3.27 ns (0.83%) | 1.44 ns (1.05%) | 2.49 ns (0.51%) | 1.87 ns (1.65%) | model | model |
-| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 2.31 ns | 2.73 ns | 2.35 ns | 2.33 ns | 2.61 ns | extracted word pair | write |
+| Read access, CLK to DOUT | 5.0 ns | 1.94 ns | 3.30 ns | 1.43 ns | 2.50 ns | 1.82 ns | extracted word pair | read |
+| Read access of the model, error against the read bench | within 15% | 0.04% | 1.0% | 0.83% | 0.39% | 2.64% | model | model |
+| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 2.34 ns | 2.72 ns | 2.33 ns | 2.33 ns | 2.60 ns | extracted word pair | write |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 mV | 370.1 mV | 290.7 mV | 360.3 mV | 295.4 mV | bitcell schematic | hold |
-| Write-1 margin, mean minus 4 sigma | 150 mV | | 193.8 mV | | 194.0 mV | | extracted word pair | wm |
-| Read-1 bitline droop over 10 ns | 150 mV | | | 3.11 mV | | 3.59 mV | extracted word pair | droop |
-| Power, one read and one write a cycle, 50 MHz | 250 uW | 191.9 uW | | | | | extracted word pair | power |
-| Standby leakage a bit (stretch, not met) | 500 pA | | | 38.4 nA | | | extracted word pair | leakage |
+| Write-1 margin, mean minus 4 sigma | 150 mV | | 196.8 mV | | 197.6 mV | | extracted word pair | wm |
+| Read-1 bitline droop over 10 ns, keeper alone | 150 mV | | | 6.98 mV | | 7.35 mV | extracted word pair | droop |
+| Power, one read and one write a cycle, 50 MHz | 250 uW | 191.2 uW | | | | | extracted word pair | power |
+| Standby leakage a bit (stretch, not met) | 500 pA | | | 38.3 nA | | | extracted word pair | leakage |
+| Reads with no simulator options, bits wrong in 4 reads (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | no_options |
 
-The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 230.2 mV and its sigma 9.11 mV.
+The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 229.1 mV and its sigma 8.08 mV, and at sf 230.2 and 8.14 mV.
 
-Two rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 556.8 ps at ss and 363.6 ps at sf without mismatch, and mean minus 4 sigma is 107.7 ps at ss and 68.4 ps at sf (strobe bench, extracted word pair). The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`).
+The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: PREB is held high from the bench, word 6 of a word column of eight extracted word pairs reads 0x02 with its read wordline held high, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. Of the 6.98 mV at ff, 6.24 mV is the step coupled in by the falling WBL; the sense output peaks at 0.90 mV.
+
+Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 496.6 ps at ss and 312.6 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 129.7 ps at ss, 71.8 ps at sf, 158.3 ps at fs and 87.7 ps at ff, -40 C, 1.32 V (strobe bench, extracted word pair); a second set of 100 samples at sf, with seeds from 1000, gave 36.4 ps. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.236 ns at ff).
 
 The standby leakage misses its stretch row by a factor of about 77. One idle bit leaks 26.4 nA at ff and 105 C, mostly through the long write pass gate and the pull-down of the stored 0 (bit_leakage bench, bitcell schematic). The long pass gate is what gives the write margin at ss, so the row is left unmet rather than traded against it.
 
@@ -77,21 +80,21 @@ model/ashen_duet_model.sv is a SystemVerilog model with the macro's ports. It ta
     access of a 1 = strobe path + output stage, rising
     data path     = max(row select, column select) + read wordline + bitline + DOUT master
 
-A bit that reads 1 leaves its bitline and master node where precharge put them, so it waits only for STROBE. If the data path ends after STROBE, the latch would capture whatever the master node holds, and the model returns X. The stages are measured at each corner by tools/model_bench.py on block simulations: ctrl and the read row decoder with the dout blocks on STROBE, and one word column of eight extracted word pairs with its sense and dout blocks. The same bench then runs the model in Icarus and the read bench on the whole macro, and prints the error between them.
+A bit that reads 1 leaves its bitline and master node where precharge put them, so it waits only for STROBE. If the data path ends after STROBE, the latch would capture whatever the master node holds, and the model returns X. The stages are measured at each corner by tools/model_bench.py on block simulations: ctrl (with the timing block) and the read row decoder with the dout blocks on STROBE, and one word column of eight extracted word pairs with its sense and dout blocks. The same bench then runs the model in Icarus and the read bench on the whole macro, and prints the error between them.
 
 | Stage, ns | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| T_ROW, CLK to the read row line | 0.661 | 1.022 | 0.472 | 0.819 | 0.579 |
+| T_ROW, CLK to the read row line | 0.661 | 1.023 | 0.472 | 0.819 | 0.579 |
 | T_COLUMN, CLK to the read column select | 0.703 | 1.038 | 0.543 | 0.856 | 0.639 |
-| T_WORDLINE, column select to the read foot | 0.125 | 0.231 | 0.082 | 0.171 | 0.096 |
-| T_BITLINE, read foot to the sense output, 0x00 | 0.417 | 0.796 | 0.287 | 0.598 | 0.382 |
-| T_MASTER, sense output to the DOUT master node | 0.107 | 0.177 | 0.084 | 0.143 | 0.098 |
+| T_WORDLINE, column select to the read foot | 0.143 | 0.260 | 0.098 | 0.198 | 0.115 |
+| T_BITLINE, read foot to the sense output, 0x00 | 0.432 | 0.830 | 0.295 | 0.620 | 0.395 |
+| T_MASTER, sense output to the DOUT master node | 0.107 | 0.183 | 0.083 | 0.144 | 0.101 |
 | T_STROBE, CLK to STROBE | 1.672 | 2.813 | 1.254 | 2.145 | 1.626 |
-| T_OUTPUT_FALL, STROBE to DOUT falling | 0.222 | 0.373 | 0.153 | 0.303 | 0.186 |
-| T_OUTPUT_RISE, STROBE to DOUT rising | 0.271 | 0.453 | 0.184 | 0.345 | 0.243 |
-| Strobe lead over the data path | 0.321 | 0.572 | 0.258 | 0.377 | 0.410 |
+| T_OUTPUT_FALL, STROBE to DOUT falling | 0.222 | 0.373 | 0.153 | 0.302 | 0.186 |
+| T_OUTPUT_RISE, STROBE to DOUT rising | 0.271 | 0.453 | 0.184 | 0.345 | 0.242 |
+| Strobe lead over the data path | 0.287 | 0.501 | 0.236 | 0.328 | 0.375 |
 
-The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model's defaults are the tt column. The table comes from `signoff sim signoff/ashen_duet.toml model --corner CORNER` runs of 597ad15, and the CI run reproduces it.
+The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model's defaults are the tt column. The table comes from the model bench of the CI run of be93722 (tools/model_bench.py, its printed stages at each corner). The wider read foot pull-up made T_WORDLINE 16 to 29 ps longer and T_BITLINE 8 to 34 ps longer than in the runs of 597ad15.
 
 ## Built-in self-test
 
@@ -107,7 +110,7 @@ rtl/march_c.sv is a March C- sequencer for this macro. It runs the six elements 
 | mem_re, mem_ra, mem_we, mem_wa, mem_wd | out | To RE, RA, WE, WA and WD |
 | mem_dout | in | From DOUT |
 
-Against the model in Icarus (benches/march_tb.sv) the sequencer issues every operation in March C- order, every read matches, and fail stays low. On eight faulty copies of the model it catches stuck-at 0 and 1, both transition faults, and three coupling faults between neighbouring words. It misses a coupling between two bits of one word, because 0x00 and 0xFF data never make the aggressor rise without writing the victim too (tests/cases/memory_faults.md). The reset test finds no unknown output after reset.
+Against the model in Icarus (benches/march_tb.sv) the sequencer issues every operation in March C- order, compares every one of the 160 reads itself, every read matches, and fail stays low. A planted fault that it misses, other than the listed miss, fails the bench, so a sequencer with its comparator tied low is caught. On eight faulty copies of the model it catches stuck-at 0 and 1, both transition faults, and three coupling faults between neighbouring words. It misses a coupling between two bits of one word, because 0x00 and 0xFF data never make the aggressor rise without writing the victim too (tests/cases/memory_faults.md). The reset test finds no unknown output after reset.
 
 The sequencer goes through the kit's stock OpenROAD flow for sg13g2_stdcell by flow/run_flow.sh, with a 20 ns clock, the slow and fast libraries as corners and a 5% on-chip derate.
 
@@ -119,7 +122,7 @@ The sequencer goes through the kit's stock OpenROAD flow for sg13g2_stdcell by f
 
 ## Area
 
-The word pair, 16 bits with their word drivers and assists, is 36.92 by 9.16 um (338.2 um2, 21.1 um2 a bit) inside its tile boundary. One cell is 2.86 by 4.58 um. The periphery is not drawn yet, so the macro's area is not known.
+The word pair, 16 bits with their word drivers and assists, is 37.94 by 9.16 um (347.6 um2, 21.7 um2 a bit) inside its tile boundary. One cell is 2.86 by 4.58 um. The periphery is not drawn yet, so the macro's area is not known.
 
 ## Against the published 1.0 V design
 
@@ -133,14 +136,20 @@ The cell and its word organisation follow the two-port 6T bitcell with shared re
 | Write pass gate | not legible in the copy used here | 1.0/0.5 um |
 | Cross-coupled pair | not legible in the copy used here | PU1 0.2/0.13, PD1 0.8/0.5, PU2 0.15/0.13, PD2 0.15/0.13 um |
 | Read device | not legible in the copy used here | 0.3/0.13 um |
-| Read foot, a word | shared read-assist transistor | 3.0/0.13 um NMOS with a 0.6 um PMOS that parks the foot at VDD |
-| Read access of the cell, wordline to sense output | about 10% above the 7T cell's 2.48 ns mean (Section 6.3) | 0.54 ns at tt and 1.03 ns at ss (T_WORDLINE plus T_BITLINE above) |
+| Read foot, a word | shared read-assist transistor | 3.0/0.13 um NMOS with a 4.0 um PMOS that parks the foot at VDD |
+| Read access of the cell, wordline to sense output | about 10% above the 7T cell's 2.48 ns mean (Section 6.3) | 0.58 ns at tt and 1.09 ns at ss (T_WORDLINE plus T_BITLINE above) |
 
 The pass gate is long because sg13_lv has a strong reverse short-channel effect. At ss and -40 C its threshold drops from 0.56 V at L = 0.13 um to 0.37 V at 0.5 um (0.61 and 0.43 V with 0.5 V of source bias), so a long pass gate lifts the storage node higher during a write of 1 and keeps the write margin without a boosted wordline. It also costs the standby leakage row. The read foot parks at VDD instead of floating, so idle words on a read bitline clamp it no lower than about VDD less a threshold.
 
+## Simulating the netlist
+
+The macro's netlist (macro/ashen_duet.spice, the blocks in cells/ and the drawn word pair as extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It read all four words with no wrong bit at every corner (NO_OPTIONS_RUN).
+
+During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run reads through. A user whose run stops with "timestep too small" should add the same line.
+
 ## Plots
 
-The plots are made by tools/plots.py (`make plots`) from the output folder of the CI run of eb4ae43, and the same script on the CI run of cf62761 gives identical files.
+The plots are made by tools/plots.py (`make plots`) from the output folder of the CI run of be93722. The strobe plot shows the ss and sf samples; the fs and fast-cold samples are given above only as figures. The power deck gave no value in that run, which no plot uses.
 
 ![Butterfly curves at 1.08 V](plots/butterfly.png)
 
@@ -154,4 +163,4 @@ The plots are made by tools/plots.py (`make plots`) from the output folder of th
 
 ## Not yet characterised
 
-The macro has no Liberty or LEF view, and the setup and hold times of its inputs are not measured. The periphery is not drawn, so the macro's area and the extracted figures of the periphery are not known. The pattern runs take 39 to 66 minutes each in CI against a 20-minute budget (README). A second read port is planned.
+The macro has no Liberty or LEF view, and the setup and hold times of its inputs are not measured. The periphery is not drawn, so the macro's area and the extracted figures of the periphery are not known. The pattern runs take 65 to 86 minutes each in the CI run of be93722 against a 20-minute budget (README). The design review's finding E2, the old row line still high when a new column select rises, is open until the decoders are drawn. A second read port is planned.

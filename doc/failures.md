@@ -221,3 +221,59 @@ Symptom: in the CI run of eb4ae43 the planted fault with a narrow row-0 driver t
 Cause: the row held its figure in the same bench as the whole-macro read, whose 200 ps step is the one that stopped some whole pattern runs. The fault changes the row decoder, and with it the numerics of that run.
 
 Fix: the block simulations and the model run alone as the bench stages (`tools/model_bench.py --stages`), which carries the row model_strobe_lead and needs no whole-macro run. The model bench still runs them, then the read bench, for model_access.
+
+## Read-1 bitline drained through a lone idle zero word
+
+Symptom: on the keeper-alone droop bench, word 6 was read as 0x02 with RWL held for 10 ns while word 0 held 0x00 and every other word of the column 0xFF. RBL1 fell by 938 to 1180 mV at the five corners, and SO read the 1 as 0 within 0.9 ns of RWL at ff and fs. Through the whole macro at fs the same data made SO of that bit cross half about 49 ps after STROBE, so DOUT was still right but only by a fraction of the strobe sigma. Address-derived and solid data never put one zero word alone in a column of ones, so the pattern did not show it.
+
+Cause: the lone 0x00 word feeds all seven discharged read-0 bitlines from its parked foot through its seven on read devices, about 420 uA at fs. A 0.6 um RP can't supply that, RF collapsed to about 0.14 V, and the word's RD on bit 1 then joined RBL1 to the read-0 lines. That is the sneak path of R1, through a parked foot instead of a floating one. When many idle words hold zeros they share the current and RF sags only about 100 mV, so the droop stayed near 12 mV. Against RP width the collapse is a sharp fold, near 2.2 um at fs (droop 453 mV at 2.0 um, 49 mV at 2.5 um, 10.8 mV at 3.0 um) and below 2.0 um at ss and sf.
+
+Fix: RP is 4.0 um, drawn as four 1.0 um fingers beside four 0.75 um fingers of RS, and the RWL inverter is 1.8/0.9 um for the larger gate load. The droop is now 5.6 to 7.3 mV at every corner, RF stays at 1.06 V at fs, and in the whole-macro read at fs the read-1 SO stays at the rail. RWL rises about 17 ps later, limited by the read NAND2, and the strobe margin at mean minus 4 sigma fell from 113.6 to 33.6 ps at sf and from 171.5 to 49.6 ps at ss (100 samples each, `signoff sim` of the strobe deck with the whole ctrl, as at fbe4dea, extracted word pair). The tile is 2.8% wider.
+
+## Pattern run with the KLU solver
+
+Symptom: with `klu` added to the pattern deck's options and nothing else changed, the whole pattern at tt stopped at 231.4 ns with "timestep too small" at node clk, so 82 bits counted wrong. The runs at ss, ff, sf, fs and the 1.0 V, 40 ns run read all 91 words with no wrong bit.
+
+Cause: the same kind of Newton failure at one accepted time point as the stops at 200 ps steps, which moves with any change to the numerics. The kit's own ngspice set-up warns that KLU does not yet work for every simulation.
+
+Fix: none; the pattern keeps ngspice's default solver. The runs were made with ngspice directly on the composed decks of `signoff sim`, at nice 10 beside other simulations, so their times (32 to 47 minutes) are not compared with CI's.
+
+## March testbench passed a sequencer that never compares
+
+Symptom: with the sequencer's comparator tied low, the March testbench still printed failures = 0 and reads_checked = 160, so both rows passed while the self-test could catch nothing.
+
+Cause: a planted fault that the sequencer missed was only printed, and reads_checked counted the reads presented at the port, not the reads the sequencer compared.
+
+Fix: a missed fault that is not the listed miss adds to failures, and a read counts only when the sequencer's check_pending marks it compared against the data the testbench expects and its comparator agrees with the testbench's own comparison. The comparator tied low now gives failures = 7 and fails march_failures (planted fault march_comparator_tied_low).
+
+## Gates on the rails in place of the clock and strobe loads
+
+Symptom: the first lean strobe deck, with the clock pins of 19 flip-flops and the STROBE, SEL and SO inputs of seven DOUT blocks replaced by gates tied to the rails, read the strobe margin at sf 6.7 ps larger than the deck with the whole ctrl and all eight DOUT blocks (318.7 against 312.0 ps, no mismatch).
+
+Cause: a gate with source and drain on a rail has neither the Miller charge of an inverter whose output swings the other way nor the smaller charge of a series device whose source is not at a rail. CK rose 5 ps later than with the real flip-flops and STROBE 2.6 ps later after its inverter.
+
+Fix: one flip-flop 19 times as wide (`m=19`) holds 0 on CK, and one DOUT block 7 times as wide hangs on STROBE and SEL. The margin is then 312.6 against 312.0 ps, and the precharge figures agree within 2 ps. The write-margin deck takes the same kind of load on CK.
+
+## Write-margin deck changed the write it measures
+
+Symptom: the first lean write-margin deck, which made WEQ rise from a real flip-flop after the clock edge, gave a phase A about 30 ps longer at ss than the deck with the whole ctrl, at the same trial level.
+
+Cause: the whole-ctrl deck wrote after a write, with WEQ already high, so SETP rose on CK. After an idle cycle SETP waits for WEQ, so phase A starts later while its end stays fixed by the replica, and the search measured a different, easier write.
+
+Fix: the deck writes after a write again, with every flip-flop output from a source, so phase A is the shorter one. CK, SETP, the replica chain and WCOL0 then agree with the whole-ctrl deck within 2.4 ps at ss.
+
+## Pattern deck with no options stopped at tt
+
+Symptom: a pattern deck with no `.options` line of its own, on the extracted word pair, stopped at tt at 1.451 us with "timestep too small" (node clk), 1.42 ns after the edge of a cycle that reads one word of row 0 while the other word of that row is written 0xFF. With `rshunt=1e12` it read through.
+
+Cause: not found. Three attempts on the netlist of fbe4dea, with the 0.6 um read foot pull-up, looked for a node without a DC path. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add only a 1e-15 S drain-source conductance, no gmin on the junctions. A deck with no options through that cycle, inputs 1 ns after the edge, read through with no wrong bit at all five corners (about 200 s a run), and a 34-cycle deck over all 16 rows read 33 words back at tt and ss (about 17 minutes each). The whole pattern without `rshunt` (vntol, abstol and the 100 ps step kept) read all 91 words back at tt (59.5 minutes beside other runs) and at sf (51 minutes). The runs were made with ngspice directly on decks composed as `signoff sim` composes them.
+
+Fix: none needed in the circuit. The no_options bench keeps the cycle at every corner in CI, the datasheet says that the netlist needs only `method=gear`, and the project's decks keep rshunt, vntol and abstol as numerical aids.
+
+## Power deck stopped at tt after the read foot was widened
+
+Symptom: in the CI run of be93722 the power deck, at a 200 ps maximum step, stopped at tt at 231.4 ns with "timestep too small" (node clk), 1.4 ns after a clock edge, so the power row had no value. The same deck had run through in every earlier CI run, with the 0.6 um RP.
+
+Cause: the same kind of Newton failure at one time point as the stops of the whole pattern at 200 ps, moved onto this deck by the change of the word pair's read foot (RP 4.0 um, RWL inverter 1.8/0.9 um). 1.4 ns after the edge at tt is where STROBE ends RWL, RF is pulled back to VDD and precharge turns on again, all at once.
+
+Fix: the power deck takes the pattern's 100 ps maximum step (tools/benchgen.py, LONG_MAX_STEP). It then read through at tt and gave 191.2 uW, against 191.9 uW before the read foot change, in 12.4 minutes (`signoff sim ... power --corner tt` on the deck of b7ff37d).
