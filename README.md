@@ -8,10 +8,10 @@ On a machine with ngspice 45, Icarus Verilog, Yosys, OpenROAD, `signoff` and the
 
 ```
 make setup sim    # Python packages, the word pair drawn, the pattern bench at tt: about 90 minutes
-make check        # the tests, as CI runs them: about 90 minutes on 8 cores
+make check        # the tests, as CI runs them: about 66 minutes on 8 cores
 ```
 
-`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws the word pair into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI run of be93722 took 89.4 minutes of wall time (Run time, below).
+`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws the word pair into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI run of 43ab37a took 65.7 minutes of wall time alone on the machine (Run time, below).
 
 Every block is a hand-written SPICE subcircuit, and the whole macro, control logic included, runs as transistors in ngspice. The word pair, the tile that the array is built from, is drawn by a gdstk script, and the macro is simulated with every tile as drawn and extracted.
 
@@ -61,7 +61,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit be93722, with an empty HOME, on the 8-core machine, unless its row names another run. In that run the word pair ended SIGNOFF PASS, and ashen_duet ended SIGNOFF FAIL on one item alone: the power deck, then at a 200 ps maximum step, stopped at tt with "timestep too small" at 231.4 ns and gave no value (doc/failures.md). Every other row, goal and planted fault passed. The power deck now takes the pattern's 100 ps step, and its figure comes from a `signoff sim` run of that deck. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 43ab37a, with an empty HOME, on the 8-core machine, unless its row names another run. In that run both configurations ended SIGNOFF PASS: every row, goal and planted fault passed. The CI run of be93722, on the same circuits and decks but for the power deck, gave the same figure in every row to the printed digit; there the power deck, then at a 200 ps maximum step, stopped at tt with "timestep too small" at 231.4 ns and gave no value (doc/failures.md), and it now takes the pattern's 100 ps step. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Every figure below comes from one whole run of `.ci/run` (`make check`) on a fre
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold | bitcell schematic |
 | Write-1 margin, mean minus 4 sigma | 150 mV | 196.8 mV at ss (mean 229.1, sigma 8.08), 197.6 mV at sf (own row, mean 230.2, sigma 8.14) | ss, sf, 100 samples each | wm | extracted word pair |
 | Read-1 bitline droop over 10 ns on the keeper alone | 150 mV | 6.98 mV at ff, 7.35 mV at fs | ff, fs | droop | extracted word pair |
-| Power, one read and one write a cycle | 250 uW | 191.2 uW (`signoff sim` of the power deck of b7ff37d at its 100 ps step) | tt | power | extracted word pair |
+| Power, one read and one write a cycle | 250 uW | 191.2 uW | tt | power | extracted word pair |
 | Standby leakage a bit (stretch) | 500 pA | 38.3 nA, unmet | ff | leakage | extracted word pair |
 | Model read access against the read bench | 15% | 2.64% at fs (0.04 at tt, 1.0 at ss, 0.83 at ff, 0.39 at sf) | all five | model | model against extracted word pair |
 | March C- against the model, failed checks | 0 | 0, with 160 reads compared by the sequencer | one run | march | logic, Icarus |
@@ -126,7 +126,9 @@ These figures are without mismatch. The first run of the crossings found that th
 
 ### Run time
 
-The CI run of be93722, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s) on the 8-core machine, with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). From the times of the run folders, its six pattern runs took 65 to 86 minutes each, about 440 run-minutes in all under that load. The 200 write-margin samples took 9.8 s each (33 run-minutes), the 405 strobe runs 7.8 s each (53), the model bench 27, the read and write benches 22 each, the no_options bench 14 (166 s a corner), and the hold, power, stages, flow, droop and leakage benches the rest.
+The CI run of 43ab37a, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 65.7 minutes of wall time and 440 CPU-minutes (user 26,293 s, system 122 s), and ended SIGNOFF PASS for both configurations. From the times of the run folders, its six pattern runs took 45 to 52 minutes each at the five corners (ss 45, sf 47, tt 50, ff 52, fs 52) and 63 for the 1.0 V, 25 MHz run at ss, 312 run-minutes in all. The 405 strobe runs took 4.4 s each (30 run-minutes), the 200 write-margin samples 4.7 s each (16), the read and write benches 15 each, the no_options bench 12 (147 s a corner), the power bench 12, and the hold, droop, leakage, tile_read and fault benches about 3 together; the model, stages, march and flow commands leave no run folder and are in the total only.
+
+The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s), with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). Under that load its six pattern runs took 65 to 86 minutes each, the write-margin samples 9.8 s each and the strobe runs 7.8 s each.
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
@@ -137,9 +139,9 @@ The mismatch benches were cut down to the circuit their rows need, with the same
 | strobe, sf, no mismatch | 312.0 ps, precharge 767.7 and 324.0 ps, 13.6 s | 312.6 ps, precharge 765.7 and 322.8 ps, 6.0 to 7.2 s |
 | strobe, sf, 100 samples | mean 307.1, sigma 68.4 ps | mean 309.2, sigma 59.4 ps (CI run); 319.4 and 70.7 ps with seeds from 1000 |
 
-Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. The write-margin bench still takes about 8 s a sample against an aim of 5 s: it runs five transient trials of a 3.7 ns write, each about 1.3 s, after about 1.8 s of netlist loading.
+Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. A write-margin sample runs five transient trials of a 3.7 ns write after loading the netlist; it took 4.7 s in the CI run of 43ab37a and about 8 s when the machine was shared with other runs, against an aim of 5 s.
 
-The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md), and it is not cut further: every other setting tried on it either stopped a whole run (a 200 ps step, the KLU solver, trapezoidal integration) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes). At 517 CPU-minutes, the same run would need about 130 minutes on 4 cores and about 260 on 2 if it divided perfectly among them, so both are over CI's 120 minutes; a single pattern run, 65 to 86 minutes here under load, is the floor on any number of cores.
+The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md), and it is not cut further: every other setting tried on it either stopped a whole run (a 200 ps step, the KLU solver, trapezoidal integration) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes). At 440 CPU-minutes, the same run would need about 110 minutes on 4 cores and about 220 on 2 if it divided perfectly among them: the 4-core figure is close to CI's 120 minutes, and the 2-core one is well over it. A single pattern run, 45 to 63 minutes here, is the floor on any number of cores.
 
 ## Sign-off
 

@@ -2,7 +2,7 @@
 
 ashen-duet is a 32-word by 8-bit SRAM with one read port and one write port, built from sg13_lv devices of IHP SG13G2. Both ports share one clock, so a DMA engine can write a word while the CPU reads another in the same 50 MHz cycle. The cell has six transistors: a cross-coupled pair, one write pass gate and one read device. Each word shares a read foot driver and a write assist across its eight bits. The array is word-oriented, 16 rows by 16 columns with two words to a row, and has no column multiplexing inside a word.
 
-Every figure on this page comes from the CI run of be93722 (`.ci/run`, which calls `make check` and so `signoff run` on each configuration) unless a row names another run. In that run the power deck stopped at tt and gave no value; its figure comes from a `signoff sim` run of the deck of b7ff37d, which takes a 100 ps maximum step (doc/failures.md). The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
+Every figure on this page comes from the CI run of 43ab37a (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which both configurations ended SIGNOFF PASS, unless a row names another run. The CI run of be93722 gave the same figure in every row to the printed digit, except that its power deck, then at a 200 ps maximum step, stopped at tt and gave no value (doc/failures.md). The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
 
 ## Ports
 
@@ -94,7 +94,7 @@ A bit that reads 1 leaves its bitline and master node where precharge put them, 
 | T_OUTPUT_RISE, STROBE to DOUT rising | 0.271 | 0.453 | 0.184 | 0.345 | 0.242 |
 | Strobe lead over the data path | 0.287 | 0.501 | 0.236 | 0.328 | 0.375 |
 
-The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model's defaults are the tt column. The table comes from the model bench of the CI run of be93722 (tools/model_bench.py, its printed stages at each corner). The wider read foot pull-up made T_WORDLINE 16 to 29 ps longer and T_BITLINE 8 to 34 ps longer than in the runs of 597ad15.
+The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model's defaults are the tt column. The table comes from the model bench of the CI run of be93722, whose model_access and model_strobe_lead figures the run of 43ab37a gave again (tools/model_bench.py, its printed stages at each corner). The wider read foot pull-up made T_WORDLINE 16 to 29 ps longer and T_BITLINE 8 to 34 ps longer than in the runs of 597ad15.
 
 ## Built-in self-test
 
@@ -163,4 +163,4 @@ The plots are made by tools/plots.py (`make plots`) from the output folder of th
 
 ## Not yet characterised
 
-The macro has no Liberty or LEF view, and the setup and hold times of its inputs are not measured. The periphery is not drawn, so the macro's area and the extracted figures of the periphery are not known. The pattern runs take 65 to 86 minutes each in the CI run of be93722 against a 20-minute budget (README). The design review's finding E2, the old row line still high when a new column select rises, is open until the decoders are drawn. A second read port is planned.
+The macro has no Liberty or LEF view, and the setup and hold times of its inputs are not measured. The periphery is not drawn, so the macro's area and the extracted figures of the periphery are not known. The pattern runs take 45 to 63 minutes each in the CI run of 43ab37a against a 20-minute budget (README). The design review's finding E2, the old row line still high when a new column select rises, is open until the decoders are drawn. A second read port is planned.
