@@ -26,7 +26,7 @@ Rwaq0 low waq0 1.5k       $ as Rraq0
 * the other 19 flops, holding 0, as one flop 19 times as wide
 * Gates tied to the rails in their place load CK with neither the Miller charge of the clock inverter
 * nor the partly-off series devices, and moved CK by 5 ps at sf.
-xf19 low ck q19 vdd 0 dff m=19
+xf19 low ck q19 vdd 0 dff m=19     $ 19 clock pins
 
 * selected word pair
 xwp rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 vdd vdd vdd vdd vdd vdd vdd vdd rrow0 rrow1 0 0 rcol0 wcol0 setp vdd vdd 0 wordpair
@@ -63,13 +63,13 @@ xrp14 rfidle14 0 vdd vdd sg13_lv_pmos w=4.0u l=0.13u      $ as xrp2
 xrp15 rfidle15 0 vdd vdd sg13_lv_pmos w=4.0u l=0.13u      $ as xrp2
 
 * bits 1 to 7, 14 idle read devices as one clamp
-xclamp1 rbl1 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u
-xclamp2 rbl2 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u
-xclamp3 rbl3 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u
-xclamp4 rbl4 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u
-xclamp5 rbl5 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u
-xclamp6 rbl6 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u
-xclamp7 rbl7 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u
+xclamp1 rbl1 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u      $ 14 x RD (0.3 um), stored 0, foot parked at VDD
+xclamp2 rbl2 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u      $ as xclamp1
+xclamp3 rbl3 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u      $ as xclamp1
+xclamp4 rbl4 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u      $ as xclamp1
+xclamp5 rbl5 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u      $ as xclamp1
+xclamp6 rbl6 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u      $ as xclamp1
+xclamp7 rbl7 vdd vdd 0 sg13_lv_nmos w=4.2u l=0.13u      $ as xclamp1
 
 * bitline wire of the other seven word pairs, 3.29 fF each as extracted
 Crbl0 rbl0 0 23f
@@ -96,7 +96,7 @@ Cload0 dout0 0 20f
 * data out of bits 1 to 7
 * One block 7 times as wide loads STROBE and SEL as the seven blocks do; it hangs on SO1, which
 * is not measured. Bits 2 to 7 load their sense outputs with the gates that SO meets in a block.
-xdout7x so1 0 raq0 strobe dout7x vdd 0 dout m=7
+xdout7x so1 0 raq0 strobe dout7x vdd 0 dout m=7     $ bits 1 to 7 on STROBE and SEL
 Cload7x dout7x 0 140f   $ 7 x Cload0
 xgsop2 vdd so2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u    $ XMAP1
 xgson2 0 so2 0 0 sg13_lv_nmos w=0.6u l=0.13u        $ XMAN1

@@ -34,8 +34,8 @@ xtiming clk req raq0 weq waq0 ck rcol0 rcol1 wcol0 wcol1 wdcol0 wdcol1 setp preb
 * as wide holding 1 (WE, WD). Gates tied to the rails in their place miss the Miller charge of the clock
 * inverter and the partly-off series devices, and moved CK by 5 ps in the strobe bench.
 vhigh high 0 {vdd}
-xf11 0 ck q11 vdd 0 dff m=11
-xf9 high ck q9 vdd 0 dff m=9
+xf11 0 ck q11 vdd 0 dff m=11     $ REQ, RA and WA clock pins
+xf9 high ck q9 vdd 0 dff m=9     $ WE and WD clock pins
 
 * word pair under test, row 0 decoded
 * WROW0 is held high, since the replica delay in timing enables WCOL0 only after the row decoder settles.

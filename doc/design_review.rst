@@ -110,7 +110,7 @@ The review of the first cut read its netlists and waveforms and added six findin
      - rshunt, vntol and abstol from the tool notes, interpolated timing checks, an own 22-device input flip-flop in place of the kit's 32, and a flip-flop's input stages as the DOUT load. The short macro decks take a 200 ps maximum step. The pattern keeps 100 ps, because at 200 ps on the extracted word pair some whole runs stopped with "timestep too small" (doc/failures.md).
      - ``pattern`` at all five corners and the 1.0 V, 40 ns run, each read through to the end with no wrong bit, and the run times in the README. The 20-minute budget is still missed, so ``pattern_runtime`` stays open in ``signoff/pending``.
 
-The review of the complete macro added seven findings (E1 to E7). E2 stays open until the decoders are drawn.
+The review of the complete macro added seven findings (E1 to E7). E2 stays open until the decoders are drawn. Every bench and planted fault named below ran in the CI run of 43ab37a, which ended SIGNOFF PASS for both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +145,12 @@ The review of the complete macro added seven findings (E1 to E7). E2 stays open 
      - A fresh clone could not run ``make sim``: the word pair's GDS and gdstk came only from other targets.
      - moderate
      - ``make setup`` installs the Python packages and ``make sim`` draws the word pair and generates the decks first. The README opens with the two commands and their times.
-     - ``make setup sim`` on a fresh clone with an empty HOME (README)
+     - ``make setup sim`` on a fresh clone of be93722 with an empty HOME (87 minutes, README), and ``.ci/run``, which calls ``make setup``, on a fresh clone of 43ab37a
    * - E6
      - The sign-off run needed about 460 CPU-minutes, too many for a 2-core machine.
      - serious
      - ctrl is split into its input flip-flops and the timing block (``cells/timing.spice``). ``wm`` and ``strobe`` simulate the timing block with the 20 flip-flops' clock load as scaled flip-flops, one word pair or one read column, and one DOUT block beside one scaled for the other seven bits. Their figures at one corner agree with the old decks (README).
-     - CPU-minutes of the CI run in the README; the 300 CPU-minute aim is still missed, so ``ci_cpu_minutes`` stays open in ``signoff/pending``
+     - ``wm`` and ``strobe`` in the CI run of 43ab37a (4.7 and 4.4 s a sample, 440 CPU-minutes for the whole run, README); the 300 CPU-minute aim is still missed, so ``ci_cpu_minutes`` stays open in ``signoff/pending``
    * - E7
      - An independent pattern deck with no options stopped with "timestep too small" at tt; with ``rshunt=1e12`` it read through.
      - moderate

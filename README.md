@@ -126,7 +126,7 @@ These figures are without mismatch. The first run of the crossings found that th
 
 ### Run time
 
-The CI run of 43ab37a, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 65.7 minutes of wall time and 440 CPU-minutes (user 26,293 s, system 122 s), and ended SIGNOFF PASS for both configurations. From the times of the run folders, its six pattern runs took 45 to 52 minutes each at the five corners (ss 45, sf 47, tt 50, ff 52, fs 52) and 63 for the 1.0 V, 25 MHz run at ss, 312 run-minutes in all. The 405 strobe runs took 4.4 s each (30 run-minutes), the 200 write-margin samples 4.7 s each (16), the read and write benches 15 each, the no_options bench 12 (147 s a corner), the power bench 12, and the hold, droop, leakage, tile_read and fault benches about 3 together; the model, stages, march and flow commands leave no run folder and are in the total only.
+The CI run of 43ab37a, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 65.7 minutes of wall time, against a target of 30, and 440 CPU-minutes (user 26,293 s, system 122 s), and ended SIGNOFF PASS for both configurations. From the times of the run folders, its six pattern runs took 45 to 52 minutes each at the five corners (ss 45, sf 47, tt 50, ff 52, fs 52) and 63 for the 1.0 V, 25 MHz run at ss, 312 run-minutes in all. The 405 strobe runs took 4.4 s each (30 run-minutes), the 200 write-margin samples 4.7 s each (16), the read and write benches 15 each, the no_options bench 12 (147 s a corner), the power bench 12, and the hold, droop, leakage, tile_read and fault benches about 3 together; the model, stages, march and flow commands leave no run folder and are in the total only.
 
 The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s), with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). Under that load its six pattern runs took 65 to 86 minutes each, the write-margin samples 9.8 s each and the strobe runs 7.8 s each.
 
@@ -141,7 +141,7 @@ The mismatch benches were cut down to the circuit their rows need, with the same
 
 Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. A write-margin sample runs five transient trials of a 3.7 ns write after loading the netlist; it took 4.7 s in the CI run of 43ab37a and about 8 s when the machine was shared with other runs, against an aim of 5 s.
 
-The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md), and it is not cut further: every other setting tried on it either stopped a whole run (a 200 ps step, the KLU solver, trapezoidal integration) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes). At 440 CPU-minutes, the same run would need about 110 minutes on 4 cores and about 220 on 2 if it divided perfectly among them: the 4-core figure is close to CI's 120 minutes, and the 2-core one is well over it. A single pattern run, 45 to 63 minutes here, is the floor on any number of cores.
+The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md), and it is not cut further: every other setting tried on it either stopped a whole run (a 200 ps step, the KLU solver, trapezoidal integration) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. At 440 CPU-minutes, the same run would need about 110 minutes on 4 cores and about 220 on 2 if it divided perfectly among them: the 4-core figure is close to CI's 120 minutes, and the 2-core one is well over it. A single pattern run, 45 to 63 minutes here, is the floor on any number of cores.
 
 ## Sign-off
 

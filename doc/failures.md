@@ -276,4 +276,4 @@ Symptom: in the CI run of be93722 the power deck, at a 200 ps maximum step, stop
 
 Cause: the same kind of Newton failure at one time point as the stops of the whole pattern at 200 ps, moved onto this deck by the change of the word pair's read foot (RP 4.0 um, RWL inverter 1.8/0.9 um). 1.4 ns after the edge at tt is where STROBE ends RWL, RF is pulled back to VDD and precharge turns on again, all at once.
 
-Fix: the power deck takes the pattern's 100 ps maximum step (tools/benchgen.py, LONG_MAX_STEP). It then read through at tt and gave 191.2 uW, against 191.9 uW before the read foot change, in 12.4 minutes (`signoff sim ... power --corner tt` on the deck of b7ff37d).
+Fix: the power deck takes the pattern's 100 ps maximum step (tools/benchgen.py, LONG_MAX_STEP). It then read through at tt and gave 191.2 uW, against 191.9 uW before the read foot change, in 12.4 minutes (`signoff sim ... power --corner tt` on the deck of b7ff37d), and gave 191.2 uW again in the CI run of 43ab37a.
