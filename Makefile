@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := macro/ashen_duet.spice benches/pattern.sp benches/read.sp benches/write.sp \
-             benches/power.sp benches/leakage.sp benches/no_options.sp
+             benches/power.sp benches/leakage.sp benches/no_options.sp benches/sleep.sp
 
 .PHONY: all setup generate regenerate tables layout test sim signoff check crossings clean
 
@@ -57,15 +57,17 @@ crossings: generate
 	  done; \
 	done | tee build/crossings/summary.txt
 
-# March C- sequencer benches in Icarus; a missing figure line fails the target
-.PHONY: march reset
-march: LOGIC_BENCH = benches/march_tb.sv benches/faulty_memory.sv
+# March C- sequencer and model standby benches in Icarus; a missing figure line fails the target
+.PHONY: march reset sleep_model
+march: LOGIC_BENCH = benches/march_tb.sv benches/faulty_memory.sv rtl/march_c.sv
 march: LOGIC_FIGURES = failures reads_checked faults_planted faults_caught
-reset: LOGIC_BENCH = benches/reset_tb.sv
+reset: LOGIC_BENCH = benches/reset_tb.sv rtl/march_c.sv
 reset: LOGIC_FIGURES = unknown_outputs
-march reset:
+sleep_model: LOGIC_BENCH = benches/sleep_model_tb.sv
+sleep_model: LOGIC_FIGURES = sleep_model_errors sleep_model_checks
+march reset sleep_model:
 	@mkdir -p build/logic
-	@iverilog -g2012 -o build/logic/$@.vvp $(LOGIC_BENCH) model/ashen_duet_model.sv rtl/march_c.sv
+	@iverilog -g2012 -o build/logic/$@.vvp $(LOGIC_BENCH) model/ashen_duet_model.sv
 	@vvp -N build/logic/$@.vvp > build/logic/$@.log; status=$$?; cat build/logic/$@.log; exit $$status
 	@for figure in $(LOGIC_FIGURES); do \
 	  grep -q "^$$figure = [0-9][0-9]*$$" build/logic/$@.log || { echo "$@: no $$figure line" >&2; exit 1; }; \

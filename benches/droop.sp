@@ -7,21 +7,21 @@ vdd vdd 0 {vdd}
 * word column 0: eight word pairs, word 2r in row r
 * Word 6 (tile 1, row 1) is read and word 4 (tile 1, row 0) is written. The other row lines are held low.
 xwp0 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 0 0 0 rcol wcol setp vdd vdd 0 wordpair
++ 0 0 0 0 rcol wcol setp vdd vdd vssc0 vdd 0 wordpair
 xwp1 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 rrow3 wrow2 0 rcol wcol setp vdd vdd 0 wordpair
++ 0 rrow3 wrow2 0 rcol wcol setp vdd vdd vssc1 vdd 0 wordpair
 xwp2 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 0 0 0 rcol wcol setp vdd vdd 0 wordpair
++ 0 0 0 0 rcol wcol setp vdd vdd vssc2 vdd 0 wordpair
 xwp3 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 0 0 0 rcol wcol setp vdd vdd 0 wordpair
++ 0 0 0 0 rcol wcol setp vdd vdd vssc3 vdd 0 wordpair
 xwp4 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 0 0 0 rcol wcol setp vdd vdd 0 wordpair
++ 0 0 0 0 rcol wcol setp vdd vdd vssc4 vdd 0 wordpair
 xwp5 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 0 0 0 rcol wcol setp vdd vdd 0 wordpair
++ 0 0 0 0 rcol wcol setp vdd vdd vssc5 vdd 0 wordpair
 xwp6 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 0 0 0 rcol wcol setp vdd vdd 0 wordpair
++ 0 0 0 0 rcol wcol setp vdd vdd vssc6 vdd 0 wordpair
 xwp7 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 0 0 0 rcol wcol setp vdd vdd 0 wordpair
++ 0 0 0 0 rcol wcol setp vdd vdd vssc7 vdd 0 wordpair
 
 * sense, keeper gated by SO
 xsense0 rbl0 preb so0 vdd 0 rbl_sense

@@ -35,7 +35,7 @@ module faulty_memory #(
 
     ashen_duet_model memory (
         .CLK(CLK), .RE(RE), .RA(RA), .WE(WE), .WA(WA), .WD(WD),
-        .DOUT(model_dout), .VDD(VDD), .VSS(VSS)
+        .SLEEP(1'b0), .DOUT(model_dout), .VDD(VDD), .VSS(VSS)
     );
 
     // cells start unknown, as in the model

@@ -2,7 +2,7 @@ ashen_duet hold static noise margin of one bitcell
 
 * cell in hold
 Vdd vdd 0 {vdd}
-x1 vdd 0 vdd vdd 0 vdd 0 bitcell
+x1 vdd 0 vdd vdd 0 0 vdd 0 bitcell
 
 * Both transfer curves are taken from this one instance, because mismatch is drawn
 * per instance and a second copy would be a different cell.

@@ -26,7 +26,8 @@ module model_tb;
         .T_MASTER(T_MASTER), .T_STROBE(T_STROBE), .T_OUTPUT_FALL(T_OUTPUT_FALL),
         .T_OUTPUT_RISE(T_OUTPUT_RISE)
     ) dut (
-        .CLK(clk), .RE(re), .RA(ra), .WE(we), .WA(wa), .WD(wd), .DOUT(dout), .VDD(1'b1), .VSS(1'b0)
+        .CLK(clk), .RE(re), .RA(ra), .WE(we), .WA(wa), .WD(wd), .SLEEP(1'b0), .DOUT(dout),
+        .VDD(1'b1), .VSS(1'b0)
     );
 
     always #10 clk = ~clk;

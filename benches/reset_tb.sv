@@ -31,7 +31,7 @@ module reset_tb;
 
     ashen_duet_model memory (
         .CLK(clk), .RE(mem_re), .RA(mem_ra), .WE(mem_we), .WA(mem_wa), .WD(mem_wd),
-        .DOUT(mem_dout), .VDD(1'b1), .VSS(1'b0)
+        .SLEEP(1'b0), .DOUT(mem_dout), .VDD(1'b1), .VSS(1'b0)
     );
 
     // output bits, most significant first

@@ -11,7 +11,7 @@ Vlow low 0 0
 * REQ comes from a real flop that held 0 in the idle cycle before, because it rises after the
 * clock edge and starts the row decode. The other inputs stay at 0 through the read.
 xfre re ck req vdd 0 dff
-xtiming clk req raq0 weq waq0 ck rcol0 rcol1 wcol0 wcol1 wdcol0 wdcol1 setp preb strobe vdd 0 timing
+xtiming clk req raq0 weq waq0 ck rcol0 rcol1 wcol0 wcol1 wdcol0 wdcol1 setp preb strobe vdd vdd 0 timing
 xrdec raq1 raq2 raq3 raq4 req rrow0 rrow1 rrow2 rrow3 rrow4 rrow5 rrow6 rrow7 rrow8 rrow9 rrow10 rrow11 rrow12 rrow13 rrow14 rrow15 vdd 0 rowdec
 
 * flops holding 0
@@ -29,7 +29,7 @@ Rwaq0 low waq0 1.5k       $ as Rraq0
 xf19 low ck q19 vdd 0 dff m=19     $ 19 clock pins
 
 * selected word pair
-xwp rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 vdd vdd vdd vdd vdd vdd vdd vdd rrow0 rrow1 0 0 rcol0 wcol0 setp vdd vdd 0 wordpair
+xwp rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 vdd vdd vdd vdd vdd vdd vdd vdd rrow0 rrow1 0 0 rcol0 wcol0 setp vdd vdd vssc vdd 0 wordpair
 
 * bit 0 of the other 14 words, each with its parked foot
 * Each idle foot feeds one bit here instead of eight, so it sags less and clamps RBL0 harder than in the macro.

@@ -3,7 +3,7 @@ ashen-duet word-pair tile, read of a 0x00 word
 vdd vdd 0 {vdd}
 
 x1 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ rrow0 rrow1 wrow0 wrow1 rcol wcol setp vdd vdd 0 wordpair
++ rrow0 rrow1 wrow0 wrow1 rcol wcol setp vdd vdd vssc vdd 0 wordpair
 
 * read bitlines precharged, each with the rest of its column
 crbl0 rbl0 0 20f

@@ -28,7 +28,7 @@ rwd wd_src wd 500
 
 * control timing of the macro
 * Phase A and the wordline pulse are as long as the real timing block makes them at this corner and sample.
-xtiming clk req raq0 weq waq0 ck rcol0 rcol1 wcol0 wcol1 wdcol0 wdcol1 setp preb strobe vdd 0 timing
+xtiming clk req raq0 weq waq0 ck rcol0 rcol1 wcol0 wcol1 wdcol0 wdcol1 setp preb strobe vdd vdd 0 timing
 
 * the 20 input flops on CK, as one flop 11 times as wide holding 0 (REQ, RA, WA) and one 9 times
 * as wide holding 1 (WE, WD). Gates tied to the rails in their place miss the Miller charge of the clock
@@ -41,7 +41,7 @@ xf9 high ck q9 vdd 0 dff m=9     $ WE and WD clock pins
 * WROW0 is held high, since the replica delay in timing enables WCOL0 only after the row decoder settles.
 vrbl rbl 0 {vdd}
 x1 rbl rbl rbl rbl rbl rbl rbl rbl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
-+ 0 0 vdd 0 rcol0 wcol0 setp vwl vdd 0 wordpair
++ 0 0 vdd 0 rcol0 wcol0 setp vwl vdd vssc vdd 0 wordpair
 
 * write bitline drivers of word column 0
 xwbl0 wd setp wdcol0 wbl0 vdd 0 wbl_driver

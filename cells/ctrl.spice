@@ -2,7 +2,7 @@
 
 .subckt ctrl CLK RE RA0 RA1 RA2 RA3 RA4 WE WA0 WA1 WA2 WA3 WA4 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7
 + RAQ0 RAQ1 RAQ2 RAQ3 RAQ4 WAQ0 WAQ1 WAQ2 WAQ3 WAQ4 WDQ0 WDQ1 WDQ2 WDQ3 WDQ4 WDQ5 WDQ6 WDQ7
-+ REQ WEQ RCOL0 RCOL1 WCOL0 WCOL1 WDCOL0 WDCOL1 SETP PREB STROBE VDD VSS
++ REQ WEQ RCOL0 RCOL1 WCOL0 WCOL1 WDCOL0 WDCOL1 SETP PREB STROBE VDDA VDD VSS
 
 * input flops
 XFRE RE ck REQ VDD VSS dff                $ own 22-device flop in place of the kit's 32, since no reset is needed
@@ -27,6 +27,6 @@ XFWD6 WD6 ck WDQ6 VDD VSS dff             $ as XFRE
 XFWD7 WD7 ck WDQ7 VDD VSS dff             $ as XFRE
 
 * timing
-Xtiming CLK REQ RAQ0 WEQ WAQ0 ck RCOL0 RCOL1 WCOL0 WCOL1 WDCOL0 WDCOL1 SETP PREB STROBE VDD VSS timing
+Xtiming CLK REQ RAQ0 WEQ WAQ0 ck RCOL0 RCOL1 WCOL0 WCOL1 WDCOL0 WDCOL1 SETP PREB STROBE VDDA VDD VSS timing
 
 .ends ctrl

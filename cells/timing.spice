@@ -1,6 +1,6 @@
 * ashen-duet timing: clock buffer, replica enable, column selects, phase A, precharge and strobe
 
-.subckt timing CLK REQ RAQ0 WEQ WAQ0 CK RCOL0 RCOL1 WCOL0 WCOL1 WDCOL0 WDCOL1 SETP PREB STROBE VDD VSS
+.subckt timing CLK REQ RAQ0 WEQ WAQ0 CK RCOL0 RCOL1 WCOL0 WCOL1 WDCOL0 WDCOL1 SETP PREB STROBE VDDA VDD VSS
 
 * clock buffer
 XCKP1 ckb CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u         $ ckb into the second stage and the precharge NAND2 (10 um), about FO3
@@ -76,11 +76,13 @@ XRWP5 rwlr rw3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ rwlr into the 0.3 um
 XRWN5 rwlr rw3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u       $ as XRWP5
 
 * replica bitline
-XRDR rblr VDD rfr VSS sg13_lv_nmos w=0.3u l=0.13u         $ as RD, gate at VDD as for a stored 0
+XRDR rblr VDDA rfr VSS sg13_lv_nmos w=0.3u l=0.13u         $ as RD, gate at VDD as for a stored 0
 XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ 0.3 um against the 0.375 um share of RS a bit in a 0x00 word, so the replica reads slower than the array
-XCLR rblr VDD VDD VSS sg13_lv_nmos w=4.5u l=0.13u         $ 15 idle RDs storing 0 (15 x 0.3 um) with RF at VDD, the worst clamp
+XCLR rblr VDDA VDDA VSS sg13_lv_nmos w=4.5u l=0.13u         $ 15 idle RDs storing 0 (15 x 0.3 um) with RF at VDD, the worst clamp
 Crblr rblr VSS 26.3f                                      $ RBL wire of eight extracted word pairs (8 x 3.29 fF), the drains come with XCLR and the sense
-XSR rblr prebr sor VDD VSS rbl_sense
+* The replica sense sits on the always-on VDDA, as the array's do. In standby its precharge is on, so the replica
+* bitline is high when VDDP comes back and STROBE stays low. On VDDP it came up discharged and STROBE loaded DOUT.
+XSR rblr prebr sor VDDA VSS rbl_sense
 
 * strobe buffer
 * stb falls through a narrower copy of the DOUT master's pull-down (three NMOS in series, as XMAN1, XMAN2 and XMCN),

@@ -156,3 +156,30 @@ The review of the complete macro added seven findings (E1 to E7). E2 stays open 
      - moderate
      - No node could be named after three recorded attempts (datasheet, simulation note): the extracted word pair has no node with only capacitors or only gates on it, a deck with no options runs the failing cycle at every corner, and the whole pattern without the shunt read through at tt and sf. The netlist needs only ``method=gear``; the project's decks keep ``rshunt``, ``vntol`` and ``abstol`` as numerical aids.
      - ``no_options`` (the E7 cycle, no ``.options`` line, every corner, rows ``no_options_reads`` and ``no_options_reads_checked``)
+
+The standby mode (SLEEP, the switched supply VDDP and the tile's cell ground VSSC) was reviewed once it was built, by a reviewer who had no part in it and who was given only the requirements and the design. The review ran whole-macro wake-up decks from a settled standby at ss, sf, tt and ff, a read beside a write in one tile at ss, the sleep bench at sf and the retention bench at ff. It added three findings (F1 to F3). Entry right after a write, the wake-up of the gated flip-flops in any state, the header droop (42 mV at ss, 117 ps of read access) and the VSSC bump of a write on the other word of its tile (46.8 mV at ss) showed no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Wake-up from a settled standby with DOUT at 0x00 and CLK low. About 1.5 ns after SLEEP falls STROBE reaches the rail against its clamp and all eight DOUT bits go to 1, at ss, sf, tt and ff. The replica bitline came up discharged with VDDP, and the phase-A chain turned its precharge on only 2 to 3 ns later.
+     - serious
+     - The replica sense and read devices moved to the always-on VDD (port VDDA of ``timing`` and ``ctrl``), so the replica bitline stays precharged through standby. The header also turns on over a few ns now. The same decks then kept STROBE within 33 mV of VSS and DOUT within 12 uV at all five corners (doc/failures.md).
+     - ``sleep`` (``dout_changes``, row ``sleep_dout_held``, every corner)
+   * - F2
+     - The sleep bench started standby with VDDP up, and after 1 us at sf VDDP had fallen only 66 mV, so it never woke a periphery that had lost its state and could not see F1.
+     - minor
+     - An NMOS pulls VDDP to VSS while the header is off, so every standby ends with VDDP at VSS (8 uV at tt after 1 us), so ``wake_ns`` now times a real rise of VDDP, and rows hold ``dout_changes`` and ``wake_ns``. VSSC still rises only slowly at -40 C, so the settled retention level is covered by the retention bench's operating point and not by the 1 us transient.
+     - ``sleep`` (``vddp_standby_mv``, ``wake_ns``, ``vssc_mv``), ``retention``
+   * - F3
+     - No deck without simulator options covered the standby nodes. A whole-macro operating point with SLEEP high converged at sf only by source stepping, and not at ss within 8 minutes, with only ``method=gear``.
+     - minor
+     - The no_options deck now holds SLEEP high for 48 ns with the clock stopped after its reads, then reads and writes at the first edge allowed after wake-up and reads the written word back, still with no ``.options`` line. The operating point with SLEEP high is left to the leakage deck, which carries the project's options.
+     - ``no_options`` (every corner, rows ``no_options_reads`` and ``no_options_reads_checked``)

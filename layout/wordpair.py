@@ -22,6 +22,8 @@ PSD = (14, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
@@ -32,6 +34,7 @@ BOUNDARY = (189, 4)
 PIN_LAYERS = {
     METAL1: (METAL1_PIN, METAL1_TEXT),
     METAL2: (METAL2_PIN, METAL2_TEXT),
+    METAL3: (METAL3_PIN, METAL3_TEXT),
     METAL4: (METAL4_PIN, METAL4_TEXT),
 }
 
@@ -145,7 +148,7 @@ def bitcell():
         sheet.contact(1.315, y)
         sheet.contact(2.195, y)
 
-    # pull-downs: PD2 0.15/0.13 on VSSW, PD1 0.8/0.5 on VSS
+    # pull-downs: PD2 0.15/0.13 on VSSW, PD1 0.8/0.5 on VSSC
     # PD2, PU2 and PU1 are narrower than a contact needs, so their active steps out to 0.3 um
     # 0.07 um clear of the gate, which keeps the drawn width at the channel.
     rect(ACTIV, 0.595, 2.54, 0.895, 2.84)
@@ -212,7 +215,7 @@ def bitcell():
     rect(METAL2, 0.645, 2.28, 0.845, 3.02)
     sheet.via2(0.745, VSSW_Y)
 
-    # PD1 source to the VSS shield
+    # PD1 source to the VSSC shield
     rect(METAL1, 2.62, 2.06, 2.83, 2.82)
     sheet.square(VIA1, 2.725, 2.44, 0.19)
 
@@ -249,7 +252,7 @@ def nand2(sheet, gate_b, n_width, p_width):
     return gate_a, n_out
 
 
-def inverter(sheet, gate, n_width, p_width, level, fingers=2, p_source_up=True):
+def inverter(sheet, gate, n_width, p_width, level, fingers=2, p_source_up=True, n_source_down=True):
     """Inverter of an even number of fingers, sources outside and outputs between them; the input pad sits
     left of the first gate. Returns the first output column."""
     gates = [gate + 0.51 * i for i in range(fingers)]
@@ -257,8 +260,9 @@ def inverter(sheet, gate, n_width, p_width, level, fingers=2, p_source_up=True):
     sources = contacts[0::2]
     outputs = contacts[1::2]
     n_rows = strip(sheet, contacts, gates, N_TOP - n_width, N_TOP)
-    for x in sources:
-        rails_to(sheet, x, n_rows, up=False)
+    if n_source_down:
+        for x in sources:
+            rails_to(sheet, x, n_rows, up=False)
     top = level + 0.15
     p_rows = None
     if p_width:
@@ -288,7 +292,8 @@ def wire(sheet, x0, x1, level):
 
 def drivers(x0):
     """Sub-wordline drivers of word 0, left to right: read NAND2, read inverter, read foot,
-    write NAND2, write inverter, WA-gate NAND2 and WA. Returns the cell and its column x."""
+    write NAND2, write inverter, WA-gate NAND2, WA, footer and clamp. Returns the cell, its column x,
+    the starts of the word lines, the VSSC taps and the right edge."""
     sheet = Sheet("wp_drive")
     columns = {}
 
@@ -342,7 +347,7 @@ def drivers(x0):
     sheet.via2(out, WWL_Y)
     wwl_start = out
 
-    # write assist: NAND2(WWL, SETP) to the WA gate, WA from VSSW to VSS
+    # write assist: NAND2(WWL, SETP) to the WA gate, WA from VSSW to VSSC
     gate_b = sources[-1] + 0.15 + 0.3 + 0.405 + 0.2
     gate_a, out = nand2(sheet, gate_b, 0.6, 0.3)
     columns["SETP"] = gate_b
@@ -354,20 +359,44 @@ def drivers(x0):
 
     gate = out + 0.15 + 0.3 + 0.405
     wire(sheet, out, gate - 0.17, HIGH)
-    out, sources, n_rows, _ = inverter(sheet, gate, 0.3, None, HIGH)
+    out, sources, n_rows, _ = inverter(sheet, gate, 0.3, None, HIGH, n_source_down=False)
     sheet.via1(out, VSSW_Y, wide_x=False)
     sheet.rect(METAL2, out - 0.1, VSSW_Y - 0.36, out + 0.1, VSSW_Y + 0.36)
     sheet.via2(out, VSSW_Y)
     vssw_start = out
+    vssc = []
+    for x in sources:
+        sheet.via1(x, n_rows[0])
+        vssc.append((x, n_rows[0]))
 
-    right = sources[-1] + 0.15
+    # footer: two fingers from VSSC to VSS, gates on SLEEPB
+    gate = sources[-1] + 0.15 + 0.3 + 0.405
+    out, sources, n_rows, _ = inverter(sheet, gate, 0.5, None, LOW)
+    columns["SLEEPB"] = gate - 0.30
+    sheet.via1(gate - 0.30, LOW)
+    sheet.via1(out, n_rows[0], wide_x=False)
+    vssc.append((out, n_rows[0]))
+
+    # clamp 0.15/0.13 on the footer's last source, gate and drain on VSSC, active stepped as PD2's
+    source = sources[-1]
+    gate = source + 0.285
+    drain = gate + 0.285
+    sheet.rect(ACTIV, source + 0.15, N_TOP - 0.15, drain - 0.15, N_TOP)
+    sheet.rect(ACTIV, drain - 0.15, N_TOP - 0.3, drain + 0.15, N_TOP)
+    sheet.contact(drain, N_TOP - 0.15)
+    sheet.rect(POLY, gate - 0.065, N_TOP - 0.35, gate + 0.065, LOW)
+    sheet.poly_contact(gate, LOW)
+    sheet.rect(METAL1, drain - 0.08, N_TOP - 0.28, drain + 0.08, LOW + 0.08)
+    wire(sheet, out - 0.08, drain + 0.08, LOW)
+
+    right = drain + 0.15
     starts = {"RF": rf_start, "WWL": wwl_start, "VSSW": vssw_start}
-    return sheet.cell, columns, starts, right
+    return sheet.cell, columns, starts, vssc, right
 
 
 def word(bit):
     """Word 0 row: drivers, eight cells, wells and the word's Metal3 and Metal4 lines."""
-    drive, columns, starts, drive_right = drivers(0.6)
+    drive, columns, starts, vssc, drive_right = drivers(0.6)
     sheet = Sheet("wp_word")
     sheet.cell.add(gdstk.Reference(drive))
     cells_left = drive_right + 0.1
@@ -389,12 +418,12 @@ def word(bit):
     # row lines cross the whole tile
     sheet.rect(METAL4, 0, RROW_Y - 0.1, right, RROW_Y + 0.1)
     sheet.rect(METAL4, 0, WROW_Y - 0.1, right, WROW_Y + 0.1)
-    return sheet.cell, columns, cells_left, right
+    return sheet.cell, columns, vssc, cells_left, right
 
 
 def wordpair():
     bit = bitcell()
-    row, columns, cells_left, right = word(bit)
+    row, columns, vssc, cells_left, right = word(bit)
     top = Sheet("wordpair")
     height = 2 * WORD_HEIGHT
     top.cell.add(gdstk.Reference(row))
@@ -411,9 +440,9 @@ def wordpair():
         for index in range(count):
             top.contact(inset + 0.15 + index * 0.5, y)
 
-    # bit columns: read bitline, VDD shield, write bitline, VSS shield
+    # bit columns: read bitline, VDD shield, write bitline, VSSC shield
     # RBL0 gets a VSS shield on its left too, so that every read bitline sees the same load
-    # and SETP, two drivers away, couples nothing into it.
+    # and SLEEPB, beyond the footer, couples nothing into it. It is also the only Metal2 between the VSS rails.
     x = cells_left - 0.135
     top.rect(METAL2, x - 0.1, -0.15, x + 0.1, height + 0.15)
     top.square(VIA1, x, 0, 0.19)
@@ -424,13 +453,21 @@ def wordpair():
         top.rect(METAL2, x + 2.095, 0, x + 2.295, height)
         top.rect(METAL2, x + 1.18, -0.15, x + 1.38, height + 0.15)
         top.square(VIA1, x + 1.28, WORD_HEIGHT, 0.19)
-        top.rect(METAL2, x + 2.625, -0.15, x + 2.825, height + 0.15)
-        top.square(VIA1, x + 2.725, 0, 0.19)
-        top.square(VIA1, x + 2.725, height, 0.19)
+        # VSSC is the tile's own: its shield stops short of the rails and of the next tile's
+        top.rect(METAL2, x + 2.625, 0.15, x + 2.825, height - 0.15)
+        top.via2(x + 2.725, WORD_HEIGHT)
         top.label(METAL2, f"RBL{index}", x + 0.295, WORD_HEIGHT)
         top.label(METAL2, f"WBL{index}", x + 2.195, WORD_HEIGHT)
 
-    # column selects and the write wordline supply
+    # cell ground VSSC: WA sources and footer drains of both words, across the middle to the shields
+    for x, y in vssc:
+        top.rect(METAL2, x - 0.1, y, x + 0.1, height - y)
+        top.via2(x, WORD_HEIGHT)
+    vssc_left = vssc[0][0]
+    top.rect(METAL3, vssc_left - 0.15, WORD_HEIGHT - 0.1, right - 0.1, WORD_HEIGHT + 0.1)
+    top.label(METAL3, "VSSC", vssc_left, WORD_HEIGHT)
+
+    # column selects, the write wordline supply and the footer gates
     for name, x in columns.items():
         top.rect(METAL2, x - 0.1, 0, x + 0.1, height)
         top.label(METAL2, name, x, WORD_HEIGHT)

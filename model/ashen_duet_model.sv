@@ -13,6 +13,9 @@
 // The strobe must come after the master node has settled. If the data path is the later one,
 // the latch takes whatever the master node holds, and the model gives X.
 // A read and a write of one address in the same cycle also give X.
+// SLEEP keeps the contents and DOUT through standby. A clock edge while SLEEP is high, or within
+// WAKE_NS after it falls, gives X on a read and on the written word, and SLEEP rising before CLK
+// falls in a cycle that reads or writes gives X on DOUT.
 
 `timescale 1ns/1ps
 
@@ -27,7 +30,8 @@ module ashen_duet_model #(
     parameter real T_OUTPUT_FALL = 0.222, // STROBE to DOUT falling, 20 fF and a flip-flop input
     parameter real T_OUTPUT_RISE = 0.271, // STROBE to DOUT rising
     // The write is taken as done at the settling limit of the write port, 5.0 ns after CLK.
-    parameter real T_WRITE       = 5.00
+    parameter real T_WRITE       = 5.00,
+    parameter real WAKE_NS       = 20.0   // SLEEP falling to the first rising CLK edge
 ) (
     input  logic       CLK,
     input  logic       RE,
@@ -35,6 +39,7 @@ module ashen_duet_model #(
     input  logic       WE,
     input  logic [4:0] WA,
     input  logic [7:0] WD,
+    input  logic       SLEEP,
     output logic [7:0] DOUT,
     input  logic       VDD,
     input  logic       VSS
@@ -50,18 +55,43 @@ module ashen_duet_model #(
 
     logic [7:0] memory [0:31];
     logic [7:0] word;
+    logic [7:0] data;
     logic       powered;
+    logic       awake;
+    logic       in_flight = 1'b0;  // a read or write taken at this CLK high
+    logic       spoiled   = 1'b0;  // DOUT lost to SLEEP rising in flight, until the next read
+    realtime    wake_time = 0.0;
 
     assign powered = (VDD === 1'b1) && (VSS === 1'b0);
+    assign DOUT    = spoiled ? 'x : data;
 
-    initial DOUT = 'x;
+    initial data = 'x;
+
+    // standby: SLEEP low from time 0 is no wake-up
+    always @(negedge SLEEP)
+        if (SLEEP === 1'b0 && $realtime > 0)
+            wake_time = $realtime + WAKE_NS;
+
+    always @(posedge SLEEP)
+        if (in_flight)
+            spoiled = 1'b1;
+
+    always @(negedge CLK)
+        in_flight = 1'b0;
 
     always @(posedge CLK) begin
+        // an edge right at the end of the wake-up time is allowed, whatever the rounding of time
+        awake     = (SLEEP === 1'b0) && (wake_time - $realtime < 1e-6);
+        in_flight = powered && (RE !== 1'b0 || WE !== 1'b0);
         if (!powered) begin
-            DOUT <= 'x;
+            data <= 'x;
         end else begin
             if (RE !== 1'b0) begin
-                if (RE !== 1'b1 || $isunknown(RA) || LATE_DATA)
+                if (spoiled) begin
+                    spoiled = 1'b0;
+                    data    = 'x;
+                end
+                if (RE !== 1'b1 || $isunknown(RA) || LATE_DATA || !awake)
                     word = 'x;
                 else if (WE !== 1'b0 && (WA === RA || $isunknown(WA)))
                     word = 'x;
@@ -69,16 +99,16 @@ module ashen_duet_model #(
                     word = memory[RA];
                 for (int bit_index = 0; bit_index < 8; bit_index++) begin
                     if (word[bit_index] === 1'b1)
-                        DOUT[bit_index] <= #(ACCESS_ONE) 1'b1;
+                        data[bit_index] <= #(ACCESS_ONE) 1'b1;
                     else if (word[bit_index] === 1'b0)
-                        DOUT[bit_index] <= #(ACCESS_ZERO) 1'b0;
+                        data[bit_index] <= #(ACCESS_ZERO) 1'b0;
                     else
-                        DOUT[bit_index] <= #(ACCESS_ZERO) 1'bx;
+                        data[bit_index] <= #(ACCESS_ZERO) 1'bx;
                 end
             end
 
             if (WE === 1'b1 && !$isunknown(WA))
-                memory[WA] <= #(T_WRITE) WD;
+                memory[WA] <= #(T_WRITE) (awake ? WD : 8'hxx);
             else if (WE !== 1'b0)
                 for (int index = 0; index < 32; index++) memory[index] <= #(T_WRITE) 'x;
         end

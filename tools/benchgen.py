@@ -8,6 +8,7 @@ from pathlib import Path
 
 WORDS = 32
 BITS = 8
+ROWS = WORDS // 2
 EDGE = "0.15n"
 SOURCE_OHMS = 500
 DOUT_LOAD = "20f"
@@ -15,7 +16,7 @@ STEP = "100p"
 MAX_STEP = "200p"
 # The whole pattern and the 22-cycle power deck stop with "timestep too small" in some runs at
 # 200 ps on the extracted word pair (doc/failures.md); at 100 ps every corner ran through, so the
-# two long decks keep it.
+# two long decks keep it, and so does the sleep deck.
 LONG_MAX_STEP = "100p"
 # the leakage deck leaves out rshunt, whose current to ground would add to the leakage
 OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10"
@@ -38,6 +39,7 @@ class Cycle:
     write: int | None = None
     data: int = 0
     note: str = ""
+    clock: bool = True
 
 
 def place(word):
@@ -180,7 +182,7 @@ LOAD_CELL = [
 def header(title, cycles, options=OPTIONS, after_edge=None):
     ports = ("clk re " + " ".join(f"ra{i}" for i in range(5)) + " we "
              + " ".join(f"wa{i}" for i in range(5)) + " "
-             + " ".join(f"wd{i}" for i in range(BITS)) + " "
+             + " ".join(f"wd{i}" for i in range(BITS)) + " sleep "
              + " ".join(f"dout{i}" for i in range(BITS)) + " vdd 0")
     lines = [
         title,
@@ -203,6 +205,7 @@ def header(title, cycles, options=OPTIONS, after_edge=None):
         "* inputs",
     ]
     lines += input_sources(cycles, after_edge)
+    lines += source("sleep", "sleep", [("0", "0")])
     lines += ["", "* macro", f"xmem {ports} ashen_duet", ""]
     lines += LOAD_CELL
     lines += ["", "* output loads: a flip-flop input and 20 fF"]
@@ -217,14 +220,18 @@ def transient(stop, max_step=MAX_STEP):
     return f".tran {STEP} {stop} 0 {max_step} uic"
 
 
-def presets(memory):
-    """Cell states by .ic, for benches that skip the writes."""
+def presets(memory, low_nodes=True):
+    """Cell states by .ic, for benches that skip the writes. Without the low nodes, an operating
+    point leaves each low node at the source of its pull-down."""
     lines = []
     for word in sorted(memory):
         for bit in range(BITS):
             one = (memory[word] >> bit) & 1
             q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
-            lines.append(f".ic v({cell_node(word, bit, 'q')})={q} v({cell_node(word, bit, 'qb')})={qb}")
+            if low_nodes:
+                lines.append(f".ic v({cell_node(word, bit, 'q')})={q} v({cell_node(word, bit, 'qb')})={qb}")
+            else:
+                lines.append(f".ic v({cell_node(word, bit, 'q' if one else 'qb')})={{vdd}}")
     return lines
 
 
@@ -507,7 +514,8 @@ def write_deck():
 
 
 # The macro's netlist alone, with no simulator options, through a read of one word of a row while
-# the other word of that row is written 0xFF, with inputs that move 1 ns after the clock edge.
+# the other word of that row is written 0xFF, with inputs that move 1 ns after the clock edge, then
+# a short standby and the first read and write after it.
 ROW_SHARE_START = {w: pattern_data(w) for w in range(WORDS)}
 ROW_SHARE_START.update({0: 0x5A, 1: 0x35})
 
@@ -519,10 +527,23 @@ def no_options_deck():
         Cycle(1, 0, 0xFF, "read word 1 back while word 0 is written 0xFF"),
         Cycle(0, 1, 0x00, "read word 0 back while word 1 is written 0x00"),
         Cycle(1, None, 0, "read word 1 back"),
+        Cycle(note="idle, SLEEP rises after"),
+    ]
+    cycles += [Cycle(note="standby, clock stopped", clock=False)] * 3
+    cycles += [
+        Cycle(0, 1, 0xA5, "first edge after wake-up: read word 0 while word 1 is written 0xA5"),
+        Cycle(1, note="read word 1 back"),
         Cycle(note="idle"),
     ]
     checks, _ = expected_reads(cycles, ROW_SHARE_START)
+    stopped = [n for n, cycle in enumerate(cycles) if not cycle.clock]
+    rise = f"{stopped[0]}*period_ns*1n+{SLEEP_AFTER_FALL}"
+    fall = f"{stopped[-1] + 0.5}*period_ns*1n"
+    sleep = source("sleep", "sleep", [("0", "0"), (f"{{{rise}}}", "0"), (f"{{{rise}+{EDGE}}}", "{vdd}"),
+                                      (f"{{{fall}}}", "{vdd}"), (f"{{{fall}+{EDGE}}}", "0")])[0]
     lines = header("ashen_duet netlist without simulator options", cycles, None, "1n")
+    lines = [stopped_clock(cycles) if line.startswith("Vclk ")
+             else sleep if line.startswith("Vsleep ") else line for line in lines]
     lines += [""] + cycle_table(cycles)
     lines += ["", "* cell states"] + presets(ROW_SHARE_START)
     lines += [""] + window_marks(checks)
@@ -579,17 +600,181 @@ LEAK_START = {w: (0x55 if w % 2 else 0xAA) for w in range(WORDS)}
 def leakage_deck():
     cycles = [Cycle(note="clock stopped")] * 2
     lines = header("ashen_duet standby leakage", cycles, LEAK_OPTIONS)
-    # clock held low: replace the pulse source
-    lines = [line if not line.startswith("Vclk ") else "Vclk clk_src 0 0" for line in lines]
-    lines += ["", "* cell states"] + presets(LEAK_START)
-    lines += ["", save_line(["vdd", "period"]) + " i(vdd)", transient("30n"), "", ".control", "run",
-              f"let charge = integ(-i(vdd) * {window('20e-9', '30e-9')})",
-              "let leak = charge[length(time)-1] / 10e-9",
-              f"let leak_per_bit_pa = leak * 1e12 / {WORDS * BITS}",
-              "let leak_total_na = leak * 1e9",
-              'echo "leak_per_bit_pa = $&leak_per_bit_pa"',
-              'echo "leak_total_na = $&leak_total_na"',
-              ".endc", ".end", ""]
+    # clock held low, SLEEP from a parameter that the second run raises
+    replaced = {"Vclk ": "Vclk clk_src 0 0", "Vsleep ": "Vsleep sleep_src 0 {standby*vdd}"}
+    lines = [next((new for old, new in replaced.items() if line.startswith(old)), line) for line in lines]
+    lines.insert(lines.index(".param period_ns=20") + 1, ".param standby=0")
+    probes = ["xmem.vddp", "xmem.vssc0_0", "xmem.vssc1_0"]
+    # Only the high node of each cell is preset. The standby run starts from an operating point with
+    # those nodes held, which settles VDDP and every VSSC at once; a low node held at 0 V there would
+    # pull its VSSC down with it.
+    lines += ["", "* cell states"] + presets(LEAK_START, low_nodes=False)
+    lines += ["", save_line(["vdd", "period"] + probes) + " i(vdd)", transient("30n"), "", ".control"]
+
+    # idle: SLEEP low, clock stopped, from power-up
+    lines += [
+        "run",
+        f"let charge = integ(-i(vdd) * {window('20e-9', '30e-9')})",
+        "let idle = charge[length(time)-1] / 10e-9",
+        f"let idle_leak_per_bit_pa = idle * 1e12 / {WORDS * BITS}",
+        "let idle_leak_total_na = idle * 1e9",
+        'echo "idle_leak_per_bit_pa = $&idle_leak_per_bit_pa"',
+        'echo "idle_leak_total_na = $&idle_leak_total_na"',
+    ]
+
+    # standby: SLEEP high, from the operating point
+    lines += [
+        "alterparam standby=1",
+        "reset",
+        f"tran {STEP} 30n 0 {MAX_STEP}",
+        f"let charge = integ(-i(vdd) * {window('20e-9', '30e-9')})",
+        "let leak = charge[length(time)-1] / 10e-9",
+        f"let leak_per_bit_pa = leak * 1e12 / {WORDS * BITS}",
+        "let leak_total_na = leak * 1e9",
+        'echo "leak_per_bit_pa = $&leak_per_bit_pa"',
+        'echo "leak_total_na = $&leak_total_na"',
+    ]
+    lines += sample_before("tstart", "20e-9")
+    lines += sample_before("tstop", "30e-9")
+    for probe in probes:
+        name = probe.split(".")[-1]
+        for edge, instant in (("start", "tstart"), ("end", "tstop")):
+            lines += [f"let {name}_{edge}_mv = 1e3 * {sample_at(f'v({probe})', instant)}",
+                      f'echo "{name}_{edge}_mv = $&{name}_{edge}_mv"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Checkerboard words, with one word column of tiles 0 and 7 all zeros beside all ones
+def sleep_data(word):
+    row = word >> 1
+    if row < 2:
+        first = 0x00
+    elif row >= ROWS - 2:
+        first = 0xFF
+    else:
+        first = 0x55 if row % 2 == 0 else 0xAA
+    return first if word % 2 == 0 else complement(first)
+
+
+SLEEP_START = {w: sleep_data(w) for w in range(WORDS)}
+# 51 cycles hold SLEEP high for 1008 ns at 20 ns
+STANDBY_CYCLES = 51
+SLEEP_AFTER_FALL = "2n"
+
+
+def sleep_cycles():
+    cycles = [
+        Cycle(note="idle, flops settle"),
+        Cycle(1, 9, 0x3C, "0x3C over 0xAA"),
+        Cycle(9, 16, 0xC3, "read back, 0xC3 over 0x55"),
+        Cycle(16, 23, 0x0F, "read back, 0x0F over 0x55"),
+        Cycle(4, 5, 0x55, "0x55 over 0xAA beside a read of its row neighbour, SLEEP rises after"),
+    ]
+    cycles += [Cycle(note="standby, clock stopped", clock=False)] * STANDBY_CYCLES
+    cycles.append(Cycle(0, 2, 0xA5, "first edge after wake-up: 0xA5 over 0x00 in the tile read"))
+
+    # every word read back, each one written over once it has been read
+    for word in range(1, WORDS):
+        previous = cycles[-1].read
+        if word % 2:
+            cycles.append(Cycle(word, previous, complement(SLEEP_START[previous]), "read back, rewrite the last word read"))
+        else:
+            cycles.append(Cycle(word, note="read back"))
+    return cycles
+
+
+def stopped_clock(cycles):
+    """The clock pulse of every cycle that has one, low through the rest."""
+    points = [("0", "0")]
+    for n, cycle in enumerate(cycles):
+        if cycle.clock:
+            rise = f"{n + 0.5}*period_ns*1n"
+            fall = f"{n + 1}*period_ns*1n"
+            points += [(f"{{{rise}}}", "0"), (f"{{{rise}+{EDGE}}}", "{vdd}"),
+                       (f"{{{fall}}}", "{vdd}"), (f"{{{fall}+{EDGE}}}", "0")]
+    return source("clk", "clk", points)[0]
+
+
+def sample_before(name, instant):
+    """Lines that set name to the last time point at or before instant."""
+    return [f"let {name} = vecmax(time * (time le {instant}))"]
+
+
+def sleep_deck():
+    cycles = sleep_cycles()
+    stopped = [n for n, cycle in enumerate(cycles) if not cycle.clock]
+    last, wake = stopped[0] - 1, stopped[-1] + 1
+    checks, _ = expected_reads(cycles, SLEEP_START)
+    tiles = [f"xmem.vssc{column}_{tile}" for column in range(2) for tile in range(ROWS // 2)]
+
+    # SLEEP rises just after the last access and falls one period before the next rising edge
+    rise = f"{last + 1}*period_ns*1n+{SLEEP_AFTER_FALL}"
+    fall = f"{wake - 0.5}*period_ns*1n"
+    sleep = source("sleep", "sleep", [("0", "0"), (f"{{{rise}}}", "0"), (f"{{{rise}+{EDGE}}}", "{vdd}"),
+                                      (f"{{{fall}}}", "{vdd}"), (f"{{{fall}+{EDGE}}}", "0")])[0]
+    lines = header("ashen_duet standby and wake-up", cycles)
+    lines = [stopped_clock(cycles) if line.startswith("Vclk ")
+             else sleep if line.startswith("Vsleep ") else line for line in lines]
+    lines += [""] + cycle_table(cycles)
+    lines += ["", "* cell states"] + presets(SLEEP_START)
+    lines += [""] + window_marks(checks)
+    lines += [
+        "",
+        save_line(["clk", "sleep", "vdd", "period", "xmem.vddp", "xmem.xsleep.hold"] + dout_nodes() + tiles),
+        # At 200 ps the tt run stopped with "timestep too small" as VDDP rose from 0 V at wake-up.
+        transient(stop_time(cycles, CAPTURE - 1), LONG_MAX_STEP),
+        "",
+        ".control",
+        "run",
+    ]
+    lines += common_vectors()
+    lines += read_checks(checks)
+
+    # wake-up, from SLEEP falling to VDDP up and the clamps let go
+    lines += first_rise("tsleep", "(vsupply - v(sleep))", "half", f"{wake - 1}*per", f"{wake}*per")
+    lines += first_rise("tvddp", "v(xmem.vddp)", "0.9*vsupply", "tsleep", f"{wake + 1}*per")
+    lines += first_rise("thold", "(vsupply - v(xmem.xsleep.hold))", "half", "tsleep", f"{wake + 1}*per")
+    # a VDDP still above 90% when SLEEP falls counts as no wait
+    lines += [
+        f"let wake_vddp_ns = {larger('tvddp - tsleep', '0')}*1e9",
+        f"let wake_hold_ns = {larger('thold - tsleep', '0')}*1e9",
+        f"let wake_ns = {larger('wake_vddp_ns', 'wake_hold_ns')}",
+    ]
+
+    # supplies at the end of standby
+    lines += sample_before("tend", f"{wake - 0.5}*per")
+    lines.append(f"let vddp_standby_mv = 1e3 * {sample_at('v(xmem.vddp)', 'tend')}")
+    lines += ["let vssc_high = -vsupply", "let vssc_low = vsupply"]
+    for tile in tiles:
+        lines += [
+            f"let level = {sample_at(f'v({tile})', 'tend')}",
+            f"let vssc_high = {larger('vssc_high', 'level')}",
+            f"let vssc_low = {smaller('vssc_low', 'level')}",
+        ]
+    lines += ["let vssc_mv = vssc_high*1e3", "let vssc_low_mv = vssc_low*1e3"]
+
+    # DOUT from the last read before standby to the first rising edge after it
+    lines += sample_before("tlast", f"{last + CAPTURE}*per - 0.1e-9")
+    lines += clock_edge(wake, "tfirst")
+    lines.append("let dout_changes = 0")
+    for bit in range(BITS):
+        node = f"v(dout{bit})"
+        lines += [
+            f"let held = {sample_at(node, 'tlast')}",
+            f"let moved = vecmax(abs({node} - held) * {window('tlast', 'tfirst')})",
+            "let dout_changes = dout_changes + (moved gt 0.1*vsupply)",
+        ]
+    lines += [
+        'echo "wake_ns = $&wake_ns"',
+        'echo "wake_vddp_ns = $&wake_vddp_ns"',
+        'echo "wake_hold_ns = $&wake_hold_ns"',
+        'echo "vssc_mv = $&vssc_mv"',
+        'echo "vssc_low_mv = $&vssc_low_mv"',
+        'echo "vddp_standby_mv = $&vddp_standby_mv"',
+        'echo "dout_changes = $&dout_changes"',
+        ".endc", ".end", "",
+    ]
     return "\n".join(lines)
 
 
@@ -600,6 +785,7 @@ DECKS = {
     "power": power_deck,
     "no_options": no_options_deck,
     "leakage": leakage_deck,
+    "sleep": sleep_deck,
 }
 
 

@@ -20,7 +20,7 @@ TRAN = ".tran 10p {stop} 0 50p uic"
 
 # nets of a word pair, as in cells/wordpair.spice
 WORDPAIR_PORTS = [f"RBL{b}" for b in range(BITS)] + [f"WBL{b}" for b in range(BITS)] + [
-    "RROW0", "RROW1", "WROW0", "WROW1", "RCOL", "WCOL", "SETP", "VWL", "VDD", "VSS"]
+    "RROW0", "RROW1", "WROW0", "WROW1", "RCOL", "WCOL", "SETP", "VWL", "SLEEPB", "VSSC", "VDD", "VSS"]
 
 FLOP_INPUT = """\
 * next-stage input: the D and CLK input stages of the kit's sg13g2_dfrbpq_1, as in the read bench
@@ -117,7 +117,7 @@ def front_deck(vdd, loads, wires):
                   + [f"WD{i}" for i in range(BITS)] + [f"RAQ{i}" for i in range(5)]
                   + [f"WAQ{i}" for i in range(5)] + [f"WDQ{i}" for i in range(BITS)]
                   + ["REQ", "WEQ", "RCOL0", "RCOL1", "WCOL0", "WCOL1", "WDCOL0", "WDCOL1", "SETP",
-                     "PREB", "STROBE", "VDD", "VSS"])
+                     "PREB", "STROBE", "VDD", "VDD", "VSS"])
     lines = ["model bench: control and read decoder", ".options " + OPTIONS, "",
              "* supplies", f"Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Vload vload 0 {vdd}", ""]
 
@@ -222,7 +222,7 @@ def column_deck(vdd, front, cell_separator):
     for tile in range(8):
         ports = [f"rbl{b}" for b in range(BITS)] + ["park"] * BITS
         ports += ["RROW0" if tile == 0 else "idle", "idle", "idle", "idle", "RCOL", "idle", "idle",
-                  "VDD", "VDD", "VSS"]
+                  "VDD", "VDD", f"vssc{tile}", "VDD", "VSS"]
         lines.append(f"Xwp{tile} " + " ".join(ports) + " wordpair")
     lines += ["", "* sense and dout masters, word column 1 deselected"]
     for bit in range(BITS):

@@ -36,6 +36,25 @@ Inputs must be stable around the rising edge. The setup and hold times of the in
 
 A read and a write of the same address in one cycle return undefined data on DOUT, and the model gives X for that read. The write itself completes. Reads and writes of different words in one cycle are independent, including words that share a row or a column.
 
+## Standby
+
+With SLEEP high the macro keeps every bit at a fraction of its idle leakage. A PMOS header switches off the supply of the control block (input flip-flops and timing) and both row decoders, and an NMOS pulls that switched supply (VDDP) to VSS. The array, the read senses, the write bitline drivers and the DOUT blocks stay on VDD. Each word pair has its own cell ground VSSC, the source of every cell's pull-downs in standby. A footer holds VSSC at VSS while SLEEP is low; with SLEEP high the footer is off, and VSSC rises until the cells' leakage, cut by the raised source, matches the footer and a diode clamp. The clamp holds VSSC at 0.13 to 0.31 V over the corners, so about 0.8 V is always left across the cell. Clamps on the column selects, STROBE and SETP keep every wordline low, the write bitlines parked high and the DOUT latch closed while VDDP is down.
+
+| SLEEP | CLK | Array | Control and row decoders | DOUT |
+|---|---|---|---|---|
+| low | running | read and written | on | as in normal operation |
+| high | held low | kept, cell ground at the clamp level | off, VDDP at VSS | holds the last word read |
+| falling | held low for 20 ns | kept | back on within 8 ns at ss | holds the last word read |
+
+The protocol is as follows.
+
+1. SLEEP may rise only while CLK is low, at least 2 ns after the falling edge of CLK that ends the last cycle. That cycle may read and write.
+2. CLK must stay low while SLEEP is high. A rising edge of CLK in standby is outside the protocol, and the model gives X for a read or a write there.
+3. SLEEP falls while CLK is low. The first rising edge of CLK may come 20 ns (one cycle) after SLEEP falls, and it may already carry a read and a write.
+4. DOUT holds the last word read through standby and wake-up, until the first read after it.
+
+The sleep bench checks this on the whole macro at every corner: words of both polarities are written beside their neighbours, the last write comes in the cycle just before SLEEP rises, SLEEP stays high for 1 us with CLK low, and after SLEEP falls the first rising edge reads a word of the same tile while another word is written. Then all 32 words are read back.
+
 ## Operating conditions
 
 | Quantity | Range |
@@ -70,7 +89,7 @@ The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: P
 
 Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 496.6 ps at ss and 312.6 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 129.7 ps at ss, 71.8 ps at sf, 158.3 ps at fs and 87.7 ps at ff, -40 C, 1.32 V (strobe bench, extracted word pair); a second set of 100 samples at sf, with seeds from 1000, gave 36.4 ps. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.236 ns at ff).
 
-The standby leakage misses its stretch row by a factor of about 77. One idle bit leaks 26.4 nA at ff and 105 C, mostly through the long write pass gate and the pull-down of the stored 0 (bit_leakage bench, bitcell schematic). The long pass gate is what gives the write margin at ss, so the row is left unmet rather than traded against it.
+@DS_LEAK@
 
 ## Timing model
 

@@ -277,3 +277,44 @@ Symptom: in the CI run of be93722 the power deck, at a 200 ps maximum step, stop
 Cause: the same kind of Newton failure at one time point as the stops of the whole pattern at 200 ps, moved onto this deck by the change of the word pair's read foot (RP 4.0 um, RWL inverter 1.8/0.9 um). 1.4 ns after the edge at tt is where STROBE ends RWL, RF is pulled back to VDD and precharge turns on again, all at once.
 
 Fix: the power deck takes the pattern's 100 ps maximum step (tools/benchgen.py, LONG_MAX_STEP). It then read through at tt and gave 191.2 uW, against 191.9 uW before the read foot change, in 12.4 minutes (`signoff sim ... power --corner tt` on the deck of b7ff37d), and gave 191.2 uW again in the CI run of 43ab37a.
+
+## Stored 0s lost in standby without a clamp
+
+Symptom: with the tile's footer off and nothing else on VSSC, VSSC rose to 0.97 to 1.25 V at ff and 105 C, where every stored 0 of a tile of 0s flipped to 1, and to 0.69 to 0.80 V at ss and -40 C, which leaves under 0.4 V across the cell (16 cells on one VSSC with a footer of 2 or 4 um, operating points at seven corner and temperature points, bitcell schematic).
+
+Cause: the footer alone is off, so VSSC climbs until the cells' own pull-down leakage, cut by the raised source, matches the footer's. That balance lies above the point where a cell with VSSC under Q and QB still holds a 0.
+
+Fix: a diode-connected NMOS of 2 x 0.15 um from VSSC to VSS in each tile. VSSC then sits at 0.13 to 0.32 V over the corners for a tile of 0s, 1s or both, and hardly moves with the clamp's width (0.15 to 1.0 um gave 0.20 to 0.27 V at ff). The planted fault tests/faults/retention_clamp_removed.patch takes the clamp out of the schematic and the layout.
+
+## STROBE loaded DOUT at wake-up
+
+Symptom: after a settled standby, SLEEP falling with CLK low raised STROBE to the rail about 1.5 ns later and all eight DOUT bits went from 0x00 to 0xFF, at ss, sf, tt and ff (whole-macro wake-up deck, schematic word pair).
+
+Cause: the replica bitline and its sense sat on VDDP, so they came up discharged with it. The sense output was high and the strobe buffer drove STROBE high against the 0.3 um clamp, which lost. The phase-A chain brought the replica precharge on only 2 to 3 ns later.
+
+Fix: the replica sense (its precharge, keeper and inverter) and the replica read devices moved to the always-on VDD (port VDDA of timing and ctrl), as the array's own senses are. In standby the replica bitline stays precharged, so STROBE stays within 33 mV of VSS at wake-up and DOUT within 12 uV, at all five corners.
+
+## VDDP still up after 1 us of standby at -40 C
+
+Symptom: after 1 us with SLEEP high, VDDP was still at 1.01 V at sf and 1.17 V at tt, so the sleep bench woke a periphery that had never lost its state.
+
+Cause: with the header off, VDDP falls only on the leakage of the gated blocks, which at -40 C takes milliseconds.
+
+Fix: an NMOS of 1.0 um pulls VDDP to VSS while the header is off. Every wake-up then starts from the same state, and at ff, where VDDP settled at 20 mV on its own, the leakage is unchanged.
+
+
+## Standby leakage still above the stretch row
+
+Symptom: with SLEEP high the macro leaks 14.9 nA a bit at ff and 105 C (leakage bench, extracted word pair), against 38.6 nA idle and the 500 pA stretch row.
+
+Cause: in standby the cell's pull-downs sit on VSSC, which the clamp holds near 0.2 V at ff. The pass gate of a stored 0 is then cut off (its gate is 0.2 V below its source), but PD1 of a stored 0 has its gate on Q, which rests on VSSC too, so it stays at Vgs = 0 and is cut only by the body effect of its raised source. PD1 is long, with the low threshold that the reverse short-channel effect gives, and keeps 8.3 nA. A VSSC high enough to cut it to the row would leave too little across the cell at ss and -40 C, where a 0.5 V lift already made the cell monostable. The rest of the standby current is in the always-on word drivers (the read foot NMOS and the two wordline PMOS of every word), the read senses and the header.
+
+Attempts, all at ff and 105 C:
+
+| Trial | Bit in standby | Why it was not kept |
+|---|---|---|
+| VSSW alone lifted to 0.2 V (the table above) | 1454 nA for a stored 0 | Q rises with VSSW and turns the low-threshold PD1 partly on |
+| Both pull-downs on VSSC, clamp of 0.15, 0.3, 0.5 or 1.0 um a tile | 6.0, 5.8, 6.1 and 6.7 nA for a tile of alternating bits (operating points, bitcell schematic) | kept at 2 x 0.15 um; the level hardly moves with the clamp, so neither does the leakage |
+| The write wordline drivers on VDDP (VWL of every tile tied to VDDP) | 13.1 nA against 14.6 nA for the macro in the same deck (a copy of the leakage deck) | the write wordline would then follow the header's droop at the clock edge, which the write-margin bench does not see |
+
+Fix: none. The row stays unmet and listed in signoff/pending with the leakage of each device of a bit in standby, which the bit_leakage bench prints.
