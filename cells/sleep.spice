@@ -26,6 +26,14 @@ XH5 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 XH6 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 XH7 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 
+* VDDP decoupling, MIM over the gated blocks
+* Without it VDDP is held only by device capacitance, and the whole pattern at tt stopped with "timestep too small"
+* at a falling clock edge. It also takes up the charge of the clock edge that the header would otherwise drop.
+XDC0 VDDP VSS cap_cmim w=18u l=18u                  $ 0.49 pF each at the kit's 1.5 fF/um2, 1.9 pF in four
+XDC1 VDDP VSS cap_cmim w=18u l=18u                  $ as XDC0
+XDC2 VDDP VSS cap_cmim w=18u l=18u                  $ as XDC0
+XDC3 VDDP VSS cap_cmim w=18u l=18u                  $ as XDC0
+
 * VDDP discharge
 * Left alone, VDDP takes milliseconds to decay at -40 C, so the gated blocks would still hold state at wake-up
 * at one corner and not at another. It is pulled to VSS, and every wake-up starts from the same state.

@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A falling WBL couples into a read-1 bitline of the same column at ff.
      - serious
      - Supply track between every RBL and its neighbours in the drawn word pair (``layout/wordpair.py``), and a coupling term in the sense-trip budget.
-     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (word 6 read as 0x02 on the keeper alone for 10 ns while word 4 of the same column is written 0x00 over 0xFF, so WBL1 falls inside the window). Both run on the drawn and extracted word pair, whose only RBL-to-WBL capacitance is 0.028 fF across the VSS shield.
+     - ``pattern`` (word 6 read as 0x02 while bit 1 of word 4 is written 0), ``droop`` (word 6 read as 0x02 on the keeper alone for 10 ns while word 4 of the same column is written 0x00 over 0xFF, so WBL1 falls inside the window). Both run on the drawn and extracted word pair, whose only RBL-to-WBL capacitance is 0.045 fF a tile across the shield track, which is VSSC since the standby mode (0.028 fF when it was a full-height VSS track).
    * - R5
      - The DOUT latch passed the precharged bitlines and DOUT glitched on every read.
      - minor
@@ -102,7 +102,7 @@ The review of the first cut read its netlists and waveforms and added six findin
    * - D5
      - Every wire load went to VSS, so the droop row could not see a falling WBL.
      - moderate
-     - The macro now simulates the drawn and extracted word pair, which carries every coupling capacitor of the tile (0.028 fF from one RBL to the next bit's WBL across the shield track).
+     - The macro now simulates the drawn and extracted word pair, which carries every coupling capacitor of the tile (0.045 fF from one RBL to the next bit's WBL across the shield track, 0.028 fF before the standby mode made it VSSC).
      - ``droop`` and ``pattern`` on the extracted word pair
    * - D6
      - A pattern run took 47 to 60 minutes and the ff run stopped with "timestep too small".

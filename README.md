@@ -74,6 +74,8 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
+The standby mode has not yet passed a whole CI run. The CI run of 4775406, on a fresh clone with an empty HOME, was stopped after 31 minutes, once the whole pattern at tt had stopped at 340 ns with "timestep too small" (77 of 91 reads counted as wrong, doc/failures.md). A 1.9 pF MIM decoupling capacitor on the switched supply VDDP lets a copy of that deck run past the point, and the next CI run is to show the whole set of rows with it. In the stopped run the read access was 3.39 ns at ss (1.99 at tt, 1.46 at ff, 2.57 at sf, 1.86 at fs), the write settled in 2.71 ns at ss, the droop was 23.9 mV at ff and 23.7 mV at fs, and the standby leakage at ff was 14.9 nA a bit against 41.2 nA idle, all on the extracted word pair and without the decoupling capacitor. The table below is from the last passing run.
+
 Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 43ab37a, with an empty HOME, on the 8-core machine, unless its row names another run. In that run both configurations ended SIGNOFF PASS: every row, goal and planted fault passed. The CI run of be93722, on the same circuits and decks but for the power deck, gave the same figure in every row to the printed digit; there the power deck, then at a 200 ps maximum step, stopped at tt with "timestep too small" at 231.4 ns and gave no value (doc/failures.md), and it now takes the pattern's 100 ps step. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corners | Bench | View |
@@ -99,13 +101,20 @@ The project adds its own rows on the read path. The strobe margin, from the DOUT
 
 ### Standby
 
-With SLEEP high the control block and the row decoders lose their supply VDDP, and each word pair's cell ground VSSC rises from VSS to the level that its diode clamp holds. The retention bench takes that level from an operating point of a word of 0s and a word of 1s with the footer off, in each sample, and measures the hold SNM of a cell whose pull-downs sit on it, at 1.08 V. The sleep bench runs the whole macro through a write in the cycle before SLEEP rises, 1 us of standby with CLK low, a read and a write at the first edge allowed after SLEEP falls, and a read of all 32 words. Figures from the CI run of @RUN@ (retention on the bitcell schematic, the others on the extracted word pair):
+With SLEEP high the control block and the row decoders lose their supply VDDP, and each word pair's cell ground VSSC rises from VSS to the level that its diode clamp holds. The retention bench takes that level from an operating point of a word of 0s and a word of 1s with the footer off, in each sample, and measures the hold SNM of a cell whose pull-downs sit on it, at 1.08 V. The sleep bench runs the whole macro through a write in the cycle before SLEEP rises, 1 us of standby with CLK low, a read and a write at the first edge allowed after SLEEP falls, and a read of all 32 words. The figures below come from single `signoff sim` runs on the working tree of 4775406 and from the stopped CI run of it (next section), each named in its row.
 
-@STANDBY_TABLE@
+| Row | Limit | Figure | Corners | Bench | View |
+|---|---|---|---|---|---|
+| Retention SNM at 1.08 V, mean minus 4 sigma (own rows) | 150 mV | 269.4 (tt), 241.2 (ss), 225.5 (ff), 256.2 (sf), 219.6 (fs) mV, with VSSC at 208, 310, 224, 284 and 229 mV | all five, 100 samples each | retention | bitcell schematic |
+| Sleep bench, bits wrong (own row) | 0 | 0 in 36 reads at tt, before the header soft start and the VDDP decoupling; the other corners are being run again | all five | sleep | schematic word pair |
+| Wake-up, SLEEP falling to VDDP and the clamps back (own row) | 20 ns | 1.05 ns at tt before the soft start; 7.6 ns to VDDP at 0.8 VDD at ss with the soft start and the decoupling (wake-up deck) | all five | sleep | schematic word pair |
+| Standby leakage a bit (stretch) | 500 pA | 14.9 nA at ff and 105 C with SLEEP high, unmet; 380 pA at ss and 105 C | ff | leakage | extracted word pair |
+| Idle leakage a bit, SLEEP low, clock stopped (stretch) | 500 pA | 41.2 nA at ff and 105 C, unmet | ff | leakage | extracted word pair |
+| Leakage of one bit in standby (stretch) | 500 pA | 6.39 nA at ff and 105 C, against 26.4 nA idle | ff | bit_leakage | bitcell schematic |
 
-The standby leakage is set by the cell and by the drivers that stay on. Of a bit in standby at ff, PD1 of a stored 0 keeps 8.33 nA with its gate and source both on VSSC, against 20.7 nA idle, while the pass gate drops from 25.3 nA to 0.03 nA (bit_leakage bench). The always-on word drivers, read senses and header leak about as much again, so the macro leaks about 2.6 times less in standby than idle and stays far above the 500 pA stretch row (doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit. At slow, 1.08 V and 105 C, the top of our temperature range, ashen-duet leaks 380 pA a bit in standby (97 nA for 256 bits, 105 nW) and 8.2 nA a bit idle (leakage bench, `signoff sim signoff/ashen_duet.toml leakage --corner ss --at temp=105` on 9f0954c). In standby that is about 3.5 times the kit macro's figure a bit, at a temperature 20 C lower, and idle about 76 times.
+The standby leakage is set by the cell and by the drivers that stay on. Of a bit in standby at ff, PD1 of a stored 0 keeps 8.33 nA with its gate and source both on VSSC, against 20.7 nA idle, while the pass gate drops from 25.3 nA to 0.03 nA (bit_leakage bench). The always-on word drivers, read senses and header leak about as much again, so the macro leaks about 2.6 times less in standby than idle and stays far above the 500 pA stretch row (doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit. At slow, 1.08 V and 105 C, the top of our temperature range, ashen-duet leaks 380 pA a bit in standby (97 nA for 256 bits, 105 nW) and 8.2 nA a bit idle (leakage bench, `signoff sim signoff/ashen_duet.toml leakage --corner ss --at temp=105` on 4775406). In standby that is about 3.5 times the kit macro's figure a bit, at a temperature 20 C lower, and idle about 76 times.
 
-The mode changed some figures of the normal mode. The read access at ss is 3.39 ns against 3.30 ns before, because the header drops VDDP by up to 42 mV at the clock edge. The read-1 droop at ff rose from 6.98 to @DROOP@ mV, because the bit column's shield between WBL(k) and RBL(k+1) is now VSSC, shorter than the old VSS shield and tied to VSS only through the footer. A write in one word of a tile lifts VSSC by about 13 mV, and the falling WBL couples through the gaps at the tile ends (0.045 fF a tile against 0.028 fF). Both stay well inside their limits.
+The mode changed some figures of the normal mode. The read access at ss is 3.39 ns against 3.30 ns before, because the header drops VDDP by up to 42 mV at the clock edge. The read-1 droop at ff rose from 6.98 to 23.85 mV (23.74 mV at fs), because the bit column's shield between WBL(k) and RBL(k+1) is now VSSC, shorter than the old VSS shield and tied to VSS only through the footer. A write in one word of a tile lifts VSSC by about 13 mV, and the falling WBL couples through the gaps at the tile ends (0.045 fF a tile against 0.028 fF). Both stay well inside their limits.
 
 ### Simulator options
 
@@ -121,16 +130,16 @@ Five planted faults are each caught in CI. In the circuits, a strobe path withou
 
 ### Word pair layout
 
-The word pair is drawn by layout/wordpair.py and signed off by `signoff run signoff/wordpair.toml`, which ended SIGNOFF PASS in the same CI run (DRC clean in the kit's deck, LVS matched on 134 devices and 26 ports, planted open on RBL5 caught). doc/layout.md describes the floorplan.
+The word pair is drawn by layout/wordpair.py and signed off by `signoff run signoff/wordpair.toml`, which ended SIGNOFF PASS in the same CI run (DRC clean in the kit's deck, LVS matched on 138 devices and 28 ports, planted open on RBL5 caught). doc/layout.md describes the floorplan.
 
 | Quantity | Figure |
 |---|---|
-| Word pair, 16 bits with their word drivers and assists | 347.6 um2 inside the tile boundary (37.94 by 9.16 um), 21.7 um2 a bit; the extraction reports 362.8 um2 (22.7 um2 a bit) |
+| Word pair, 16 bits with their word drivers, assists, footer and clamp | 367.6 um2 inside the tile boundary (40.13 by 9.16 um), 23.0 um2 a bit; the extraction reports 383.7 um2 (24.0 um2 a bit), against 347.6 and 362.8 um2 before the standby mode |
 | One cell | 13.1 um2 (2.86 by 4.58 um) |
 | The kit's own two-port macro, with its periphery | 25.7 um2 a bit |
 | The published cell (the two-port 6T paper, Section 6.1) | 0.748 um2 for the cell alone, in the paper's own process |
 | Read bitline wiring in one tile | 3.29 fF (1.1 fF in the schematic estimate) |
-| RBL to WBL coupling in one tile | 0.028 fF, across the VSS shield |
+| RBL to WBL coupling in one tile | 0.045 fF, across the VSSC shield (0.028 fF across the full-height VSS shield before) |
 
 The read of a 0x00 word through the tile alone (tile_read bench, RCOL to the slowest RBL at VDD/2, 20 fF on each RBL) takes 0.615 ns at ss extracted (0.287 ns at ff), against 0.568 ns at ss before the read foot pull-up was widened to 4.0 um, whose larger gate load slows RWL. The schematic word pair gave 0.501 ns at ss and 0.318 at tt before that change, against 0.568 and 0.355 extracted. At the macro level, the read bench at tt gave 1.62 ns of access with the schematic word pair and 1.78 ns with the extracted one, both before the strobe stage was narrowed (single `signoff sim` runs made while the macro was moved to the extracted tile, with the replica bitline load raised from 8.8 to 26.3 fF between them).
 

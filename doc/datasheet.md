@@ -2,7 +2,7 @@
 
 ashen-duet is a 32-word by 8-bit SRAM with one read port and one write port, built from sg13_lv devices of IHP SG13G2. Both ports share one clock, so a DMA engine can write a word while the CPU reads another in the same 50 MHz cycle. The cell has six transistors: a cross-coupled pair, one write pass gate and one read device. Each word shares a read foot driver and a write assist across its eight bits. The array is word-oriented, 16 rows by 16 columns with two words to a row, and has no column multiplexing inside a word.
 
-Every figure on this page comes from the CI run of 43ab37a (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which both configurations ended SIGNOFF PASS, unless a row names another run. The CI run of be93722 gave the same figure in every row to the printed digit, except that its power deck, then at a 200 ps maximum step, stopped at tt and gave no value (doc/failures.md). The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
+Every figure on this page comes from the CI run of 43ab37a (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which both configurations ended SIGNOFF PASS, unless a row names another run. The CI run of be93722 gave the same figure in every row to the printed digit, except that its power deck, then at a 200 ps maximum step, stopped at tt and gave no value (doc/failures.md). The standby mode came after that run and has not yet passed a whole CI run (README, Results). It moved the read access by 2 to 3%, the write settling by under 2% and the read-1 droop from 6.98 to 23.9 mV at ff, in the stopped CI run of 4775406; the table keeps the figures of 43ab37a apart from the standby leakage. The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
 
 ## Ports
 
@@ -80,7 +80,7 @@ Limits are those of the specification. Mismatch rows use 100 fixed-seed samples 
 | Write-1 margin, mean minus 4 sigma | 150 mV | | 196.8 mV | | 197.6 mV | | extracted word pair | wm |
 | Read-1 bitline droop over 10 ns, keeper alone | 150 mV | | | 6.98 mV | | 7.35 mV | extracted word pair | droop |
 | Power, one read and one write a cycle, 50 MHz | 250 uW | 191.2 uW | | | | | extracted word pair | power |
-| Standby leakage a bit (stretch, not met) | 500 pA | | | 38.3 nA | | | extracted word pair | leakage |
+| Standby leakage a bit, SLEEP high (stretch, not met, stopped CI run of 4775406) | 500 pA | | | 14.9 nA | | | extracted word pair | leakage |
 | Reads with no simulator options, bits wrong in 4 reads (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | no_options |
 
 The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 229.1 mV and its sigma 8.08 mV, and at sf 230.2 and 8.14 mV.
@@ -89,7 +89,7 @@ The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: P
 
 Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 496.6 ps at ss and 312.6 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 129.7 ps at ss, 71.8 ps at sf, 158.3 ps at fs and 87.7 ps at ff, -40 C, 1.32 V (strobe bench, extracted word pair); a second set of 100 samples at sf, with seeds from 1000, gave 36.4 ps. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.236 ns at ff).
 
-@DS_LEAK@
+The standby leakage misses its stretch row. With SLEEP high the macro leaks 14.9 nA a bit at ff and 105 C against 41.2 nA idle (leakage bench, extracted word pair, stopped CI run of 4775406), and 380 pA a bit at ss and 105 C. In standby a bit of the array leaks 6.39 nA at ff, mostly in PD1 of a stored 0, whose gate and source are both on VSSC (8.33 nA), and the always-on word drivers, read senses and header leak about as much again (bit_leakage bench, doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit.
 
 ## Timing model
 
@@ -113,7 +113,7 @@ A bit that reads 1 leaves its bitline and master node where precharge put them, 
 | T_OUTPUT_RISE, STROBE to DOUT rising | 0.271 | 0.453 | 0.184 | 0.345 | 0.242 |
 | Strobe lead over the data path | 0.287 | 0.501 | 0.236 | 0.328 | 0.375 |
 
-The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model's defaults are the tt column. The table comes from the model bench of the CI run of be93722, whose model_access and model_strobe_lead figures the run of 43ab37a gave again (tools/model_bench.py, its printed stages at each corner). The wider read foot pull-up made T_WORDLINE 16 to 29 ps longer and T_BITLINE 8 to 34 ps longer than in the runs of 597ad15.
+The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model keeps its contents through standby. A rising edge of CLK while SLEEP is high, or less than WAKE_NS (20 ns) after SLEEP falls, gives X for a read and makes the word written X, and SLEEP rising before CLK has fallen in a cycle that reads or writes gives X on DOUT. benches/sleep_model_tb.sv (`make sleep_model`) checks these cases and that all 32 words read back after standby. The model's defaults are the tt column. The table comes from the model bench of the CI run of be93722, whose model_access and model_strobe_lead figures the run of 43ab37a gave again (tools/model_bench.py, its printed stages at each corner). The wider read foot pull-up made T_WORDLINE 16 to 29 ps longer and T_BITLINE 8 to 34 ps longer than in the runs of 597ad15.
 
 ## Built-in self-test
 
@@ -141,7 +141,7 @@ The sequencer goes through the kit's stock OpenROAD flow for sg13g2_stdcell by f
 
 ## Area
 
-The word pair, 16 bits with their word drivers and assists, is 37.94 by 9.16 um (347.6 um2, 21.7 um2 a bit) inside its tile boundary. One cell is 2.86 by 4.58 um. The periphery is not drawn yet, so the macro's area is not known.
+The word pair, 16 bits with their word drivers, assists, footer and clamp, is 40.13 by 9.16 um (367.6 um2, 23.0 um2 a bit) inside its tile boundary. One cell is 2.86 by 4.58 um. The periphery is not drawn yet, so the macro's area is not known.
 
 ## Against the published 1.0 V design
 
@@ -162,7 +162,7 @@ The pass gate is long because sg13_lv has a strong reverse short-channel effect.
 
 ## Simulating the netlist
 
-The macro's netlist (macro/ashen_duet.spice, the blocks in cells/ and the drawn word pair as extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It read all four words with no wrong bit at every corner (NO_OPTIONS_RUN).
+The macro's netlist (macro/ashen_duet.spice, the blocks in cells/ and the drawn word pair as extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It then holds SLEEP high for 48 ns with CLK low, so VDDP, every VSSC and the clamps go through standby, and reads and writes at the first edge allowed after wake-up. With the standby section it read all six words with no wrong bit at tt and ss (`signoff sim` on the working tree of 4775406, before the VDDP decoupling); the earlier four-read deck read every word at every corner in the CI run of 43ab37a.
 
 During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run reads through. A user whose run stops with "timestep too small" should add the same line.
 

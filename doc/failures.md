@@ -318,3 +318,11 @@ Attempts, all at ff and 105 C:
 | The write wordline drivers on VDDP (VWL of every tile tied to VDDP) | 13.1 nA against 14.6 nA for the macro in the same deck (a copy of the leakage deck) | the write wordline would then follow the header's droop at the clock edge, which the write-margin bench does not see |
 
 Fix: none. The row stays unmet and listed in signoff/pending with the leakage of each device of a bit in standby, which the bit_leakage bench prints.
+
+## Pattern at tt stopped after the header was added
+
+Symptom: in the CI run of 4775406 the whole pattern at tt stopped at 340.07 ns, the falling clock edge of cycle 16, with "timestep too small" on node clk, so 77 of its 91 reads counted as wrong. The run was stopped there, and no figure of that run is a sign-off.
+
+Cause: VDDP, the switched supply of ctrl and the row decoders, had no capacitance but that of its devices, so at the clock edge the header and the gated blocks formed a stiff node that the solver could not step across. A copy of the same deck cut at 400 ns stopped at the same point, and ran past it with 2 pF on VDDP or with VDDP tied to VDD.
+
+Fix: four kit MIM capacitors of 18 by 18 um (1.9 pF) from VDDP to VSS in the sleep block, placed over the gated blocks in a layout. The deck cut at 400 ns then ran past the edge, and the wake-up decks still kept STROBE and DOUT still at ss and ff, with VDDP at 0.8 VDD 7.6 ns after SLEEP falls at ss. The whole pattern at every corner has not been run on this change yet.
