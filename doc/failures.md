@@ -284,7 +284,7 @@ Symptom: with the tile's footer off and nothing else on VSSC, VSSC rose to 0.97 
 
 Cause: the footer alone is off, so VSSC climbs until the cells' own pull-down leakage, cut by the raised source, matches the footer's. That balance lies above the point where a cell with VSSC under Q and QB still holds a 0.
 
-Fix: a diode-connected NMOS of 2 x 0.15 um from VSSC to VSS in each tile. VSSC then sits at 0.13 to 0.32 V over the corners for a tile of 0s, 1s or both, and hardly moves with the clamp's width (0.15 to 1.0 um gave 0.20 to 0.27 V at ff). The planted fault tests/faults/retention_clamp_removed.patch takes the clamp out of the schematic and the layout.
+Fix: a diode-connected NMOS of 2 x 0.15 um from VSSC to VSS in each tile. VSSC then sits at 0.13 to 0.32 V over the corners for a tile of 0s, 1s or both, and hardly moves with the clamp's width (0.15 to 1.0 um gave 0.20 to 0.27 V at ff). The planted fault tests/faults/retention_clamp_removed.patch takes the clamp out of the schematic and the layout. Within the sleep bench's 1 us of standby the stored 0s survive it, but VSSC reaches 734 mV at ff against 229 mV with the clamp, so the row sleep_vssc (at most 350 mV at ff) catches it.
 
 ## STROBE loaded DOUT at wake-up
 
