@@ -74,7 +74,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-The standby mode has not yet passed a whole CI run. The CI run of 4775406, on a fresh clone with an empty HOME, was stopped after 31 minutes, once the whole pattern at tt had stopped at 340 ns with "timestep too small" (77 of 91 reads counted as wrong, doc/failures.md). A 1.9 pF MIM decoupling capacitor on the switched supply VDDP lets a copy of that deck run past the point, and the next CI run is to show the whole set of rows with it. In the stopped run the read access was 3.39 ns at ss (1.99 at tt, 1.46 at ff, 2.57 at sf, 1.86 at fs), the write settled in 2.71 ns at ss, the droop was 23.9 mV at ff and 23.7 mV at fs, and the standby leakage at ff was 14.9 nA a bit against 41.2 nA idle, all on the extracted word pair and without the decoupling capacitor. Outside CI, the sleep bench of the same commit read all 36 words right at every corner, and with the planted clamp fault it gave 734 mV of VSSC at ff against the 350 mV row (Standby, below). The table below is from the last passing run.
+The standby mode has not yet passed a whole CI run. The CI run of 4775406, on a fresh clone with an empty HOME, was stopped after 31 minutes, once the whole pattern at tt had stopped at 340 ns with "timestep too small" (77 of 91 reads counted as wrong, doc/failures.md). A 1.9 pF MIM decoupling capacitor on the switched supply VDDP lets a copy of that deck run past the point at tt, but the same deck at ff then stopped at 211 ns on node clk, so the pattern's stop is still open (doc/failures.md). In the stopped run the read access was 3.39 ns at ss (1.99 at tt, 1.46 at ff, 2.57 at sf, 1.86 at fs), the write settled in 2.71 ns at ss, the droop was 23.9 mV at ff and 23.7 mV at fs, and the standby leakage at ff was 14.9 nA a bit against 41.2 nA idle, all on the extracted word pair and without the decoupling capacitor. Outside CI, the sleep bench of the same commit read all 36 words right at every corner, and with the planted clamp fault it gave 734 mV of VSSC at ff against the 350 mV row (Standby, below). The table below is from the last passing run.
 
 Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 43ab37a, with an empty HOME, on the 8-core machine, unless its row names another run. In that run both configurations ended SIGNOFF PASS: every row, goal and planted fault passed. The CI run of be93722, on the same circuits and decks but for the power deck, gave the same figure in every row to the printed digit; there the power deck, then at a 200 ps maximum step, stopped at tt with "timestep too small" at 231.4 ns and gave no value (doc/failures.md), and it now takes the pattern's 100 ps step. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 

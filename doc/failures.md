@@ -325,4 +325,4 @@ Symptom: in the CI run of 4775406 the whole pattern at tt stopped at 340.07 ns, 
 
 Cause: VDDP, the switched supply of ctrl and the row decoders, had no capacitance but that of its devices, so at the clock edge the header and the gated blocks formed a stiff node that the solver could not step across. A copy of the same deck cut at 400 ns stopped at the same point, and ran past it with 2 pF on VDDP or with VDDP tied to VDD.
 
-Fix: four kit MIM capacitors of 18 by 18 um (1.9 pF) from VDDP to VSS in the sleep block, placed over the gated blocks in a layout. The deck cut at 400 ns then ran past the edge, and the wake-up decks still kept STROBE and DOUT still at ss and ff, with VDDP at 0.8 VDD 7.6 ns after SLEEP falls at ss. The whole pattern at every corner has not been run on this change yet.
+Fix: four kit MIM capacitors of 18 by 18 um (1.9 pF) from VDDP to VSS in the sleep block, placed over the gated blocks in a layout. The deck cut at 400 ns then ran past the edge, and the wake-up decks still kept STROBE and DOUT still at ss and ff, with VDDP at 0.8 VDD 7.6 ns after SLEEP falls at ss. This is not enough: the same pattern deck at ff with the decoupling, cut at 1000 ns, stopped at 211.06 ns, at the rising clock edge of cycle 10, again on node clk, where the run without it had gone on for 30 minutes. The stop is therefore not fully explained, and the whole pattern stays to be made to read through at every corner before the mode can pass CI.
