@@ -536,14 +536,7 @@ def no_options_deck():
         Cycle(note="idle"),
     ]
     checks, _ = expected_reads(cycles, ROW_SHARE_START)
-    stopped = [n for n, cycle in enumerate(cycles) if not cycle.clock]
-    rise = f"{stopped[0]}*period_ns*1n+{SLEEP_AFTER_FALL}"
-    fall = f"{stopped[-1] + 0.5}*period_ns*1n"
-    sleep = source("sleep", "sleep", [("0", "0"), (f"{{{rise}}}", "0"), (f"{{{rise}+{EDGE}}}", "{vdd}"),
-                                      (f"{{{fall}}}", "{vdd}"), (f"{{{fall}+{EDGE}}}", "0")])[0]
-    lines = header("ashen_duet netlist without simulator options", cycles, None, "1n")
-    lines = [stopped_clock(cycles) if line.startswith("Vclk ")
-             else sleep if line.startswith("Vsleep ") else line for line in lines]
+    lines = with_standby(header("ashen_duet netlist without simulator options", cycles, None, "1n"), cycles)
     lines += [""] + cycle_table(cycles)
     lines += ["", "* cell states"] + presets(ROW_SHARE_START)
     lines += [""] + window_marks(checks)
@@ -696,6 +689,18 @@ def stopped_clock(cycles):
     return source("clk", "clk", points)[0]
 
 
+def with_standby(lines, cycles):
+    """Header lines with the clock stopped through the stopped cycles and SLEEP high over them: it rises
+    just after the last access and falls one period before the next rising edge."""
+    stopped = [n for n, cycle in enumerate(cycles) if not cycle.clock]
+    rise = f"{stopped[0]}*period_ns*1n+{SLEEP_AFTER_FALL}"
+    fall = f"{stopped[-1] + 0.5}*period_ns*1n"
+    sleep = source("sleep", "sleep", [("0", "0"), (f"{{{rise}}}", "0"), (f"{{{rise}+{EDGE}}}", "{vdd}"),
+                                      (f"{{{fall}}}", "{vdd}"), (f"{{{fall}+{EDGE}}}", "0")])[0]
+    return [stopped_clock(cycles) if line.startswith("Vclk ")
+            else sleep if line.startswith("Vsleep ") else line for line in lines]
+
+
 def sample_before(name, instant):
     """Lines that set name to the last time point at or before instant."""
     return [f"let {name} = vecmax(time * (time le {instant}))"]
@@ -708,14 +713,7 @@ def sleep_deck():
     checks, _ = expected_reads(cycles, SLEEP_START)
     tiles = [f"xmem.vssc{column}_{tile}" for column in range(2) for tile in range(ROWS // 2)]
 
-    # SLEEP rises just after the last access and falls one period before the next rising edge
-    rise = f"{last + 1}*period_ns*1n+{SLEEP_AFTER_FALL}"
-    fall = f"{wake - 0.5}*period_ns*1n"
-    sleep = source("sleep", "sleep", [("0", "0"), (f"{{{rise}}}", "0"), (f"{{{rise}+{EDGE}}}", "{vdd}"),
-                                      (f"{{{fall}}}", "{vdd}"), (f"{{{fall}+{EDGE}}}", "0")])[0]
-    lines = header("ashen_duet standby and wake-up", cycles)
-    lines = [stopped_clock(cycles) if line.startswith("Vclk ")
-             else sleep if line.startswith("Vsleep ") else line for line in lines]
+    lines = with_standby(header("ashen_duet standby and wake-up", cycles), cycles)
     lines += [""] + cycle_table(cycles)
     lines += ["", "* cell states"] + presets(SLEEP_START)
     lines += [""] + window_marks(checks)
