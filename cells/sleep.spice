@@ -46,6 +46,17 @@ XKP2 hold VDDP VDD VDD sg13_lv_pmos w=0.6u l=0.13u    $ as XKP1
 XKN1 hold SLEEPB hk VSS sg13_lv_nmos w=0.15u l=0.5u   $ long, the weak side of the skew
 XKN2 hk VDDP VSS VSS sg13_lv_nmos w=0.15u l=0.5u      $ as XKN1
 
+* awake, and the two holds it closes once VDDP is up
+* Left to the weak devices alone, hdr and hold moved by 40 to 50 mV at each clock edge at ff (VDDP dips 90 mV),
+* and the whole pattern stopped with "timestep too small" at clock edges. Each stack has SLEEP's side in series,
+* so entering standby never fights it, and the soft start before awake is unchanged.
+XAP awake hold VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ into two 1.0 um and one 0.3 um gate, about FO4
+XAN awake hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ half of XAP
+XKK1 hold awake kk VSS sg13_lv_nmos w=0.3u l=0.13u    $ keeper, about 10 times the weak stack, so hold stays low through the dip
+XKK2 kk SLEEPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ as XKK1, off as soon as SLEEPB falls, before XKP1 pulls hold up
+XGS1 hdr sn gs VSS sg13_lv_nmos w=1.0u l=0.13u        $ header gate held in about 1 ns after a dip, against 50 ns for XGN alone
+XGS2 gs awake VSS VSS sg13_lv_nmos w=1.0u l=0.13u     $ as XGS1, on only once VDDP is up, so the soft start stays
+
 * clamps on the lines that leave the gated blocks for the always-on array and periphery
 * Each line is low while the clock is stopped, so a clamp never fights a driver that still has its supply,
 * as the gated blocks keep VDDP for a long time at -40 C. Column selects low keep every wordline low,
