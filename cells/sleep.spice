@@ -26,13 +26,9 @@ XH5 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 XH6 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 XH7 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 
-* VDDP decoupling, MIM over the gated blocks
-* Without it VDDP is held only by device capacitance, and the whole pattern at tt stopped with "timestep too small"
-* at a falling clock edge. It also takes up the charge of the clock edge that the header would otherwise drop.
-XDC0 VDDP VSS cap_cmim w=18u l=18u                  $ 0.49 pF each at the kit's 1.5 fF/um2, 1.9 pF in four
-XDC1 VDDP VSS cap_cmim w=18u l=18u                  $ as XDC0
-XDC2 VDDP VSS cap_cmim w=18u l=18u                  $ as XDC0
-XDC3 VDDP VSS cap_cmim w=18u l=18u                  $ as XDC0
+* No decoupling on VDDP: the kit's MIM capacitor puts 55 mOhm in series with its plate, and on VDDP that
+* stopped whole-macro runs with "timestep too small" at clock edges (doc/failures.md). VDDP dips about 42 mV at
+* the clock edge at ss without it, 117 ps of read access.
 
 * VDDP discharge
 * Left alone, VDDP takes milliseconds to decay at -40 C, so the gated blocks would still hold state at wake-up
@@ -47,7 +43,7 @@ XKN1 hold SLEEPB hk VSS sg13_lv_nmos w=0.15u l=0.5u   $ long, the weak side of t
 XKN2 hk VDDP VSS VSS sg13_lv_nmos w=0.15u l=0.5u      $ as XKN1
 
 * awake, and the two holds it closes once VDDP is up
-* Left to the weak devices alone, hdr and hold moved by 40 to 50 mV at each clock edge at ff (VDDP dips 90 mV),
+* Left to the weak devices alone, hdr and hold moved by 40 to 50 mV at each clock edge at ff, as VDDP dipped,
 * and the whole pattern stopped with "timestep too small" at clock edges. Each stack has SLEEP's side in series,
 * so entering standby never fights it, and the soft start before awake is unchanged.
 XAP awake hold VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ into two 1.0 um and one 0.3 um gate, about FO4

@@ -15,6 +15,7 @@ Every figure on this page comes from the CI run of 43ab37a (`.ci/run`, which cal
 | WE | in | Write enable |
 | WA[4:0] | in | Write address |
 | WD[7:0] | in | Write data |
+| SLEEP | in | Standby, active high, changed only while CLK is low (Standby, below) |
 | VDD, VSS | supply | One supply for the array and the periphery |
 
 ## Operation
@@ -38,7 +39,7 @@ A read and a write of the same address in one cycle return undefined data on DOU
 
 ## Standby
 
-With SLEEP high the macro keeps every bit at a fraction of its idle leakage. A PMOS header switches off the supply of the control block (input flip-flops and timing) and both row decoders, and an NMOS pulls that switched supply (VDDP) to VSS. The array, the read senses, the write bitline drivers and the DOUT blocks stay on VDD. Each word pair has its own cell ground VSSC, the source of every cell's pull-downs in standby. A footer holds VSSC at VSS while SLEEP is low; with SLEEP high the footer is off, and VSSC rises until the cells' leakage, cut by the raised source, matches the footer and a diode clamp. The clamp holds VSSC at 0.13 to 0.31 V over the corners, so about 0.8 V is always left across the cell. Clamps on the column selects, STROBE and SETP keep every wordline low, the write bitlines parked high and the DOUT latch closed while VDDP is down.
+With SLEEP high the macro keeps every bit at a fraction of its idle leakage. A PMOS header switches off the supply of the control block (input flip-flops and timing) and both row decoders, and an NMOS pulls that switched supply (VDDP) to VSS. The array, the read senses, the write bitline drivers and the DOUT blocks stay on VDD. Each word pair has its own cell ground VSSC, the source of every cell's pull-downs in standby. A footer holds VSSC at VSS while SLEEP is low; with SLEEP high the footer is off, and VSSC rises until the cells' leakage, cut by the raised source, matches the footer and a diode clamp. The clamp holds VSSC at 0.13 to 0.31 V over the corners, so about 0.8 V is always left across the cell. Clamps on the column selects, STROBE and SETP keep every wordline low, the write bitlines parked high and the DOUT latch closed while VDDP is down. Once VDDP is back up, a latch in the always-on standby block holds the header's gate and the clamps' gate firmly, so the dip of VDDP at each clock edge (up to 90 mV at ff) reaches neither; it lets go as soon as SLEEP rises.
 
 | SLEEP | CLK | Array | Control and row decoders | DOUT |
 |---|---|---|---|---|

@@ -323,6 +323,10 @@ Fix: none. The row stays unmet and listed in signoff/pending with the leakage of
 
 Symptom: in the CI run of 4775406 the whole pattern at tt stopped at 340.07 ns, the falling clock edge of cycle 16, with "timestep too small" on node clk, so 77 of its 91 reads counted as wrong. The run was stopped there, and no figure of that run is a sign-off.
 
-Cause: VDDP, the switched supply of ctrl and the row decoders, had no capacitance but that of its devices, so at the clock edge the header and the gated blocks formed a stiff node that the solver could not step across. A copy of the same deck cut at 400 ns stopped at the same point, and ran past it with 2 pF on VDDP or with VDDP tied to VDD.
+Cause, as first read: VDDP, the switched supply of ctrl and the row decoders, had no capacitance but that of its devices, so the header and the gated blocks formed a stiff node at the clock edge. A copy of the deck cut at 400 ns stopped at the same point, and ran past it with 2 pF on VDDP or with VDDP tied to VDD.
 
-Fix: four kit MIM capacitors of 18 by 18 um (1.9 pF) from VDDP to VSS in the sleep block, placed over the gated blocks in a layout. The deck cut at 400 ns then ran past the edge, and the wake-up decks still kept STROBE and DOUT still at ss and ff, with VDDP at 0.8 VDD 7.6 ns after SLEEP falls at ss. This is not enough: the same pattern deck at ff with the decoupling, cut at 1000 ns, stopped at 211.06 ns, at the rising clock edge of cycle 10, again on node clk, where the run without it had gone on for 30 minutes. The stop is therefore not fully explained, and the whole pattern stays to be made to read through at every corner before the mode can pass CI.
+First attempt: four kit MIM capacitors of 18 by 18 um (1.9 pF) from VDDP to VSS in the sleep block. The copy cut at 400 ns then ran past the edge, but the same deck cut at 1000 ns still stopped at 340.07 ns at tt, and at ff it stopped at 211.06 ns, 1 ns after a rising clock edge, again on node clk. A deck cut at 400 ns takes other time points than one cut at 1000 ns, and a tt copy cut at 1000 ns with a few more nodes saved ran past 340 ns: whether a run stops at this kind of point moved with its time points, and the decoupling alone was not the fix.
+
+Cause: two gates in the sleep block were held only by weak devices while the macro runs. The header gate hdr was held low by the 0.15 by 0.5 um soft-start NMOS alone, and hold, the gate of the clamps, by the NAND's weak stack of two 0.15 by 0.5 um NMOS. In the ff copy VDDP dipped 90 mV at the clock edge even with the decoupling, hdr moved to -40 mV and came back over about 50 ns, and hold rose to 49 mV; at the stop, hdr crossed 0 V. In the tt copy that ran past 340 ns, hold crossed 0 V at 340.02 ns, 50 ps before the time at which the other tt copies had stopped.
+
+Fix (7940182): a signal awake, the inverse of hold, closes two stacks once VDDP is up: a 1.0 um pull-down on hdr in series with the SLEEP side (sn), and a 0.3 um keeper on hold in series with SLEEPB. Both open as soon as SLEEP rises, so entering standby never fights them, and the soft start before awake is unchanged. On the ff copy cut at 990, 1010 and 1020 ns the old circuit stopped at 211.055 ns in all three runs (376 to 385 s of CPU time each); with the fix, the same copy cut at 990, 1000, 1010 and 1020 ns ran past 240 ns in all four, in 375 to 393 s. On the same copy, the old circuit also ran past the stop with `reltol=1e-4` added, at 1.66 times the CPU time (635 s to 215 ns), and with the bench's clock source resistance cut from 500 to 50 ohm; neither was kept, the first for its cost and the second because it changes the bench and not the cause. The whole pattern at every corner is in the CI run of 7940182 (README, Results).
