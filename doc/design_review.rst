@@ -157,7 +157,7 @@ The review of the complete macro added seven findings (E1 to E7). E2 stays open 
      - No node could be named after three recorded attempts (datasheet, simulation note): the extracted word pair has no node with only capacitors or only gates on it, a deck with no options runs the failing cycle at every corner, and the whole pattern without the shunt read through at tt and sf. The netlist needs only ``method=gear``; the project's decks keep ``rshunt``, ``vntol`` and ``abstol`` as numerical aids.
      - ``no_options`` (the E7 cycle, no ``.options`` line, every corner, rows ``no_options_reads`` and ``no_options_reads_checked``)
 
-The standby mode (SLEEP, the switched supply VDDP and the tile's cell ground VSSC) was reviewed once it was built, by a reviewer who had no part in it and who was given only the requirements and the design. The review ran whole-macro wake-up decks from a settled standby at ss, sf, tt and ff, a read beside a write in one tile at ss, the sleep bench at sf and the retention bench at ff. It added three findings (F1 to F3); F4 came from a CI run after it. Entry right after a write, the wake-up of the gated flip-flops in any state, the header droop (42 mV at ss, 117 ps of read access) and the VSSC bump of a write on the other word of its tile (46.8 mV at ss) showed no fault.
+The standby mode (SLEEP, the switched supply VDDP and the tile's cell ground VSSC) was reviewed once it was built, by a reviewer who had no part in it and who was given only the requirements and the design. The review ran whole-macro wake-up decks from a settled standby at ss, sf, tt and ff, a read beside a write in one tile at ss, the sleep bench at sf and the retention bench at ff. It added three findings (F1 to F3); F4 came from CI runs after it. Entry right after a write, the wake-up of the gated flip-flops in any state, the header droop (42 mV at ss, 117 ps of read access) and the VSSC bump of a write on the other word of its tile (46.8 mV at ss) showed no fault.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ The standby mode (SLEEP, the switched supply VDDP and the tile's cell ground VSS
      - The no_options deck now holds SLEEP high for 48 ns with the clock stopped after its reads, then reads and writes at the first edge allowed after wake-up and reads the written word back, still with no ``.options`` line. The operating point with SLEEP high is left to the leakage deck, which carries the project's options.
      - ``no_options`` (every corner, rows ``no_options_reads`` and ``no_options_reads_checked``)
    * - F4
-     - Found by the CI run of 4775406, not by the review: the whole pattern stopped with "timestep too small" on node clk at a clock edge (340.07 ns at tt; 211.06 ns at ff in a copy with the VDDP decoupling). The header gate and the clamps' gate were held only by weak devices in normal operation and moved by 40 to 50 mV at each clock edge at ff.
+     - Found by the CI runs of 4775406 and 7940182, not by the review: whole-macro decks stopped with "timestep too small" on node clk at clock edges (340.07 ns at tt in the whole pattern of 4775406; at tt and fs in the pattern, at tt in the sleep and power decks of 7940182). The header gate and the clamps' gate were held only by weak devices in normal operation and moved by 40 to 50 mV at each clock edge at ff, and the VDDP decoupling added a node with a 27 fs time constant.
      - serious
-     - A signal awake, the inverse of hold, closes a 1.0 um pull-down on the header gate and a 0.3 um keeper on hold once VDDP is up, each in series with SLEEP's side so that entering standby never fights them (7940182). A copy of the ff deck that stopped at 211.055 ns in three runs of different lengths ran past 240 ns in four with the fix, at the same run time (doc/failures.md).
+     - A signal awake, the inverse of hold, closes a 1.0 um pull-down on the header gate and a 0.3 um keeper on hold once VDDP is up, each in series with SLEEP's side so that entering standby never fights them (7940182). A copy of the ff deck that stopped at 211.055 ns in three runs of different lengths ran past 240 ns in four with the fix, at the same run time. The CI run of 7940182 still stopped in four decks, and the 1.9 pF of kit MIM decoupling on VDDP, whose model puts 55 mOhm in series with each plate, was removed (aea9b12): of eight power decks at tt with the clock source resistance moved in 0.37 ohm steps, three stopped with it and none by 140 ns without it (doc/failures.md). Open: the stops are fewer but not ended, and the whole pattern at tt of aea9b12 stopped at 1160.07 ns (signoff/pending, pattern_typical).
      - ``pattern`` (every corner and the 1.0 V point, rows ``pattern_typical``, ``pattern``, ``pattern_1v0_25mhz``); ``sleep`` for the standby entry and wake-up with the latch

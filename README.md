@@ -8,7 +8,7 @@ On a machine with ngspice 45, Icarus Verilog, Yosys, OpenROAD, `signoff` and the
 
 ```
 make setup sim    # Python packages, the word pair drawn, the pattern bench at tt: about 90 minutes
-make check        # the tests, as CI runs them: about 66 minutes on 8 cores
+make check        # the tests, as CI runs them: 66 minutes on 8 cores before the standby mode (Run time)
 ```
 
 `make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws the word pair into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI runs of 43ab37a and 3ef2a6c took 65.7 and 64.8 minutes of wall time alone on the machine (Run time, below).
@@ -74,7 +74,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-The standby mode has not yet passed a whole CI run. The CI run of 4775406, on a fresh clone with an empty HOME, was stopped after 31 minutes, once the whole pattern at tt had stopped at 340 ns with "timestep too small" (77 of 91 reads counted as wrong, doc/failures.md). A 1.9 pF MIM decoupling capacitor on the switched supply VDDP lets a copy of that deck run past the point at tt, but the same deck at ff then stopped at 211 ns on node clk, so the pattern's stop is still open (doc/failures.md). In the stopped run the read access was 3.39 ns at ss (1.99 at tt, 1.46 at ff, 2.57 at sf, 1.86 at fs), the write settled in 2.71 ns at ss, the droop was 23.9 mV at ff and 23.7 mV at fs, and the standby leakage at ff was 14.9 nA a bit against 41.2 nA idle, all on the extracted word pair and without the decoupling capacitor. Outside CI, the sleep bench of the same commit read all 36 words right at every corner, and with the planted clamp fault it gave 734 mV of VSSC at ff against the 350 mV row (Standby, below). The table below is from the last passing run.
+The standby mode has not yet passed a whole CI run, and the rows that it touches are open in signoff/pending. Since the mode was added, whole-macro decks stop now and then with "timestep too small" on node clk, 70 ps after a falling clock edge or 1.0 to 1.5 ns after a rising one (doc/failures.md, 'Pattern at tt stopped after the header was added'). The CI run of 4775406 was stopped after 31 minutes, once the whole pattern at tt had stopped at 340 ns. In the CI run of 7940182, which adds a latch that holds the header and clamp gates once VDDP is up, the whole pattern read all 91 words right at ss, sf and ff and at the 1.0 V, 25 MHz point, but stopped at tt (640.07 ns) and fs (1111.37 ns); the sleep bench read all 36 words right at ss, ff, sf and fs and stopped at tt (1380.07 ns); and the power deck stopped at tt (20.07 ns). Counted over eight power decks at tt each, removing the 1.9 pF of MIM decoupling on VDDP (aea9b12) lowered the rate of these stops without ending it: in the CI run of aea9b12 the whole pattern at tt stopped at 1160.07 ns. The other benches of the run of 7940182 ran through: the read access was 3.41 ns at ss (1.99 at tt, 1.46 at ff, 2.53 at sf, 1.87 at fs), the write settled in 2.73 ns at ss (2.35 tt, 2.40 ff, 2.35 sf, 2.62 fs), the droop was 23.9 mV at ff and 23.7 mV at fs, the standby leakage at ff was 14.9 nA a bit against 39.0 nA idle, and the no_options deck read its six words right at every corner, all on the extracted word pair and with the decoupling still in. The table below is from the last passing run, before the mode.
 
 Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 43ab37a, with an empty HOME, on the 8-core machine, unless its row names another run. In that run both configurations ended SIGNOFF PASS: every row, goal and planted fault passed. The CI run of be93722, on the same circuits and decks but for the power deck, gave the same figure in every row to the printed digit; there the power deck, then at a 200 ps maximum step, stopped at tt with "timestep too small" at 231.4 ns and gave no value (doc/failures.md), and it now takes the pattern's 100 ps step. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
@@ -102,13 +102,13 @@ The project adds its own rows on the read path. The strobe margin, from the DOUT
 
 ### Standby
 
-With SLEEP high the control block and the row decoders lose their supply VDDP, and each word pair's cell ground VSSC rises from VSS to the level that its diode clamp holds. The retention bench takes that level from an operating point of a word of 0s and a word of 1s with the footer off, in each sample, and measures the hold SNM of a cell whose pull-downs sit on it, at 1.08 V. The sleep bench runs the whole macro through a write in the cycle before SLEEP rises, 1 us of standby with CLK low, a read and a write at the first edge allowed after SLEEP falls, and a read of all 32 words. The figures below come from single `signoff sim` runs on the working tree of 4775406 and from the stopped CI run of it (next section), each named in its row. Each sleep run took 33 to 35 CPU-minutes with six runs side by side, so the bench adds about 210 CPU-minutes to a CI run with its planted fault.
+With SLEEP high the control block and the row decoders lose their supply VDDP, and each word pair's cell ground VSSC rises from VSS to the level that its diode clamp holds. The retention bench takes that level from an operating point of a word of 0s and a word of 1s with the footer off, in each sample, and measures the hold SNM of a cell whose pull-downs sit on it, at 1.08 V. The sleep bench runs the whole macro through a write in the cycle before SLEEP rises, 1 us of standby with CLK low, a read and a write at the first edge allowed after SLEEP falls, and a read of all 32 words. The figures below come from single `signoff sim` runs on the working tree of 4775406 and from the CI runs of 4775406 (stopped) and 7940182, each named in its row. Each sleep run took 33 to 35 CPU-minutes with six runs side by side on 4775406; in the CI run of 7940182, with other runs beside it, the five took 217 run-minutes, and the planted clamp fault reruns the bench at ff after the spec check, so the bench adds about 250 CPU-minutes to a CI run (Run time).
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
 | Retention SNM at 1.08 V, mean minus 4 sigma (own rows) | 150 mV | 269.4 (tt), 241.2 (ss), 225.5 (ff), 256.2 (sf), 219.6 (fs) mV, with VSSC at 208, 310, 224, 284 and 229 mV | all five, 100 samples each | retention | bitcell schematic |
-| Sleep bench, bits wrong (own row) | 0 | 0 in 36 reads at every corner, DOUT held (0 bits moved) at every corner; commit 4775406, without the VDDP decoupling | all five | sleep | extracted word pair |
-| Wake-up, SLEEP falling to VDDP at 90% and the clamps back (own row) | 20 ns | 8.25 ns at ss (6.13 tt, 6.19 ff, 6.50 sf, 6.68 fs) on 4775406; with the decoupling, VDDP reaches 0.8 VDD 7.6 ns after SLEEP falls at ss (wake-up deck) | all five | sleep | extracted word pair |
+| Sleep bench, bits wrong (own row) | 0 | 0 in 36 reads and DOUT held (0 bits moved) at every corner on 4775406, outside CI; in the CI run of 7940182 the same at ss, ff, sf and fs, and the run at tt stopped at 1380.07 ns with "timestep too small" | all five | sleep | extracted word pair |
+| Wake-up, SLEEP falling to VDDP at 90% and the clamps back (own row) | 20 ns | 8.25 ns at ss (6.13 tt, 6.19 ff, 6.50 sf, 6.68 fs) on 4775406; 7.98 ns at ss (5.57 ff, 6.75 sf, 5.82 fs) in the CI run of 7940182, with the latch and the decoupling | all five | sleep | extracted word pair |
 | Standby leakage a bit (stretch) | 500 pA | 14.9 nA at ff and 105 C with SLEEP high, unmet; 380 pA at ss and 105 C | ff | leakage | extracted word pair |
 | Idle leakage a bit, SLEEP low, clock stopped (stretch) | 500 pA | 41.2 nA at ff and 105 C, unmet | ff | leakage | extracted word pair |
 | Leakage of one bit in standby (stretch) | 500 pA | 6.39 nA at ff and 105 C, against 26.4 nA idle | ff | bit_leakage | bitcell schematic |
@@ -119,7 +119,7 @@ The mode changed some figures of the normal mode. The read access at ss is 3.39 
 
 ### Simulator options
 
-The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids, with which every pattern run reads through. A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
+The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids, with which every pattern run read through before the standby mode; since the mode, whole-macro runs stop now and then at clock edges (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
 
 ### Model and self-test
 
@@ -164,6 +164,8 @@ The CI run of 43ab37a, on a fresh clone with an empty HOME and `/usr/bin/time -v
 The last CI run, of 3ef2a6c, made in the same way on a fresh clone, took 64.8 minutes of wall time and 434 CPU-minutes (user 25,897 s, system 122 s), ended SIGNOFF PASS for both configurations and gave the same figure in every row as the run of 43ab37a. Its pattern runs took ss 45, sf 46, tt 48, fs 50 and ff 51 minutes, and 63 for the 1.0 V, 25 MHz run.
 
 The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s), with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). Under that load its six pattern runs took 65 to 86 minutes each, the write-margin samples 9.8 s each and the strobe runs 7.8 s each.
+
+The standby mode made the run longer. In the CI run of 7940182, on a fresh clone with an empty HOME and with other runs of the same decks beside it for most of its length, the benches took 688 run-minutes from the times of their run folders (pattern 314 with the tt and fs runs stopped early, sleep 217, strobe 51, no_options 34, wm 21, read and write 15 each, retention 15) and the spec check took 100 minutes of wall time. The sleep runs started only after the locked rows' benches, 30 to 57 minutes into the run, and took 35 to 46 minutes each; after the spec check the planted clamp fault reruns the sleep bench at ff, which took more than 35 minutes before the run was ended. A run in which every deck reads through is therefore estimated at 120 to 140 minutes of wall time on 8 cores, above CI's 120, and neither the CPU-minutes nor the wall time of a whole passing run with the mode has been measured (signoff/pending, ci_cpu_minutes).
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 

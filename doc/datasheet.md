@@ -2,7 +2,7 @@
 
 ashen-duet is a 32-word by 8-bit SRAM with one read port and one write port, built from sg13_lv devices of IHP SG13G2. Both ports share one clock, so a DMA engine can write a word while the CPU reads another in the same 50 MHz cycle. The cell has six transistors: a cross-coupled pair, one write pass gate and one read device. Each word shares a read foot driver and a write assist across its eight bits. The array is word-oriented, 16 rows by 16 columns with two words to a row, and has no column multiplexing inside a word.
 
-Every figure on this page comes from the CI run of 43ab37a (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which both configurations ended SIGNOFF PASS, unless a row names another run. The CI run of be93722 gave the same figure in every row to the printed digit, except that its power deck, then at a 200 ps maximum step, stopped at tt and gave no value (doc/failures.md). The standby mode came after that run and has not yet passed a whole CI run (README, Results). It moved the read access by 2 to 3%, the write settling by under 2% and the read-1 droop from 6.98 to 23.9 mV at ff, in the stopped CI run of 4775406; the table keeps the figures of 43ab37a apart from the standby leakage. The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
+Every figure on this page comes from the CI run of 43ab37a (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which both configurations ended SIGNOFF PASS, unless a row names another run. The CI run of be93722 gave the same figure in every row to the printed digit, except that its power deck, then at a 200 ps maximum step, stopped at tt and gave no value (doc/failures.md). The standby mode came after that run and has not yet passed a whole CI run: whole-macro runs now stop now and then at clock edges (README, Results; Simulating the netlist, below). It moved the read access by 2 to 3%, the write settling by under 3% and the read-1 droop from 6.98 to 23.9 mV at ff, in the CI runs of 4775406 (stopped) and 7940182; the table keeps the figures of 43ab37a apart from the standby leakage. The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
 
 ## Ports
 
@@ -54,7 +54,7 @@ The protocol is as follows.
 3. SLEEP falls while CLK is low. The first rising edge of CLK may come 20 ns (one cycle) after SLEEP falls, and it may already carry a read and a write.
 4. DOUT holds the last word read through standby and wake-up, until the first read after it.
 
-The sleep bench checks this on the whole macro at every corner: words of both polarities are written beside their neighbours, the last write comes in the cycle just before SLEEP rises, SLEEP stays high for 1 us with CLK low, and after SLEEP falls the first rising edge reads a word of the same tile while another word is written. Then all 32 words are read back. On the extracted word pair (commit 4775406, before the 1.9 pF VDDP decoupling) every corner read all 36 words right, DOUT did not move between the last read before standby and the first edge after it, and VDDP was back at 90% and the clamps released 6.1 to 8.3 ns after SLEEP fell (8.25 ns at ss). VDDP sat below 0.06 mV at the end of standby. VSSC reached 229 mV at ff and 234 mV at fs in the 1 us, near the clamped levels of the retention bench, but only 16 to 51 mV at the cold and typical corners, whose settled level the retention bench gives. With the clamp left out (the planted fault) VSSC reached 734 mV at ff.
+The sleep bench checks this on the whole macro at every corner: words of both polarities are written beside their neighbours, the last write comes in the cycle just before SLEEP rises, SLEEP stays high for 1 us with CLK low, and after SLEEP falls the first rising edge reads a word of the same tile while another word is written. Then all 32 words are read back. On the extracted word pair (commit 4775406, outside CI) every corner read all 36 words right, DOUT did not move between the last read before standby and the first edge after it, and VDDP was back at 90% and the clamps released 6.1 to 8.3 ns after SLEEP fell (8.25 ns at ss). VDDP sat below 0.06 mV at the end of standby. VSSC reached 229 mV at ff and 234 mV at fs in the 1 us, near the clamped levels of the retention bench, but only 16 to 51 mV at the cold and typical corners, whose settled level the retention bench gives. With the clamp left out (the planted fault) VSSC reached 734 mV at ff. In the CI run of 7940182, with the awake latch and the decoupling that aea9b12 removed again, ss, ff, sf and fs read all 36 words right with DOUT held and woke in 5.6 to 8.0 ns, and the run at tt stopped at 1380.07 ns with "timestep too small" (Simulating the netlist).
 
 ## Operating conditions
 
@@ -163,9 +163,9 @@ The pass gate is long because sg13_lv has a strong reverse short-channel effect.
 
 ## Simulating the netlist
 
-The macro's netlist (macro/ashen_duet.spice, the blocks in cells/ and the drawn word pair as extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It then holds SLEEP high for 48 ns with CLK low, so VDDP, every VSSC and the clamps go through standby, and reads and writes at the first edge allowed after wake-up. With the standby section it read all six words with no wrong bit at tt and ss (`signoff sim` on the working tree of 4775406, before the VDDP decoupling); the earlier four-read deck read every word at every corner in the CI run of 43ab37a.
+The macro's netlist (macro/ashen_duet.spice, the blocks in cells/ and the drawn word pair as extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It then holds SLEEP high for 48 ns with CLK low, so VDDP, every VSSC and the clamps go through standby, and reads and writes at the first edge allowed after wake-up. With the standby section it read all six words with no wrong bit at every corner in the CI run of 7940182; the earlier four-read deck read every word at every corner in the CI run of 43ab37a.
 
-During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run reads through. A user whose run stops with "timestep too small" should add the same line.
+During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run read through before the standby mode. Since the mode, whole-macro runs stop now and then with "timestep too small" on node clk, 70 ps after a falling clock edge or 1.0 to 1.5 ns after a rising one: in the CI run of 7940182 the whole pattern at tt and fs, the sleep bench at tt and the power deck at tt stopped. Adding `reltol=1e-4` took every such case tried past its stop, at about 1.66 times the CPU time (doc/failures.md). A user whose run stops should add the project's line and, if it still stops, `reltol=1e-4`.
 
 ## Plots
 

@@ -325,8 +325,14 @@ Symptom: in the CI run of 4775406 the whole pattern at tt stopped at 340.07 ns, 
 
 Cause, as first read: VDDP, the switched supply of ctrl and the row decoders, had no capacitance but that of its devices, so the header and the gated blocks formed a stiff node at the clock edge. A copy of the deck cut at 400 ns stopped at the same point, and ran past it with 2 pF on VDDP or with VDDP tied to VDD.
 
-First attempt: four kit MIM capacitors of 18 by 18 um (1.9 pF) from VDDP to VSS in the sleep block. The copy cut at 400 ns then ran past the edge, but the same deck cut at 1000 ns still stopped at 340.07 ns at tt, and at ff it stopped at 211.06 ns, 1 ns after a rising clock edge, again on node clk. A deck cut at 400 ns takes other time points than one cut at 1000 ns, and a tt copy cut at 1000 ns with a few more nodes saved ran past 340 ns: whether a run stops at this kind of point moved with its time points, and the decoupling alone was not the fix.
+First attempt (a40a6bb): four kit MIM capacitors of 18 by 18 um (1.9 pF) from VDDP to VSS in the sleep block. The copy cut at 400 ns then ran past the edge, but the same deck cut at 1000 ns still stopped at 340.07 ns at tt, and at ff it stopped at 211.06 ns, 1 ns after a rising clock edge, again on node clk. A deck cut at 400 ns takes other time points than one cut at 1000 ns, and a tt copy cut at 1000 ns with a few more nodes saved ran past 340 ns: whether a run stops at this kind of point moved with its time points, and the decoupling alone was not the fix.
 
-Cause: two gates in the sleep block were held only by weak devices while the macro runs. The header gate hdr was held low by the 0.15 by 0.5 um soft-start NMOS alone, and hold, the gate of the clamps, by the NAND's weak stack of two 0.15 by 0.5 um NMOS. In the ff copy VDDP dipped 90 mV at the clock edge even with the decoupling, hdr moved to -40 mV and came back over about 50 ns, and hold rose to 49 mV; at the stop, hdr crossed 0 V. In the tt copy that ran past 340 ns, hold crossed 0 V at 340.02 ns, 50 ps before the time at which the other tt copies had stopped.
+Cause, in part: two gates in the sleep block were held only by weak devices while the macro runs. The header gate hdr was held low by the 0.15 by 0.5 um soft-start NMOS alone, and hold, the gate of the clamps, by the NAND's weak stack of two 0.15 by 0.5 um NMOS. In the ff copy VDDP dipped 90 mV at the clock edge even with the decoupling, hdr moved to -40 mV and came back over about 50 ns, and hold rose to 49 mV; at the stop, hdr crossed 0 V. In the tt copy that ran past 340 ns, hold crossed 0 V at 340.02 ns, 50 ps before the time at which the other tt copies had stopped.
 
-Fix (7940182): a signal awake, the inverse of hold, closes two stacks once VDDP is up: a 1.0 um pull-down on hdr in series with the SLEEP side (sn), and a 0.3 um keeper on hold in series with SLEEPB. Both open as soon as SLEEP rises, so entering standby never fights them, and the soft start before awake is unchanged. On the ff copy cut at 990, 1010 and 1020 ns the old circuit stopped at 211.055 ns in all three runs (376 to 385 s of CPU time each); with the fix, the same copy cut at 990, 1000, 1010 and 1020 ns ran past 240 ns in all four, in 375 to 393 s. On the same copy, the old circuit also ran past the stop with `reltol=1e-4` added, at 1.66 times the CPU time (635 s to 215 ns), and with the bench's clock source resistance cut from 500 to 50 ohm; neither was kept, the first for its cost and the second because it changes the bench and not the cause. The whole pattern at every corner is in the CI run of 7940182 (README, Results).
+Second fix (7940182): a signal awake, the inverse of hold, closes two stacks once VDDP is up: a 1.0 um pull-down on hdr in series with the SLEEP side (sn), and a 0.3 um keeper on hold in series with SLEEPB. Both open as soon as SLEEP rises, so entering standby never fights them, and the soft start before awake is unchanged. On the ff copy cut at 990, 1010 and 1020 ns the old circuit stopped at 211.055 ns in all three runs (376 to 385 s of CPU time each); with the fix, the same copy cut at 990, 1000, 1010 and 1020 ns ran past 240 ns in all four, in 375 to 393 s. On the same copy, the old circuit also ran past the stop with `reltol=1e-4` added, at 1.66 times the CPU time (635 s to 215 ns). The latch stays, since it holds two gates that had no business moving, but it was not the whole fix: the CI run of 7940182 (stopped once its benches had run) stopped again with "timestep too small" on node clk in the whole pattern at tt (640.07 ns) and fs (1111.37 ns), the sleep bench at tt (1380.07 ns) and the power deck at tt (20.07 ns). At tt every stop came 70 ps after a falling clock edge.
+
+Second cause, as the counts below point to: the decoupling itself. The kit's cap_cmim puts 55 mOhm in series with the plate, so each capacitor adds a node with a 27 fs time constant, tied to VDDP, which is held only by the header. A single deck is no test here: the power deck that stopped at 20.07 ns ran past that point when the clock source resistance was moved from 500 to 499 or 501 ohm, and `itl4=100` stopped at the same 640.07 ns as the whole pattern did without it. So the power deck at tt was run eight times, with the clock source resistance moved in 0.37 ohm steps from 500.37 to 502.96 ohm, and the stops were counted. As committed (7940182), 3 of the 8 runs stopped, at 40.07, 100.07 and 111.54 ns. Without the four capacitors, none of the 8 had stopped by 140 ns; with VDDP tied to VDD by a source and the capacitors left in, none of 8 had stopped by 140 ns either. Four of the runs without capacitors were taken on to the end of the deck (results below).
+
+Third attempt (aea9b12): the four capacitors are removed. VDDP keeps the capacitance of the gated blocks, and the clock-edge dip of VDDP is what the review measured without them (42 mV at ss, 117 ps of read access). This lowers the rate of stops but does not end them. Of the four power decks without capacitors that were taken to the end of the deck (440 ns, 22 cycles), one stopped at 311.48 ns, 1.48 ns after a rising clock edge, on node clk; the other three read through. With VSSC of every tile also tied to VSS by a source, three of eight stopped at 80.07 ns, again 70 ps after a falling edge. With `reltol=1e-4` added to the deck without capacitors, none of eight had stopped by 240 ns, where those runs were ended to free the machine. The stops therefore come at two places in the cycle, 70 ps after the falling clock edge (the fourth time point after the edge's breakpoint, with the step about to reach the end of the 150 ps ramp) and 1.0 to 1.5 ns after the rising edge, and what lies on VDDP and VSSC moves their rate. The circuit that ran the pattern without a stop before the standby mode had neither node. The CI run of aea9b12 confirms it: its whole pattern at tt stopped at 1160.07 ns, 70 ps after a falling edge, without the capacitors.
+
+Status: open. The counts above are from one power deck at tt, eight runs a setting, so each says little on its own. `reltol=1e-4` is the one setting seen to pass every case tried (the ff copy, the sleep run at ff of an earlier version, and the eight power decks to 240 ns), at about 1.66 times the CPU time, which a CI run cannot afford as it stands (Run time in the README; pending: pattern_typical, pattern). The next step is to find the element behind the two places in the cycle with this power deck, which shows the stop in about a minute of CPU time at its first falling edge (`signoff sim signoff/ashen_duet.toml power --corner tt` on 7940182).
