@@ -26,9 +26,9 @@ XH5 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 XH6 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 XH7 VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.3u      $ as XH0
 
-* No decoupling on VDDP: the kit's MIM capacitor puts 55 mOhm in series with its plate, and on VDDP that
-* stopped whole-macro runs with "timestep too small" at clock edges (doc/failures.md). VDDP dips about 42 mV at
-* the clock edge at ss without it, 117 ps of read access.
+* No decoupling on VDDP: the kit's MIM capacitor puts 55 mOhm in series with its plate, and on VDDP it raised
+* the rate of "timestep too small" stops of whole-macro runs at clock edges (doc/failures.md). VDDP dips about
+* 42 mV at the clock edge at ss without it, 117 ps of read access.
 
 * VDDP discharge
 * Left alone, VDDP takes milliseconds to decay at -40 C, so the gated blocks would still hold state at wake-up
