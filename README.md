@@ -74,7 +74,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-The standby mode has not yet passed a whole CI run, and the rows that it touches are open in signoff/pending. Since the mode was added, whole-macro decks stop now and then with "timestep too small" on node clk, 70 ps after a falling clock edge or 1.0 to 1.5 ns after a rising one (doc/failures.md, 'Pattern at tt stopped after the header was added'). The CI run of 4775406 was stopped after 31 minutes, once the whole pattern at tt had stopped at 340 ns. In the CI run of 7940182, which adds a latch that holds the header and clamp gates once VDDP is up, the whole pattern read all 91 words right at ss, sf and ff and at the 1.0 V, 25 MHz point, but stopped at tt (640.07 ns) and fs (1111.37 ns); the sleep bench read all 36 words right at ss, ff, sf and fs and stopped at tt (1380.07 ns); and the power deck stopped at tt (20.07 ns). Counted over eight power decks at tt each, removing the 1.9 pF of MIM decoupling on VDDP (aea9b12) lowered the rate of these stops without ending it: in the CI run of aea9b12 the whole pattern at tt stopped at 1160.07 ns. The other benches of the run of 7940182 ran through: the read access was 3.41 ns at ss (1.99 at tt, 1.46 at ff, 2.53 at sf, 1.87 at fs), the write settled in 2.73 ns at ss (2.35 tt, 2.40 ff, 2.35 sf, 2.62 fs), the droop was 23.9 mV at ff and 23.7 mV at fs, the standby leakage at ff was 14.9 nA a bit against 39.0 nA idle, and the no_options deck read its six words right at every corner, all on the extracted word pair and with the decoupling still in. The table below is from the last passing run, before the mode.
+The standby mode has not yet passed a whole CI run, and the rows that it touches are open in signoff/pending. Since the mode was added, whole-macro decks stop now and then with "timestep too small" on node clk, 70 ps after a falling clock edge or 1.0 to 1.5 ns after a rising one (doc/failures.md, 'Pattern at tt stopped after the header was added'). The CI run of 4775406 was stopped after 31 minutes, once the whole pattern at tt had stopped at 340 ns. In the CI run of 7940182, which adds a latch that holds the header and clamp gates once VDDP is up, the whole pattern read all 91 words right at ss, sf and ff and at the 1.0 V, 25 MHz point, but stopped at tt (640.07 ns) and fs (1111.37 ns); the sleep bench read all 36 words right at ss, ff, sf and fs and stopped at tt (1380.07 ns); and the power deck stopped at tt (20.07 ns). Counted over eight power decks at tt each, removing the 1.9 pF of MIM decoupling on VDDP (aea9b12) lowered the rate of these stops without ending it: in the CI run of aea9b12 the whole pattern at tt stopped at 1160.07 ns, while at ss it read all 91 words right and the power deck gave 190.7 uW at tt (191.2 before the mode); that run was ended before its other pattern and sleep runs finished. `reltol=1e-4` passed every stop tried, six whole power decks at tt among them, at 1.66 to 1.8 times the CPU time. The other benches of the run of 7940182 ran through: the read access was 3.41 ns at ss (1.99 at tt, 1.46 at ff, 2.53 at sf, 1.87 at fs), the write settled in 2.73 ns at ss (2.35 tt, 2.40 ff, 2.35 sf, 2.62 fs), the droop was 23.9 mV at ff and 23.7 mV at fs, the standby leakage at ff was 14.9 nA a bit against 39.0 nA idle, and the no_options deck read its six words right at every corner, all on the extracted word pair and with the decoupling still in. The table below is from the last passing run, before the mode.
 
 Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 43ab37a, with an empty HOME, on the 8-core machine, unless its row names another run. In that run both configurations ended SIGNOFF PASS: every row, goal and planted fault passed. The CI run of be93722, on the same circuits and decks but for the power deck, gave the same figure in every row to the printed digit; there the power deck, then at a 200 ps maximum step, stopped at tt with "timestep too small" at 231.4 ns and gave no value (doc/failures.md), and it now takes the pattern's 100 ps step. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 

@@ -333,6 +333,6 @@ Second fix (7940182): a signal awake, the inverse of hold, closes two stacks onc
 
 Second cause, as the counts below point to: the decoupling itself. The kit's cap_cmim puts 55 mOhm in series with the plate, so each capacitor adds a node with a 27 fs time constant, tied to VDDP, which is held only by the header. A single deck is no test here: the power deck that stopped at 20.07 ns ran past that point when the clock source resistance was moved from 500 to 499 or 501 ohm, and `itl4=100` stopped at the same 640.07 ns as the whole pattern did without it. So the power deck at tt was run eight times, with the clock source resistance moved in 0.37 ohm steps from 500.37 to 502.96 ohm, and the stops were counted. As committed (7940182), 3 of the 8 runs stopped, at 40.07, 100.07 and 111.54 ns. Without the four capacitors, none of the 8 had stopped by 140 ns; with VDDP tied to VDD by a source and the capacitors left in, none of 8 had stopped by 140 ns either. Four of the runs without capacitors were taken on to the end of the deck (results below).
 
-Third attempt (aea9b12): the four capacitors are removed. VDDP keeps the capacitance of the gated blocks, and the clock-edge dip of VDDP is what the review measured without them (42 mV at ss, 117 ps of read access). This lowers the rate of stops but does not end them. Of the four power decks without capacitors that were taken to the end of the deck (440 ns, 22 cycles), one stopped at 311.48 ns, 1.48 ns after a rising clock edge, on node clk; the other three read through. With VSSC of every tile also tied to VSS by a source, three of eight stopped at 80.07 ns, again 70 ps after a falling edge. With `reltol=1e-4` added to the deck without capacitors, none of eight had stopped by 240 ns, where those runs were ended to free the machine. The stops therefore come at two places in the cycle, 70 ps after the falling clock edge (the fourth time point after the edge's breakpoint, with the step about to reach the end of the 150 ps ramp) and 1.0 to 1.5 ns after the rising edge, and what lies on VDDP and VSSC moves their rate. The circuit that ran the pattern without a stop before the standby mode had neither node. The CI run of aea9b12 confirms it: its whole pattern at tt stopped at 1160.07 ns, 70 ps after a falling edge, without the capacitors.
+Third attempt (aea9b12): the four capacitors are removed. VDDP keeps the capacitance of the gated blocks, and the clock-edge dip of VDDP is what the review measured without them (42 mV at ss, 117 ps of read access). This lowers the rate of stops but does not end them. Of the four power decks without capacitors that were taken to the end of the deck (440 ns, 22 cycles), one stopped at 311.48 ns, 1.48 ns after a rising clock edge, on node clk; the other three read through. With VSSC of every tile also tied to VSS by a source, three of eight stopped at 80.07 ns, again 70 ps after a falling edge. With `reltol=1e-4` added to the deck without capacitors, none of eight had stopped by 240 ns, where those runs were ended to free the machine, and in a second set none of six stopped over the whole deck, at about 1.8 times the CPU time of the runs without it (1,546 to 1,565 s against 845 to 858 s, each set beside other runs). The stops therefore come at two places in the cycle, 70 ps after the falling clock edge (the fourth time point after the edge's breakpoint, with the step about to reach the end of the 150 ps ramp) and 1.0 to 1.5 ns after the rising edge, and what lies on VDDP and VSSC moves their rate. The circuit that ran the pattern without a stop before the standby mode had neither node. The CI run of aea9b12 confirms it: its whole pattern at tt stopped at 1160.07 ns, 70 ps after a falling edge, without the capacitors, while at ss it read all 91 words right; the runs at the other corners had not finished when the run was ended.
 
-Status: open. The counts above are from one power deck at tt, eight runs a setting, so each says little on its own. `reltol=1e-4` is the one setting seen to pass every case tried (the ff copy, the sleep run at ff of an earlier version, and the eight power decks to 240 ns), at about 1.66 times the CPU time, which a CI run cannot afford as it stands (Run time in the README; pending: pattern_typical, pattern). The next step is to find the element behind the two places in the cycle with this power deck, which shows the stop in about a minute of CPU time at its first falling edge (`signoff sim signoff/ashen_duet.toml power --corner tt` on 7940182).
+Status: open. The counts above are from one power deck at tt, eight runs a setting, so each says little on its own. `reltol=1e-4` is the one setting seen to pass every case tried (the ff copy, the sleep run at ff of an earlier version, eight power decks to 240 ns and six to the end), at 1.66 to 1.8 times the CPU time, which a CI run cannot afford as it stands (Run time in the README; pending: pattern_typical, pattern). The next step is to find the element behind the two places in the cycle with this power deck, which shows the stop in about a minute of CPU time at its first falling edge (`signoff sim signoff/ashen_duet.toml power --corner tt` on 7940182).
