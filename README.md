@@ -165,7 +165,7 @@ The last CI run, of 3ef2a6c, made in the same way on a fresh clone, took 64.8 mi
 
 The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s), with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). Under that load its six pattern runs took 65 to 86 minutes each, the write-margin samples 9.8 s each and the strobe runs 7.8 s each.
 
-The standby mode made the run longer. In the CI run of 7940182, on a fresh clone with an empty HOME and with other runs of the same decks beside it for most of its length, the benches took 688 run-minutes from the times of their run folders (pattern 314 with the tt and fs runs stopped early, sleep 217, strobe 51, no_options 34, wm 21, read and write 15 each, retention 15) and the spec check took 100 minutes of wall time. The sleep runs started only after the locked rows' benches, 30 to 57 minutes into the run, and took 35 to 46 minutes each; after the spec check the planted clamp fault reruns the sleep bench at ff, which took more than 35 minutes before the run was ended. A run in which every deck reads through is therefore estimated at 120 to 140 minutes of wall time on 8 cores, above CI's 120, and neither the CPU-minutes nor the wall time of a whole passing run with the mode has been measured (signoff/pending, ci_cpu_minutes).
+The standby mode made the run longer. In the CI run of 7940182, on a fresh clone with an empty HOME and with other runs of the same decks beside it for most of its length, the benches took 688 run-minutes from the times of their run folders (pattern 314 with the tt and fs runs stopped early, sleep 217, strobe 51, no_options 34, wm 21, read and write 15 each, retention 15) and the spec check took 100 minutes of wall time. The sleep runs started only after the locked rows' benches, 30 to 57 minutes into the run, and took 35 to 46 minutes each; after the spec check the planted clamp fault reruns the sleep bench at ff, which took more than 35 minutes before the run was ended. Its pattern runs took 53 minutes at ss, 57 at sf, 63 at ff and 88 for the 1.0 V, 25 MHz run, and stopped after 18 minutes at tt and 34 at fs. In the CI run of aea9b12, with six to eight more runs beside it for most of its length, the pattern at ss took 87 minutes and the run at tt stopped after 60; the others had not finished after 108 minutes, when the run was ended. A run in which every deck reads through is therefore estimated at 120 to 140 minutes of wall time on 8 cores, above CI's 120, and neither the CPU-minutes nor the wall time of a whole passing run with the mode has been measured (signoff/pending, ci_cpu_minutes).
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
