@@ -11,6 +11,10 @@ BITS = 8
 ROWS = WORDS // 2
 EDGE = "0.15n"
 SOURCE_OHMS = 500
+# Inputs move 1 ns after the falling edge. When they moved with it, D and the clock of the input flip-flops
+# crossed mid-rail together on the gated supply, and whole-macro runs stopped with "timestep too small"
+# 70 ps into the edge (doc/failures.md).
+INPUT_DELAY = "1n"
 DOUT_LOAD = "20f"
 STEP = "100p"
 MAX_STEP = "200p"
@@ -128,8 +132,8 @@ def source(name, node, points):
 
 
 def input_sources(cycles, after_edge=None):
-    """Bench drivers: inputs change at the falling edge before their cycle, or after_edge
-    past the rising edge of the cycle before, as a flip-flop upstream would move them."""
+    """Bench drivers: inputs change INPUT_DELAY after the falling edge before their cycle, or
+    after_edge past the rising edge of the cycle before, as a flip-flop upstream would move them."""
     signals = {"RE": [], "WE": []}
     for i in range(5):
         signals[f"RA{i}"] = []
@@ -157,7 +161,7 @@ def input_sources(cycles, after_edge=None):
         points = [("0", level(values[0]))]
         for n in range(1, len(values)):
             if values[n] != values[n - 1]:
-                change = f"{n}*period_ns*1n" if after_edge is None else f"({n}-0.5)*period_ns*1n+{after_edge}"
+                change = f"{n}*period_ns*1n+{INPUT_DELAY}" if after_edge is None else f"({n}-0.5)*period_ns*1n+{after_edge}"
                 points.append((f"{{{change}}}", level(values[n - 1])))
                 points.append((f"{{{change}+{EDGE}}}", level(values[n])))
         lines += source(name.lower(), name.lower(), points)

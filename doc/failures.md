@@ -335,4 +335,8 @@ Second cause, as the counts below point to: the decoupling itself. The kit's cap
 
 Third attempt (aea9b12): the four capacitors are removed. VDDP keeps the capacitance of the gated blocks, and the clock-edge dip of VDDP is what the review measured without them (42 mV at ss, 117 ps of read access). This lowers the rate of stops but does not end them. Of the four power decks without capacitors that were taken to the end of the deck (440 ns, 22 cycles), one stopped at 311.48 ns, 1.48 ns after a rising clock edge, on node clk; the other three read through. With VSSC of every tile also tied to VSS by a source, three of eight stopped at 80.07 ns, again 70 ps after a falling edge. With `reltol=1e-4` added to the deck without capacitors, none of eight had stopped by 240 ns, where those runs were ended to free the machine, and in a second set none of six stopped over the whole deck, at about 1.8 times the CPU time of the runs without it (1,546 to 1,565 s against 845 to 858 s, each set beside other runs). The stops therefore come at two places in the cycle, 70 ps after the falling clock edge (the fourth time point after the edge's breakpoint, with the step about to reach the end of the 150 ps ramp) and 1.0 to 1.5 ns after the rising edge, and what lies on VDDP and VSSC moves their rate. The circuit that ran the pattern without a stop before the standby mode had neither node. The CI run of aea9b12 confirms it: its whole pattern at tt stopped at 1160.07 ns, 70 ps after a falling edge, without the capacitors, while at ss it read all 91 words right; the runs at the other corners had not finished when the run was ended.
 
+Third cause: the input flip-flops. At the stop at 20.07 ns of the power deck of 7940182, the clock pin was at 0.64 V and every input that changed in that cycle at 0.56 V: the bench moved the inputs at the falling clock edge, so D and the clock of the 20 flip-flops on VDDP crossed mid-rail at the same time point. That state is fixed, not chaotic: `resume` after the stop with the options unchanged stops again at 20.07 ns, and with `reltol=1e-4` it runs on. The same power deck, with the capacitors left in as the harsher case, was cut at 200 ns and run with the clock source resistance in 0.37 ohm steps as above, a set for each change. With the first clock inverter on the always-on VDD, 3 of 8 runs stopped (140.07, 160.07 and 180.07 ns), and with the whole timing block on VDD 3 of 6 (40.07, 40.07 and 160.07 ns). With the 20 flip-flops on VDD none of 6 stopped, with the whole of ctrl on VDD none of 9, with the inputs moved 1 ns after the falling edge none of 8, at no extra CPU time, and with `reltol=1e-4` replaced by `reltol=5e-4` none of 10, at about 1.1 times the CPU time.
+
+Fourth fix: the bench inputs move 1 ns after the falling clock edge (INPUT_DELAY in tools/benchgen.py), as an upstream flip-flop's outputs would settle after its own edge, so no input crosses mid-rail with the clock. Setup before the rising edge is 9 ns at 50 MHz. The flip-flops stay on VDDP, because the gated supply is what cuts their leakage in standby. The stops 1.0 to 1.5 ns after a rising edge (the fs pattern of 7940182, the power deck above at 311.48 ns) are not explained by this, since no input moves then.
+
 Status: open. The counts above are from one power deck at tt, eight runs a setting, so each says little on its own. `reltol=1e-4` is the one setting seen to pass every case tried (the ff copy, the sleep run at ff of an earlier version, eight power decks to 240 ns and six to the end), at 1.66 to 1.8 times the CPU time, which a CI run cannot afford as it stands (Run time in the README; pending: pattern_typical, pattern). The next step is to find the element behind the two places in the cycle with this power deck, which shows the stop in about a minute of CPU time at its first falling edge (`signoff sim signoff/ashen_duet.toml power --corner tt` on 7940182).
