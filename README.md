@@ -8,10 +8,10 @@ On a machine with ngspice 45, Icarus Verilog, Yosys, OpenROAD, `signoff` and the
 
 ```
 make setup sim    # Python packages, the word pair drawn, the pattern bench at tt: about 90 minutes
-make check        # the tests, as CI runs them: 66 minutes on 8 cores before the standby mode (Run time)
+make check        # the tests, as CI runs them: 87 minutes on 8 cores (Run time)
 ```
 
-`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws the word pair into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI runs of 43ab37a and 3ef2a6c took 65.7 and 64.8 minutes of wall time alone on the machine (Run time, below).
+`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws the word pair into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI run of 92265a8 took 87.4 minutes of wall time alone on the machine (Run time, below).
 
 Every block is a hand-written SPICE subcircuit, and the whole macro, control logic included, runs as transistors in ngspice. The word pair, the tile that the array is built from, is drawn by a gdstk script, and the macro is simulated with every tile as drawn and extracted.
 
@@ -74,52 +74,52 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-The standby mode has not yet passed a whole CI run, and the rows that it touches are open in signoff/pending. Since the mode was added, whole-macro decks stop now and then with "timestep too small" on node clk, 70 ps after a falling clock edge or 1.0 to 1.5 ns after a rising one (doc/failures.md, 'Pattern at tt stopped after the header was added'). The CI run of 4775406 was stopped after 31 minutes, once the whole pattern at tt had stopped at 340 ns. In the CI run of 7940182, which adds a latch that holds the header and clamp gates once VDDP is up, the whole pattern read all 91 words right at ss, sf and ff and at the 1.0 V, 25 MHz point, but stopped at tt (640.07 ns) and fs (1111.37 ns); the sleep bench read all 36 words right at ss, ff, sf and fs and stopped at tt (1380.07 ns); and the power deck stopped at tt (20.07 ns). Counted over eight power decks at tt each, removing the 1.9 pF of MIM decoupling on VDDP (aea9b12) lowered the rate of these stops without ending it: in the CI run of aea9b12 the whole pattern at tt stopped at 1160.07 ns, while at ss it read all 91 words right and the power deck gave 190.7 uW at tt (191.2 before the mode); that run was ended before its other pattern and sleep runs finished. `reltol=1e-4` passed every stop tried, six whole power decks at tt among them, at 1.66 to 1.8 times the CPU time. The other benches of the run of 7940182 ran through: the read access was 3.41 ns at ss (1.99 at tt, 1.46 at ff, 2.53 at sf, 1.87 at fs), the write settled in 2.73 ns at ss (2.35 tt, 2.40 ff, 2.35 sf, 2.62 fs), the droop was 23.9 mV at ff and 23.7 mV at fs, the standby leakage at ff was 14.9 nA a bit against 39.0 nA idle, and the no_options deck read its six words right at every corner, all on the extracted word pair and with the decoupling still in. The table below is from the last passing run, before the mode.
+With the standby mode, the bench inputs move 1 ns after the falling clock edge. When they moved with the edge, whole-macro decks stopped now and then with "timestep too small" on node clk, 70 ps into the edge, where D and the clock of the input flip-flops on the gated supply crossed mid-rail together (doc/failures.md, 'Pattern at tt stopped after the header was added'). With the inputs moved, every whole-macro run of the CI run of 92265a8 read through at every corner.
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 43ab37a, with an empty HOME, on the 8-core machine, unless its row names another run. In that run both configurations ended SIGNOFF PASS: every row, goal and planted fault passed. The CI run of be93722, on the same circuits and decks but for the power deck, gave the same figure in every row to the printed digit; there the power deck, then at a 200 ps maximum step, stopped at tt with "timestep too small" at 231.4 ns and gave no value (doc/failures.md), and it now takes the pattern's 100 ps step. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 92265a8, with an empty HOME, alone on the 8-core machine, unless its row names another run. In that run both configurations ended SIGNOFF PASS: every row, goal and planted fault passed. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
 | Pattern, bits wrong in 91 reads | 0 | 0 at every corner, each run read through to the end | all five | pattern | extracted word pair |
 | Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0 in 91 reads | ss | pattern | extracted word pair |
-| Read access | 5.0 ns | 3.30 ns at ss (1.94 at tt, 1.43 at ff, 2.50 at sf, 1.82 at fs) | all five | read | extracted word pair |
-| Write settling after WWL rises | 5.0 ns | 2.72 ns at ss (2.34 at tt, 2.33 at ff, 2.33 at sf, 2.60 at fs) | all five | write | extracted word pair |
+| Read access | 5.0 ns | 3.37 ns at ss (1.99 at tt, 1.46 at ff, 2.57 at sf, 1.86 at fs) | all five | read | extracted word pair |
+| Write settling after WWL rises | 5.0 ns | 2.71 ns at ss (2.35 at tt, 2.38 at ff, 2.34 at sf, 2.63 at fs) | all five | write | extracted word pair |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold | bitcell schematic |
-| Write-1 margin, mean minus 4 sigma | 150 mV | 196.8 mV at ss (mean 229.1, sigma 8.08), 197.6 mV at sf (own row, mean 230.2, sigma 8.14) | ss, sf, 100 samples each | wm | extracted word pair |
-| Read-1 bitline droop over 10 ns on the keeper alone | 150 mV | 6.98 mV at ff, 7.35 mV at fs | ff, fs | droop | extracted word pair |
-| Power, one read and one write a cycle | 250 uW | 191.2 uW | tt | power | extracted word pair |
-| VSSC at the end of 1 us of standby (own row) | 350 mV | 229 mV at ff (234 at fs; 16 to 51 mV at the cold and typical corners, where 1 us is too short to settle); 734 mV with the planted clamp fault | ff | sleep | extracted word pair |
-| Standby leakage a bit (stretch) | 500 pA | 38.3 nA, unmet | ff | leakage | extracted word pair |
-| Model read access against the read bench | 15% | 2.64% at fs (0.04 at tt, 1.0 at ss, 0.83 at ff, 0.39 at sf) | all five | model | model against extracted word pair |
+| Write-1 margin, mean minus 4 sigma | 150 mV | 199.7 mV at ss (mean 228.7, sigma 7.27), 199.9 mV at sf (own row, mean 229.1, sigma 7.31) | ss, sf, 100 samples each | wm | extracted word pair |
+| Read-1 bitline droop over 10 ns on the keeper alone | 150 mV | 23.9 mV at ff, 23.7 mV at fs | ff, fs | droop | extracted word pair |
+| Power, one read and one write a cycle | 250 uW | 190.8 uW | tt | power | extracted word pair |
+| VSSC at the end of 1 us of standby (own row) | 350 mV | 229 mV at ff (234 at fs; 12 to 49 mV at the cold and typical corners, where 1 us is too short to settle); with the planted clamp fault the run ends at 400 mV | ff | sleep | extracted word pair |
+| Standby leakage a bit (stretch) | 500 pA | 14.9 nA with SLEEP high, unmet | ff | leakage | extracted word pair |
+| Model read access against the read bench | 15% | 3.26% at sf (2.49 at tt, 3.20 at ss, 1.36 at ff, 0.69 at fs) | all five | model | model against extracted word pair |
 | March C- against the model, failed checks | 0 | 0, with 160 reads compared by the sequencer | one run | march | logic, Icarus |
 | Outputs unknown after reset | 0 | 0 | one run | reset | logic, Icarus |
 | Sequencer after the stock flow: route violations, setup and hold slack at slow and fast, 5% derate, 20 ns | 0, 0 ns | 0 violations, setup 8.06 and 9.19 ns, hold 0.161 and 0.105 ns | slow and fast Liberty | flow | routed sequencer |
-| Reads with no simulator options in the deck (own row) | 0 bits | 0 wrong in 4 reads at every corner | all five | no_options | extracted word pair |
+| Reads with no simulator options in the deck (own row) | 0 bits | 0 wrong in 6 reads at every corner, through a 48 ns standby | all five | no_options | extracted word pair |
 
-The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Almost all of it is the step that the falling WBL couples in (6.24 mV at ff); the leakage of the 15 other cells against the keeper leaves 0.38 mV at the end. The bench also prints the peak of the sense output (0.90 mV at ff) and whether the 1 was lost (it was not).
+The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Most of it is the step that the falling WBL couples in (16.9 mV at ff); the leakage of the 15 other cells against the keeper leaves 1.03 mV at the end. The bench also prints the peak of the sense output (1.85 mV at ff) and whether the 1 was lost (it was not).
 
-The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 312.6 ps at sf and 496.6 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 129.7 ps at ss (mean 493.8, sigma 91.0), 71.8 ps at sf (309.2, 59.4), 158.3 ps at fs (353.4, 48.8) and 87.7 ps at ff, -40 C, 1.32 V (160.6, 18.2), all above 0 (strobe bench, extracted word pair). At sf a second set of 100 samples with seeds from 1000 gave mean 319.4 and sigma 70.7 ps, so mean minus 4 sigma 36.4 ps (`signoff sim ... --seed 1000` on the deck of 912a482): the sigma of 100 samples moves by a fifth from one set of seeds to another. The 180 ps floor is therefore about 2.5 to 3 sigma at sf and 1.6 to 2 sigma at ss; it guards the nominal design, and the 4-sigma goals hold the yield. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
+The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 311.6 ps at sf and 490.8 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 79.3 ps at ss (mean 502.7, sigma 105.9), 41.8 ps at sf (315.9, 68.5), 159.3 ps at fs (357.9, 49.7) and 82.1 ps at ff, -40 C, 1.32 V (163.3, 20.3), all above 0 (strobe bench, extracted word pair). At sf a second set of 100 samples with seeds from 1000 gave mean 319.4 and sigma 70.7 ps, so mean minus 4 sigma 36.4 ps (`signoff sim ... --seed 1000` on the deck of 912a482): the sigma of 100 samples moves by a fifth from one set of seeds to another. The 180 ps floor is therefore about 2 sigma at sf and 3 sigma at ss; it guards the nominal design, and the 4-sigma goals hold the yield. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
 
 ### Standby
 
-With SLEEP high the control block and the row decoders lose their supply VDDP, and each word pair's cell ground VSSC rises from VSS to the level that its diode clamp holds. The retention bench takes that level from an operating point of a word of 0s and a word of 1s with the footer off, in each sample, and measures the hold SNM of a cell whose pull-downs sit on it, at 1.08 V. The sleep bench runs the whole macro through a write in the cycle before SLEEP rises, 1 us of standby with CLK low, a read and a write at the first edge allowed after SLEEP falls, and a read of all 32 words. The figures below come from single `signoff sim` runs on the working tree of 4775406 and from the CI runs of 4775406 (stopped) and 7940182, each named in its row. Each sleep run took 33 to 35 CPU-minutes with six runs side by side on 4775406; in the CI run of 7940182, with other runs beside it, the five took 217 run-minutes, and the planted clamp fault reruns the bench at ff after the spec check, so the bench adds about 250 CPU-minutes to a CI run (Run time).
+With SLEEP high the control block and the row decoders lose their supply VDDP, and each word pair's cell ground VSSC rises from VSS to the level that its diode clamp holds. The retention bench takes that level from an operating point of a word of 0s and a word of 1s with the footer off, in each sample, and measures the hold SNM of a cell whose pull-downs sit on it, at 1.08 V. The sleep bench runs the whole macro through a write in the cycle before SLEEP rises, 1 us of standby with CLK low, a read and a write at the first edge allowed after SLEEP falls, and a read of all 32 words. The figures below come from the CI run of 92265a8 unless a row names another run. A run of the bench ends as soon as a tile's VSSC passes 400 mV in standby, above its 350 mV row, since the clamp is then not holding, so the planted clamp fault is caught in minutes and not after the whole run (Run time).
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
 | Retention SNM at 1.08 V, mean minus 4 sigma (own rows) | 150 mV | 269.4 (tt), 241.2 (ss), 225.5 (ff), 256.2 (sf), 219.6 (fs) mV, with VSSC at 208, 310, 224, 284 and 229 mV | all five, 100 samples each | retention | bitcell schematic |
-| Sleep bench, bits wrong (own row) | 0 | 0 in 36 reads and DOUT held (0 bits moved) at every corner on 4775406, outside CI; in the CI run of 7940182 the same at ss, ff, sf and fs, and the run at tt stopped at 1380.07 ns with "timestep too small" | all five | sleep | extracted word pair |
-| Wake-up, SLEEP falling to VDDP at 90% and the clamps back (own row) | 20 ns | 8.25 ns at ss (6.13 tt, 6.19 ff, 6.50 sf, 6.68 fs) on 4775406; 7.98 ns at ss (5.57 ff, 6.75 sf, 5.82 fs) in the CI run of 7940182, with the latch and the decoupling | all five | sleep | extracted word pair |
-| Standby leakage a bit (stretch) | 500 pA | 14.9 nA at ff and 105 C with SLEEP high, unmet; 380 pA at ss and 105 C | ff | leakage | extracted word pair |
-| Idle leakage a bit, SLEEP low, clock stopped (stretch) | 500 pA | 41.2 nA at ff and 105 C, unmet | ff | leakage | extracted word pair |
+| Sleep bench, bits wrong (own row) | 0 | 0 in 36 reads and DOUT held (0 bits moved) at every corner | all five | sleep | extracted word pair |
+| Wake-up, SLEEP falling to VDDP at 90% and the clamps back (own row) | 20 ns | 8.38 ns at ss (6.22 tt, 6.27 ff, 6.61 sf, 6.78 fs) | all five | sleep | extracted word pair |
+| Standby leakage a bit (stretch) | 500 pA | 14.9 nA at ff and 105 C with SLEEP high, unmet; 380 pA at ss and 105 C (`signoff sim` on 4775406) | ff | leakage | extracted word pair |
+| Idle leakage a bit, SLEEP low, clock stopped (stretch) | 500 pA | 38.7 nA at ff and 105 C, unmet | ff | leakage | extracted word pair |
 | Leakage of one bit in standby (stretch) | 500 pA | 6.39 nA at ff and 105 C, against 26.4 nA idle | ff | bit_leakage | bitcell schematic |
 
-The standby leakage is set by the cell and by the drivers that stay on. Of a bit in standby at ff, PD1 of a stored 0 keeps 8.33 nA with its gate and source both on VSSC, against 20.7 nA idle, while the pass gate drops from 25.3 nA to 0.03 nA (bit_leakage bench). The always-on word drivers, read senses and header leak about as much again, so the macro leaks about 2.6 times less in standby than idle and stays far above the 500 pA stretch row (doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit. At slow, 1.08 V and 105 C, the top of our temperature range, ashen-duet leaks 380 pA a bit in standby (97 nA for 256 bits, 105 nW) and 8.2 nA a bit idle (leakage bench, `signoff sim signoff/ashen_duet.toml leakage --corner ss --at temp=105` on 4775406). In standby that is about 3.5 times the kit macro's figure a bit, at a temperature 20 C lower, and idle about 76 times.
+The standby leakage is set by the cell and by the drivers that stay on. Of a bit in standby at ff, PD1 of a stored 0 keeps 8.33 nA with its gate and source both on VSSC, against 20.7 nA idle, while the pass gate drops from 25.3 nA to 0.03 nA (bit_leakage bench). The always-on word drivers, read senses and header leak about as much again, so the macro leaks about 2.6 times less in standby than idle (14.9 against 38.7 nA a bit) and stays far above the 500 pA stretch row (doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit. At slow, 1.08 V and 105 C, the top of our temperature range, ashen-duet leaks 380 pA a bit in standby (97 nA for 256 bits, 105 nW) and 8.2 nA a bit idle (leakage bench, `signoff sim signoff/ashen_duet.toml leakage --corner ss --at temp=105` on 4775406). In standby that is about 3.5 times the kit macro's figure a bit, at a temperature 20 C lower, and idle about 76 times.
 
-The mode changed some figures of the normal mode. The read access at ss is 3.39 ns against 3.30 ns before, because the header drops VDDP by up to 42 mV at the clock edge. The read-1 droop at ff rose from 6.98 to 23.85 mV (23.74 mV at fs), because the bit column's shield between WBL(k) and RBL(k+1) is now VSSC, shorter than the old VSS shield and tied to VSS only through the footer. A write in one word of a tile lifts VSSC by about 13 mV, and the falling WBL couples through the gaps at the tile ends (0.045 fF a tile against 0.028 fF). Both stay well inside their limits.
+The mode changed some figures of the normal mode. The read access at ss is 3.37 ns against 3.30 ns before, because the header drops VDDP by up to 42 mV at the clock edge. The read-1 droop at ff rose from 6.98 to 23.85 mV (23.74 mV at fs), because the bit column's shield between WBL(k) and RBL(k+1) is now VSSC, shorter than the old VSS shield and tied to VSS only through the footer. A write in one word of a tile lifts VSSC by about 13 mV, and the falling WBL couples through the gaps at the tile ends (0.045 fF a tile against 0.028 fF). Both stay well inside their limits.
 
 ### Simulator options
 
-The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids, with which every pattern run read through before the standby mode; since the mode, whole-macro runs stop now and then at clock edges (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
+The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids, and move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
 
 ### Model and self-test
 
@@ -165,7 +165,7 @@ The last CI run, of 3ef2a6c, made in the same way on a fresh clone, took 64.8 mi
 
 The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s), with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). Under that load its six pattern runs took 65 to 86 minutes each, the write-margin samples 9.8 s each and the strobe runs 7.8 s each.
 
-The standby mode made the run longer. In the CI run of 7940182, on a fresh clone with an empty HOME and with other runs of the same decks beside it for most of its length, the benches took 688 run-minutes from the times of their run folders (pattern 314 with the tt and fs runs stopped early, sleep 217, strobe 51, no_options 34, wm 21, read and write 15 each, retention 15) and the spec check took 100 minutes of wall time. The sleep runs started only after the locked rows' benches, 30 to 57 minutes into the run, and took 35 to 46 minutes each; after the spec check the planted clamp fault reruns the sleep bench at ff, which took more than 35 minutes before the run was ended. Its pattern runs took 53 minutes at ss, 57 at sf, 63 at ff and 88 for the 1.0 V, 25 MHz run, and stopped after 18 minutes at tt and 34 at fs. In the CI run of aea9b12, with six to eight more runs beside it for most of its length, the pattern at ss took 87 minutes and the run at tt stopped after 60; the others had not finished after 108 minutes, when the run was ended. A run in which every deck reads through is therefore estimated at 120 to 140 minutes of wall time on 8 cores, above CI's 120, and neither the CPU-minutes nor the wall time of a whole passing run with the mode has been measured (signoff/pending, ci_cpu_minutes).
+The standby mode made the run longer. The CI run of 92265a8, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 87.4 minutes of wall time and 627 CPU-minutes (user 37,466 s, system 161 s), and ended SIGNOFF PASS for both configurations. The spec check took 81.7 minutes and the five planted faults 5.5. From the times of the run folders, the pattern runs took 46 minutes at ss, 49 at sf, 51 at tt, 54 at fs, 55 at ff and 66 for the 1.0 V, 25 MHz run (320 run-minutes). The sleep runs took 29 to 31 minutes each (150), and started only 40 to 51 minutes into the run, after the locked rows' benches; the strobe runs took 30 run-minutes, no_options 22, read, write and wm 16 each, power 12 and retention 9. The planted clamp fault reruns the sleep bench at ff, which now ends when a tile's VSSC passes 400 mV, a few minutes into standby. Before that cut, the fault reran the whole bench after the spec check (30 minutes at ff), and the CI run of 0959988, identical but for it and with one other sleep run beside it for part of its length, had reached 86 minutes when the fault check began; it was ended there, and with the 30 minutes of the old fault run it would have come close to CI's 120. At 627 CPU-minutes the run would need about 157 minutes on 4 cores and 314 on 2 if it divided perfectly among them, both over CI's 120 (signoff/pending, ci_cpu_minutes).
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
@@ -178,7 +178,7 @@ The mismatch benches were cut down to the circuit their rows need, with the same
 
 Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. A write-margin sample runs five transient trials of a 3.7 ns write after loading the netlist; it took 4.7 s in the CI run of 43ab37a and about 8 s when the machine was shared with other runs, against an aim of 5 s.
 
-The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md), and it is not cut further: every other setting tried on it either stopped a whole run (a 200 ps step, the KLU solver, trapezoidal integration) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. At 440 CPU-minutes, the same run would need about 110 minutes on 4 cores and about 220 on 2 if it divided perfectly among them: the 4-core figure is close to CI's 120 minutes, and the 2-core one is well over it. A single pattern run, 45 to 63 minutes here, is the floor on any number of cores.
+The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge), and it is not cut further: every other setting tried on it either stopped a whole run (a 200 ps step, the KLU solver, trapezoidal integration) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 46 to 66 minutes here, is the floor on any number of cores.
 
 ## Sign-off
 

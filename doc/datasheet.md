@@ -2,7 +2,7 @@
 
 ashen-duet is a 32-word by 8-bit SRAM with one read port and one write port, built from sg13_lv devices of IHP SG13G2. Both ports share one clock, so a DMA engine can write a word while the CPU reads another in the same 50 MHz cycle. The cell has six transistors: a cross-coupled pair, one write pass gate and one read device. Each word shares a read foot driver and a write assist across its eight bits. The array is word-oriented, 16 rows by 16 columns with two words to a row, and has no column multiplexing inside a word.
 
-Every figure on this page comes from the CI run of 43ab37a (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which both configurations ended SIGNOFF PASS, unless a row names another run. The CI run of be93722 gave the same figure in every row to the printed digit, except that its power deck, then at a 200 ps maximum step, stopped at tt and gave no value (doc/failures.md). The standby mode came after that run and has not yet passed a whole CI run: whole-macro runs now stop now and then at clock edges (README, Results; Simulating the netlist, below). It moved the read access by 2 to 3%, the write settling by under 3% and the read-1 droop from 6.98 to 23.9 mV at ff, in the CI runs of 4775406 (stopped) and 7940182; the table keeps the figures of 43ab37a apart from the standby leakage. The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
+Every figure on this page comes from the CI run of 92265a8 (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which both configurations ended SIGNOFF PASS, unless a row names another run. The standby mode moved the read access by 2 to 3%, the write settling by under 3% and the read-1 droop from 6.98 to 23.9 mV at ff against the last run before it (43ab37a). The macro is simulated in ngspice with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads. Such figures are marked "extracted word pair". The hold rows run on the bitcell schematic, and the model rows come from the real-number model.
 
 ## Ports
 
@@ -74,23 +74,23 @@ Limits are those of the specification. Mismatch rows use 100 fixed-seed samples 
 | Quantity | Limit | tt | ss | ff | sf | fs | View | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Pattern, bits read wrong in 91 reads | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | pattern |
-| Read access, CLK to DOUT | 5.0 ns | 1.94 ns | 3.30 ns | 1.43 ns | 2.50 ns | 1.82 ns | extracted word pair | read |
-| Read access of the model, error against the read bench | within 15% | 0.04% | 1.0% | 0.83% | 0.39% | 2.64% | model | model |
-| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 2.34 ns | 2.72 ns | 2.33 ns | 2.33 ns | 2.60 ns | extracted word pair | write |
+| Read access, CLK to DOUT | 5.0 ns | 1.99 ns | 3.37 ns | 1.46 ns | 2.57 ns | 1.86 ns | extracted word pair | read |
+| Read access of the model, error against the read bench | within 15% | 2.49% | 3.20% | 1.36% | 3.26% | 0.69% | model | model |
+| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 2.35 ns | 2.71 ns | 2.38 ns | 2.34 ns | 2.63 ns | extracted word pair | write |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 mV | 370.1 mV | 290.7 mV | 360.3 mV | 295.4 mV | bitcell schematic | hold |
-| Write-1 margin, mean minus 4 sigma | 150 mV | | 196.8 mV | | 197.6 mV | | extracted word pair | wm |
-| Read-1 bitline droop over 10 ns, keeper alone | 150 mV | | | 6.98 mV | | 7.35 mV | extracted word pair | droop |
-| Power, one read and one write a cycle, 50 MHz | 250 uW | 191.2 uW | | | | | extracted word pair | power |
-| Standby leakage a bit, SLEEP high (stretch, not met, stopped CI run of 4775406) | 500 pA | | | 14.9 nA | | | extracted word pair | leakage |
-| Reads with no simulator options, bits wrong in 4 reads (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | no_options |
+| Write-1 margin, mean minus 4 sigma | 150 mV | | 199.7 mV | | 199.9 mV | | extracted word pair | wm |
+| Read-1 bitline droop over 10 ns, keeper alone | 150 mV | | | 23.9 mV | | 23.7 mV | extracted word pair | droop |
+| Power, one read and one write a cycle, 50 MHz | 250 uW | 190.8 uW | | | | | extracted word pair | power |
+| Standby leakage a bit, SLEEP high (stretch, not met) | 500 pA | | | 14.9 nA | | | extracted word pair | leakage |
+| Reads with no simulator options, bits wrong in 6 reads (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | no_options |
 
-The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 229.1 mV and its sigma 8.08 mV, and at sf 230.2 and 8.14 mV.
+The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 228.7 mV and its sigma 7.27 mV, and at sf 229.1 and 7.31 mV.
 
-The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: PREB is held high from the bench, word 6 of a word column of eight extracted word pairs reads 0x02 with its read wordline held high, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. Of the 6.98 mV at ff, 6.24 mV is the step coupled in by the falling WBL; the sense output peaks at 0.90 mV.
+The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: PREB is held high from the bench, word 6 of a word column of eight extracted word pairs reads 0x02 with its read wordline held high, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. Of the 23.9 mV at ff, 16.9 mV is the step coupled in by the falling WBL; the sense output peaks at 1.85 mV.
 
-Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 496.6 ps at ss and 312.6 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 129.7 ps at ss, 71.8 ps at sf, 158.3 ps at fs and 87.7 ps at ff, -40 C, 1.32 V (strobe bench, extracted word pair); a second set of 100 samples at sf, with seeds from 1000, gave 36.4 ps. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.236 ns at ff).
+Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 490.8 ps at ss and 311.6 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 79.3 ps at ss, 41.8 ps at sf, 159.3 ps at fs and 82.1 ps at ff, -40 C, 1.32 V (strobe bench, extracted word pair); a second set of 100 samples at sf, with seeds from 1000, gave 36.4 ps on the deck of 912a482. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.237 ns at ff).
 
-The standby leakage misses its stretch row. With SLEEP high the macro leaks 14.9 nA a bit at ff and 105 C against 41.2 nA idle (leakage bench, extracted word pair, stopped CI run of 4775406), and 380 pA a bit at ss and 105 C. In standby a bit of the array leaks 6.39 nA at ff, mostly in PD1 of a stored 0, whose gate and source are both on VSSC (8.33 nA), and the always-on word drivers, read senses and header leak about as much again (bit_leakage bench, doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit.
+The standby leakage misses its stretch row. With SLEEP high the macro leaks 14.9 nA a bit at ff and 105 C against 38.7 nA idle (leakage bench, extracted word pair), and 380 pA a bit at ss and 105 C (`signoff sim` on 4775406). In standby a bit of the array leaks 6.39 nA at ff, mostly in PD1 of a stored 0, whose gate and source are both on VSSC (8.33 nA), and the always-on word drivers, read senses and header leak about as much again (bit_leakage bench, doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit.
 
 ## Timing model
 
@@ -104,17 +104,17 @@ A bit that reads 1 leaves its bitline and master node where precharge put them, 
 
 | Stage, ns | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| T_ROW, CLK to the read row line | 0.661 | 1.023 | 0.472 | 0.819 | 0.579 |
+| T_ROW, CLK to the read row line | 0.662 | 1.025 | 0.474 | 0.821 | 0.581 |
 | T_COLUMN, CLK to the read column select | 0.703 | 1.038 | 0.543 | 0.856 | 0.639 |
-| T_WORDLINE, column select to the read foot | 0.143 | 0.260 | 0.098 | 0.198 | 0.115 |
-| T_BITLINE, read foot to the sense output, 0x00 | 0.432 | 0.830 | 0.295 | 0.620 | 0.395 |
-| T_MASTER, sense output to the DOUT master node | 0.107 | 0.183 | 0.083 | 0.144 | 0.101 |
+| T_WORDLINE, column select to the read foot | 0.146 | 0.263 | 0.098 | 0.201 | 0.116 |
+| T_BITLINE, read foot to the sense output, 0x00 | 0.427 | 0.825 | 0.293 | 0.616 | 0.394 |
+| T_MASTER, sense output to the DOUT master node | 0.107 | 0.183 | 0.084 | 0.144 | 0.101 |
 | T_STROBE, CLK to STROBE | 1.672 | 2.813 | 1.254 | 2.145 | 1.626 |
-| T_OUTPUT_FALL, STROBE to DOUT falling | 0.222 | 0.373 | 0.153 | 0.302 | 0.186 |
-| T_OUTPUT_RISE, STROBE to DOUT rising | 0.271 | 0.453 | 0.184 | 0.345 | 0.242 |
-| Strobe lead over the data path | 0.287 | 0.501 | 0.236 | 0.328 | 0.375 |
+| T_OUTPUT_FALL, STROBE to DOUT falling | 0.222 | 0.373 | 0.153 | 0.303 | 0.186 |
+| T_OUTPUT_RISE, STROBE to DOUT rising | 0.271 | 0.453 | 0.184 | 0.345 | 0.243 |
+| Strobe lead over the data path | 0.290 | 0.505 | 0.237 | 0.328 | 0.377 |
 
-The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model keeps its contents through standby. A rising edge of CLK while SLEEP is high, or less than WAKE_NS (20 ns) after SLEEP falls, gives X for a read and makes the word written X, and SLEEP rising before CLK has fallen in a cycle that reads or writes gives X on DOUT. benches/sleep_model_tb.sv (`make sleep_model`) checks these cases and that all 32 words read back after standby. The model's defaults are the tt column. The table comes from the model bench of the CI run of be93722, whose model_access and model_strobe_lead figures the run of 43ab37a gave again (tools/model_bench.py, its printed stages at each corner). The wider read foot pull-up made T_WORDLINE 16 to 29 ps longer and T_BITLINE 8 to 34 ps longer than in the runs of 597ad15.
+The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model keeps its contents through standby. A rising edge of CLK while SLEEP is high, or less than WAKE_NS (20 ns) after SLEEP falls, gives X for a read and makes the word written X, and SLEEP rising before CLK has fallen in a cycle that reads or writes gives X on DOUT. benches/sleep_model_tb.sv (`make sleep_model`) checks these cases and that all 32 words read back after standby. The model's defaults are the tt column. The table comes from the model bench of the CI run of 92265a8 (tools/model_bench.py, its printed stages at each corner). Against the run of be93722, before the standby mode, the stages moved by at most 5 ps.
 
 ## Built-in self-test
 
@@ -163,9 +163,9 @@ The pass gate is long because sg13_lv has a strong reverse short-channel effect.
 
 ## Simulating the netlist
 
-The macro's netlist (macro/ashen_duet.spice, the blocks in cells/ and the drawn word pair as extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It then holds SLEEP high for 48 ns with CLK low, so VDDP, every VSSC and the clamps go through standby, and reads and writes at the first edge allowed after wake-up. With the standby section it read all six words with no wrong bit at every corner in the CI run of 7940182; the earlier four-read deck read every word at every corner in the CI run of 43ab37a.
+The macro's netlist (macro/ashen_duet.spice, the blocks in cells/ and the drawn word pair as extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It then holds SLEEP high for 48 ns with CLK low, so VDDP, every VSSC and the clamps go through standby, and reads and writes at the first edge allowed after wake-up. With the standby section it read all six words with no wrong bit at every corner in the CI run of 92265a8; the earlier four-read deck read every word at every corner in the CI run of 43ab37a.
 
-During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run read through before the standby mode. Since the mode, whole-macro runs stop now and then with "timestep too small" on node clk, 70 ps after a falling clock edge or 1.0 to 1.5 ns after a rising one: in the CI run of 7940182 the whole pattern at tt and fs, the sleep bench at tt and the power deck at tt stopped. Adding `reltol=1e-4` took every such case tried past its stop, at 1.66 to 1.8 times the CPU time (doc/failures.md). A user whose run stops should add the project's line and, if it still stops, `reltol=1e-4`.
+During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run read through before the standby mode. With the standby mode, the input flip-flops run on the gated VDDP, and a deck whose inputs move together with the falling clock edge stopped now and then with "timestep too small" on node clk, 70 ps into the edge, where D and the clock of the flip-flops crossed mid-rail at the same time point. The project's decks move the inputs 1 ns after the falling edge, and with that every whole-macro run of the CI run of 92265a8 read through. A user's deck should do the same; where a run still stops, `reltol=5e-4` and `reltol=1e-4` took every case tried past its stop, at about 1.1 and 1.7 times the CPU time (doc/failures.md).
 
 ## Plots
 
@@ -183,4 +183,4 @@ The plots are made by tools/plots.py (`make plots`) from the output folder of th
 
 ## Not yet characterised
 
-The macro has no Liberty or LEF view, and the setup and hold times of its inputs are not measured. The periphery is not drawn, so the macro's area and the extracted figures of the periphery are not known. The pattern runs take 45 to 63 minutes each in the CI run of 43ab37a against a 20-minute budget (README). The design review's finding E2, the old row line still high when a new column select rises, is open until the decoders are drawn. A second read port is planned.
+The macro has no Liberty or LEF view, and the setup and hold times of its inputs are not measured. The periphery is not drawn, so the macro's area and the extracted figures of the periphery are not known. The pattern runs take 46 to 66 minutes each in the CI run of 92265a8 against a 20-minute budget (README). The design review's finding E2, the old row line still high when a new column select rises, is open until the decoders are drawn. A second read port is planned.

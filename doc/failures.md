@@ -339,4 +339,4 @@ Third cause: the input flip-flops. At the stop at 20.07 ns of the power deck of 
 
 Fourth fix: the bench inputs move 1 ns after the falling clock edge (INPUT_DELAY in tools/benchgen.py), as an upstream flip-flop's outputs would settle after its own edge, so no input crosses mid-rail with the clock. Setup before the rising edge is 9 ns at 50 MHz. The flip-flops stay on VDDP, because the gated supply is what cuts their leakage in standby. The stops 1.0 to 1.5 ns after a rising edge (the fs pattern of 7940182, the power deck above at 311.48 ns) are not explained by this, since no input moves then.
 
-Status: open. The counts above are from one power deck at tt, eight runs a setting, so each says little on its own. `reltol=1e-4` is the one setting seen to pass every case tried (the ff copy, the sleep run at ff of an earlier version, eight power decks to 240 ns and six to the end), at 1.66 to 1.8 times the CPU time, which a CI run cannot afford as it stands (Run time in the README; pending: pattern_typical, pattern). The next step is to find the element behind the two places in the cycle with this power deck, which shows the stop in about a minute of CPU time at its first falling edge (`signoff sim signoff/ashen_duet.toml power --corner tt` on 7940182).
+Status: fixed as far as one whole run shows. In the CI run of 92265a8 every whole-macro run read through with no "timestep too small": the pattern at the five corners and at the 1.0 V, 25 MHz point, the sleep bench at the five corners, the power deck and the no_options deck. The counts behind the fix are of a few hundred falling edges on one deck, and the stops seen 1.0 to 1.5 ns after a rising edge were two in all and have no cause found, so a single clean run does not rule them out. If they return, `reltol=1e-4` passed every case tried, the rising-edge stop at 311.48 ns among them, at 1.66 to 1.8 times the CPU time; `reltol=5e-4` was tried only on the falling-edge stops (none of ten runs to 200 ns stopped), at about 1.1 times.
