@@ -186,5 +186,5 @@ The standby mode (SLEEP, the switched supply VDDP and the tile's cell ground VSS
    * - F4
      - Found by the CI runs of 4775406 and 7940182, not by the review: whole-macro decks stopped with "timestep too small" on node clk at clock edges (340.07 ns at tt in the whole pattern of 4775406; at tt and fs in the pattern, at tt in the sleep and power decks of 7940182). The header gate and the clamps' gate were held only by weak devices in normal operation and moved by 40 to 50 mV at each clock edge at ff, and the VDDP decoupling added a node with a 27 fs time constant.
      - serious
-     - A signal awake, the inverse of hold, closes a 1.0 um pull-down on the header gate and a 0.3 um keeper on hold once VDDP is up, each in series with SLEEP's side so that entering standby never fights them (7940182). A copy of the ff deck that stopped at 211.055 ns in three runs of different lengths ran past 240 ns in four with the fix, at the same run time. The CI run of 7940182 still stopped in four decks, and the 1.9 pF of kit MIM decoupling on VDDP, whose model puts 55 mOhm in series with each plate, was removed (aea9b12): of eight power decks at tt with the clock source resistance moved in 0.37 ohm steps, three stopped with it and none by 140 ns without it (doc/failures.md). The stops were fewer but not ended. At the stop the inputs of that cycle and the clock pin were both at mid-rail, so D and the clock of the input flip-flops on VDDP crossed together; the benches now move their inputs 1 ns after the falling edge (0959988), and of eight power decks that then ran to 200 ns none stopped, against three of eight as before. Every whole-macro run of the CI run of 92265a8 read through at every corner.
+     - A signal awake, the inverse of hold, closes a 1.0 um pull-down on the header gate and a 0.3 um keeper on hold once VDDP is up, each in series with SLEEP's side so that entering standby never fights them (7940182). A copy of the ff deck that stopped at 211.055 ns in three runs of different lengths ran past 240 ns in four with the fix, at the same run time. The CI run of 7940182 still stopped in four decks, and the 1.9 pF of kit MIM decoupling on VDDP, whose model puts 55 mOhm in series with each plate, was removed (aea9b12): of eight power decks at tt with the clock source resistance moved in 0.37 ohm steps, three stopped with it and none by 140 ns without it (doc/failures.md). The stops were fewer but not ended. At the stop the inputs of that cycle and the clock pin were both at mid-rail, so D and the clock of the input flip-flops on VDDP crossed together; the benches now move their inputs 1 ns after the falling edge (0959988). On the power deck of 7940182 cut at 200 ns, with the decoupling left in as the harsher case, none of eight runs then stopped, against three of eight with the inputs at the edge. Every whole-macro run of the CI run of 92265a8 read through at every corner.
      - ``pattern`` (every corner and the 1.0 V point, rows ``pattern_typical``, ``pattern``, ``pattern_1v0_25mhz``), ``power`` and ``sleep`` (every corner) in the CI run of 92265a8

@@ -726,21 +726,21 @@ def sleep_deck():
     lines += ["", "* cell states"] + presets(SLEEP_START)
     # A stop condition reads only saved top-level nodes. At power-up VSSC may start high, so each copy
     # follows its tile only while SLEEP is high.
+    copies = [probe_name(tile) for tile in tiles]
     lines += ["", "* VSSC copies at the top level, in standby"]
-    lines += [f"B{probe_name(tile)} {probe_name(tile)} 0 V=v({tile})*v(sleep)/v(vdd)" for tile in tiles]
+    lines += [f"B{copy} {copy} 0 V=v({tile})*v(sleep)/v(vdd)" for tile, copy in zip(tiles, copies)]
     lines += [""] + window_marks(checks)
     lines += [
         "",
-        save_line(["clk", "sleep", "vdd", "period", "xmem.vddp", "xmem.xsleep.hold"] + dout_nodes() + tiles
-                  + [probe_name(tile) for tile in tiles]),
+        save_line(["clk", "sleep", "vdd", "period", "xmem.vddp", "xmem.xsleep.hold"] + dout_nodes() + tiles + copies),
         # At 200 ps the tt run stopped with "timestep too small" as VDDP rose from 0 V at wake-up.
         transient(stop_time(cycles, CAPTURE - 1), LONG_MAX_STEP),
         "",
         ".control",
     ]
     # A tile whose VSSC passes 400 mV, above the 350 mV row, has lost its clamp, and the run ends there
-    # instead of taking another 25 minutes to the same verdict. Every figure below reads the cut run.
-    lines += [f"stop when v({probe_name(tile)}) > 0.4" for tile in tiles]
+    # instead of running on to the same verdict. Every figure below reads the cut run.
+    lines += [f"stop when v({copy}) > 0.4" for copy in copies]
     lines += ["run"]
     lines += common_vectors()
     lines += read_checks(checks)

@@ -161,7 +161,7 @@ These figures are without mismatch. The first run of the crossings found that th
 
 The CI run of 43ab37a, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 65.7 minutes of wall time, against a target of 30, and 440 CPU-minutes (user 26,293 s, system 122 s), and ended SIGNOFF PASS for both configurations. From the times of the run folders, its six pattern runs took 45 to 52 minutes each at the five corners (ss 45, sf 47, tt 50, ff 52, fs 52) and 63 for the 1.0 V, 25 MHz run at ss, 312 run-minutes in all. The 405 strobe runs took 4.4 s each (30 run-minutes), the 200 write-margin samples 4.7 s each (16), the read and write benches 15 each, the no_options bench 12 (147 s a corner), the power bench 12, and the hold, droop, leakage, tile_read and fault benches about 3 together; the model, stages, march and flow commands leave no run folder and are in the total only.
 
-The last CI run, of 3ef2a6c, made in the same way on a fresh clone, took 64.8 minutes of wall time and 434 CPU-minutes (user 25,897 s, system 122 s), ended SIGNOFF PASS for both configurations and gave the same figure in every row as the run of 43ab37a. Its pattern runs took ss 45, sf 46, tt 48, fs 50 and ff 51 minutes, and 63 for the 1.0 V, 25 MHz run.
+The CI run of 3ef2a6c, made in the same way on a fresh clone, took 64.8 minutes of wall time and 434 CPU-minutes (user 25,897 s, system 122 s), ended SIGNOFF PASS for both configurations and gave the same figure in every row as the run of 43ab37a. Its pattern runs took ss 45, sf 46, tt 48, fs 50 and ff 51 minutes, and 63 for the 1.0 V, 25 MHz run.
 
 The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s), with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). Under that load its six pattern runs took 65 to 86 minutes each, the write-margin samples 9.8 s each and the strobe runs 7.8 s each.
 

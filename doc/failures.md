@@ -340,3 +340,11 @@ Third cause: the input flip-flops. At the stop at 20.07 ns of the power deck of 
 Fourth fix: the bench inputs move 1 ns after the falling clock edge (INPUT_DELAY in tools/benchgen.py), as an upstream flip-flop's outputs would settle after its own edge, so no input crosses mid-rail with the clock. Setup before the rising edge is 9 ns at 50 MHz. The flip-flops stay on VDDP, because the gated supply is what cuts their leakage in standby. The stops 1.0 to 1.5 ns after a rising edge (the fs pattern of 7940182, the power deck above at 311.48 ns) are not explained by this, since no input moves then.
 
 Status: fixed as far as one whole run shows. In the CI run of 92265a8 every whole-macro run read through with no "timestep too small": the pattern at the five corners and at the 1.0 V, 25 MHz point, the sleep bench at the five corners, the power deck and the no_options deck. The counts behind the fix are of a few hundred falling edges on one deck, and the stops seen 1.0 to 1.5 ns after a rising edge were two in all and have no cause found, so a single clean run does not rule them out. If they return, `reltol=1e-4` passed every case tried, the rising-edge stop at 311.48 ns among them, at 1.66 to 1.8 times the CPU time; `reltol=5e-4` was tried only on the falling-edge stops (none of ten runs to 200 ns stopped), at about 1.1 times.
+
+## Sleep bench cut at power-up under the clamp fault
+
+Symptom: with `stop when v(xmem.vssc0_0) > 0.4` added to the sleep deck, the run under the planted clamp fault ended at its first time point (1 ps), every figure failed to evaluate on a one-point plot, and signoff counted the run as void, which is no catch.
+
+Cause: without the clamp, VSSC of each tile starts at 0.44 V at power-up, before SLEEPB turns the footer on, and `.ic v(xmem.vsscC_T)=0` did not hold it under `uic`. A condition on a hierarchical node was also unreliable: in a small deck it never fired, and a condition on a node that is not saved never fires.
+
+Fix (92265a8): each tile's VSSC is copied to a saved top-level node by a B source that multiplies it by SLEEP/VDD, so the copy follows VSSC only in standby, and the stop conditions read the copies. Under the fault the run now ends at 400 mV during standby and prints vssc_mv = 400.05 at ff; the normal runs never reach the stop.
