@@ -3,9 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := macro/ashen_duet.spice benches/pattern.sp benches/read.sp benches/write.sp \
-             benches/power.sp benches/leakage.sp benches/no_options.sp benches/sleep.sp
+             benches/power.sp benches/leakage.sp benches/no_options.sp benches/sleep.sp \
+             benches/macro_read.sp
 
-.PHONY: all setup generate regenerate tables layout test sim signoff check crossings clean
+.PHONY: all setup generate regenerate tables layout layout_plots test sim signoff check crossings clean
 
 all: generate
 
@@ -24,8 +25,18 @@ regenerate: generate
 tables:
 	$(PYTHON) tools/tables.py
 
+# every block script, then the macro that places them and its LEF abstract, written by Magic
+BLOCK_LAYOUTS := $(filter-out layout/sheet.py layout/plot.py layout/macro.py,$(wildcard layout/*.py))
+
 layout:
-	$(PYTHON) layout/wordpair.py
+	@for script in $(BLOCK_LAYOUTS); do $(PYTHON) $$script || exit 1; done
+	$(PYTHON) layout/macro.py
+	tools/write_lef.sh ashen_duet
+
+# pictures of the word pair and the whole macro for doc/, from the GDS
+layout_plots: layout
+	$(PYTHON_EXE) layout/plot.py --gds build/gds/wordpair.gds --out doc/wordpair.png
+	$(PYTHON_EXE) layout/plot.py --gds build/gds/ashen_duet.gds --out doc/macro.png
 
 test:
 	$(PYTHON) -m pytest -q tests

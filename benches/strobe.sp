@@ -167,7 +167,7 @@ Cw_req req 0 8f
 
 .save v(clk) v(vdd) v(strobe) v(preb) v(rbl0) v(xdout0.m) v(xwp.rwl0) v(dout0)
 * The run ends about 0.6 ns after the array precharge is back on at ss.
-.tran 100p {t0+4.5n} uic
+.tran 100p {t0+5.5n} uic
 
 .control
 run

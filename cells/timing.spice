@@ -3,26 +3,26 @@
 .subckt timing CLK REQ RAQ0 WEQ WAQ0 CK RCOL0 RCOL1 WCOL0 WCOL1 WDCOL0 WDCOL1 SETP PREB STROBE VDDA VDD VSS
 
 * clock buffer
-XCKP1 ckb CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u         $ ckb into the second stage and the precharge NAND2 (10 um), about FO3
+XCKP1 ckb CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u         $ ckb into the second stage and the precharge NAND2 (15 um), about FO5
 XCKN1 ckb CLK VSS VSS sg13_lv_nmos w=1.0u l=0.13u         $ half of XCKP1, the PMOS gives 126 against 231 uA/um at ss (drive.txt)
-XCKP2 CK ckb VDD VDD sg13_lv_pmos w=4.0u l=0.13u          $ twice the first stage, CK into 20 flip-flop clock pins and 3.9 um of local gates
-XCKN2 CK ckb VSS VSS sg13_lv_nmos w=2.0u l=0.13u          $ half of XCKP2
+XCKP2 CK ckb VDD VDD sg13_lv_pmos w=6.0u l=0.13u          $ twice the first stage, CK into the 20 flip-flops and their clock lines (about 110 fF extracted)
+XCKN2 CK ckb VSS VSS sg13_lv_nmos w=3.0u l=0.13u          $ half of XCKP2
 
 * replica of the flop and decoder delay
-XD1P d1 CK VDD VDD sg13_lv_pmos w=0.3u l=0.22u            $ L = 0.22 um sets the stage delay, four stages put d after the decoders settle
-XD1N d1 CK VSS VSS sg13_lv_nmos w=0.15u l=0.22u           $ half of XD1P
-XD2P d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u            $ as XD1P
-XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.22u           $ as XD1N
-XD3P db d2 VDD VDD sg13_lv_pmos w=0.3u l=0.22u            $ as XD1P
-XD3N db d2 VSS VSS sg13_lv_nmos w=0.15u l=0.22u           $ as XD1N
-XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.22u             $ as XD1P, d into 3.1 um of enable gates
-XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.22u            $ as XD1N
+XD1P d1 CK VDD VDD sg13_lv_pmos w=0.3u l=0.42u            $ L = 0.42 um sets the stage delay, four stages put d after the old row's deselect (row_change)
+XD1N d1 CK VSS VSS sg13_lv_nmos w=0.15u l=0.42u           $ half of XD1P
+XD2P d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.42u            $ as XD1P
+XD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.42u           $ as XD1N
+XD3P db d2 VDD VDD sg13_lv_pmos w=0.3u l=0.42u            $ as XD1P
+XD3N db d2 VSS VSS sg13_lv_nmos w=0.15u l=0.42u           $ as XD1N
+XD4P d db VDD VDD sg13_lv_pmos w=0.3u l=0.42u             $ as XD1P, d into 3.1 um of enable gates
+XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.42u            $ as XD1N
 
 * phase A length
 XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u             $ 0.15/1.0, about 3 uA at ss (gmid_pmos_l1000.txt), the slow chain puts the WBL park and then precharge after WWL falls
 XA1N a1 d VSS VSS sg13_lv_nmos w=0.15u l=1.0u              $ 0.15/1.0, about 16 uA at ss (gmid_nmos_l1000.txt)
-XA1C VSS a1 VSS VSS sg13_lv_nmos w=1.6u l=0.5u          $ 0.8 um2 of gate load on a1, which XA1N discharges at about 16 uA at ss (gmid_nmos_l1000.txt), sets phase A
-XA2P a2 a1 VDD VDD sg13_lv_pmos w=0.15u l=1.0u            $ as XA1P, the slow rise of a2 sets most of phase A
+XA1C VSS a1 VSS VSS sg13_lv_nmos w=0.8u l=0.5u          $ 0.4 um2 of gate load on a1 beside its drawn wire, which XA1N discharges at about 16 uA at ss (gmid_nmos_l1000.txt), sets phase A
+XA2P a2 a1 VDD VDD sg13_lv_pmos w=0.3u l=1.0u             $ the slow rise of a2 sets most of phase A; at 0.15 um the drawn wire on a2 stretched phase A to 3.8 ns at ss
 XA2N a2 a1 VSS VSS sg13_lv_nmos w=0.15u l=1.0u            $ as XA1N
 XA3P dab a2 VDD VDD sg13_lv_pmos w=0.15u l=1.0u           $ as XA1P
 XA3N dab a2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u           $ as XA1N
@@ -71,15 +71,15 @@ XRWN2 rwn REQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ as XRWP1
 XRWP3 rw2 rwlrb VDD VDD sg13_lv_pmos w=0.3u l=0.13u       $ short, keeps the rise of rw2 fast
 XRWN3 rw2 rwlrb VSS VSS sg13_lv_nmos w=0.15u l=0.35u      $ L = 0.35 um slows only the fall of rwlr at the end of the high phase
 XRWP4 rw3 rw2 VDD VDD sg13_lv_pmos w=0.3u l=0.35u         $ as XRWN3
-XRWN4 rw3 rw2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u         $ 0.15/1.0, about 16 uA at ss (gmid_nmos_l1000.txt), sets the replica RWL delay
+XRWN4 rw3 rw2 VSS VSS sg13_lv_nmos w=0.15u l=0.4u         $ 0.15/0.4 sets the replica RWL delay. At L = 1.0 um the extracted replica strobed 1.25 ns after the master node at ss.
 XRWP5 rwlr rw3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ rwlr into the 0.3 um replica foot, FO1
 XRWN5 rwlr rw3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u       $ as XRWP5
 
 * replica bitline
-XRDR rblr VDDA rfr VSS sg13_lv_nmos w=0.3u l=0.13u         $ as RD, gate at VDD as for a stored 0
-XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ 0.3 um against the 0.375 um share of RS a bit in a 0x00 word, so the replica reads slower than the array
+XRDR rblr VDDA rfr VSS sg13_lv_nmos w=0.45u l=0.13u        $ 1.5 times RD, gate at VDD as for a stored 0, so the replica keeps pace with the array over its drawn bitline
+XRSR rfr rwlr VSS VSS sg13_lv_nmos w=0.45u l=0.13u        $ as XRDR, one strip with it
 XCLR rblr VDDA VDDA VSS sg13_lv_nmos w=4.5u l=0.13u         $ 15 idle RDs storing 0 (15 x 0.3 um) with RF at VDD, the worst clamp
-Crblr rblr VSS 26.3f                                      $ RBL wire of eight extracted word pairs (8 x 3.29 fF), the drains come with XCLR and the sense
+* rblr carries no capacitor: the layout draws it as bitline wire between the array's shields, sized to the same 26.3 fF
 * The replica sense sits on the always-on VDDA, as the array's do. In standby its precharge is on, so the replica
 * bitline is high when VDDP comes back and STROBE stays low. On VDDP it came up discharged and STROBE loaded DOUT.
 XSR rblr prebr sor VDDA VSS rbl_sense
@@ -88,10 +88,10 @@ XSR rblr prebr sor VDDA VSS rbl_sense
 * stb falls through a narrower copy of the DOUT master's pull-down (three NMOS in series, as XMAN1, XMAN2 and XMCN),
 * so the strobe trails the master node at every corner. A single inverter there ran 52 ps behind it at sf.
 XSTP1 stb sor VDD VDD sg13_lv_pmos w=0.5u l=0.13u         $ small, stb rises only in precharge, keeps the load on sor at 1.1 um
-XSTN1 stb sor stn1 VSS sg13_lv_nmos w=0.45u l=0.13u       $ 0.45 against the master's 0.6 um, so STROBE trails the master node by 4 sigma with the extracted bitline (margin 73 ps sigma at sf)
-XSTN3 stn1 VDD stn2 VSS sg13_lv_nmos w=0.45u l=0.13u       $ as XSTN1, stands for the select device
-XSTN4 stn2 VDD VSS VSS sg13_lv_nmos w=0.45u l=0.13u        $ as XSTN1, stands for the clocked foot
-XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=3.0u l=0.13u      $ 378 uA at ss (drive.txt), rising STROBE into eight dout latches (18 um) and 12 fF
+XSTN1 stb sor stn1 VSS sg13_lv_nmos w=0.6u l=0.13u        $ as the master's 0.6 um; the replica ahead of it sets how far STROBE trails the master node
+XSTN3 stn1 VDD stn2 VSS sg13_lv_nmos w=0.6u l=0.13u        $ as XSTN1, stands for the select device
+XSTN4 stn2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u         $ as XSTN1, stands for the clocked foot
+XSTP2 STROBE stb VDD VDD sg13_lv_pmos w=4.0u l=0.13u      $ 504 uA at ss (drive.txt), rising STROBE into eight dout latches (18 um) and the wire along the dout row
 XSTN2 STROBE stb VSS VSS sg13_lv_nmos w=0.6u l=0.13u      $ STROBE falls only in precharge
 
 * write wordline column selects

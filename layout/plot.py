@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Renders the word-pair GDS to a PNG with KLayout and the kit's layer colours."""
+"""Renders a GDS (the word pair unless told) to a PNG with KLayout and the kit's layer colours."""
 
 import argparse
 import os

@@ -99,15 +99,24 @@ def select_load(name, caps, count):
     return lines
 
 
+# Wires between blocks, which only the whole macro's extraction carries, as estimates at 0.2 fF/um of
+# Metal2 to Metal4: row lines 60 um, column lines 100 um, SETP and SLEEPB 200 um, PREB 100 um,
+# STROBE 60 um, flip-flop outputs 40 um and write data 80 um.
+WIRE_FF_PER_UM = 0.2
+MACRO_WIRES_UM = {"RCOL0": 100, "RCOL1": 100, "WCOL0": 100, "WCOL1": 100, "WDCOL0": 100, "WDCOL1": 100,
+                  "SETP": 200, "SLEEPB": 200, "PREB": 100, "STROBE": 60, "REQ": 40, "WEQ": 40}
+
+
 def macro_wires():
-    """Global wire estimates of the macro, by net."""
-    text = (ROOT / "macro/ashen_duet.spice").read_text()
-    wires = {}
-    for match in re.finditer(r"^Cw_(\w+) (\w+) VSS (\S+)", text, re.M):
-        wires[match.group(2)] = spice_number(match.group(3))
-    if "RCOL0" not in wires or "STROBE" not in wires:
-        raise BenchError("no global wire estimates in macro/ashen_duet.spice")
-    return wires
+    """Wire estimates between blocks, by net, in farads."""
+    lengths = dict(MACRO_WIRES_UM)
+    for row in range(16):
+        lengths[f"RROW{row}"] = lengths[f"WROW{row}"] = 60
+    for bit in range(5):
+        lengths[f"RAQ{bit}"] = lengths[f"WAQ{bit}"] = 40
+    for bit in range(BITS):
+        lengths[f"WDQ{bit}"] = 80
+    return {net: length * WIRE_FF_PER_UM * 1e-15 for net, length in lengths.items()}
 
 
 def front_deck(vdd, loads, wires):

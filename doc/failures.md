@@ -348,3 +348,35 @@ Symptom: with `stop when v(xmem.vssc0_0) > 0.4` added to the sleep deck, the run
 Cause: without the clamp, VSSC of each tile starts at 0.44 V at power-up, before SLEEPB turns the footer on, and `.ic v(xmem.vsscC_T)=0` did not hold it under `uic`. A condition on a hierarchical node was also unreliable: in a small deck it never fired, and a condition on a node that is not saved never fires.
 
 Fix (92265a8): each tile's VSSC is copied to a saved top-level node by a B source that multiplies it by SLEEP/VDD, so the copy follows VSSC only in standby, and the stop conditions read the copies. Under the fault the run now ends at 400 mV during standby and prints vssc_mv = 400.05 at ff; the normal runs never reach the stop.
+
+## Old row still selected when the new column select rises (design review E2)
+
+Symptom: on consecutive reads or writes to different rows of one word column, the old row line was still high when the new column select rose. In the row-change bench (benches/row_change.sp, read and write ports from row 0 to row 4, so only the high predecode changes) on the schematic at ss, the old row fell through 20% of VDD 0.24 ns after the column select passed it (margin -242 ps read, -237 ps write).
+
+Cause: a row line is deselected through its high predecode, whose 0.5 um PMOS charged the gates of four row NORs (12 um), and through the row NOR's 0.6 um NMOS. The column enable followed a replica chain tuned for the select path only.
+
+Fix: the deselect path is three times faster (XHP 1.5 um, XLP 1.2 um, XRN 1.2 um) and the replica chain waits longer (XD1 to XD4 at L = 0.36 um against 0.22 um). Steps on the schematic at ss: wider decoder alone -34 ps, then L = 0.26 um 21 ps, 0.32 um 111 ps, 0.36 um 177 ps. Over 100 samples at ss the margin was 168.5 ps mean and 20.8 ps sigma (85 ps at mean minus 4 sigma), and the read access at ss moved from 3.37 to 3.59 ns on the schematic. With every block drawn and extracted the margin fell to 57 ps at ss, so the chain went to L = 0.42 um and the clock buffer's second stage to 6.0/3.0 um: 213 ps at ss and 224 ps at sf (`signoff sim`, extracted blocks).
+
+## Standby input named like the standby block
+
+Symptom: once the standby block was drawn and listed with its layout, every macro deck stopped at its cell presets with ".ic syntax error": sign-off had rewritten `v(xmem.xwp0_0.xbit0_0_q)` into `v(xmem.xwp0_0_xbit0_0_q)`, a name that the hierarchical macro does not have.
+
+Cause: the decks called the SLEEP input's node `sleep`, the name of the block. With that block extracted, sign-off took the probes under `xmem` for a flat netlist. A deck with the node renamed, or with the block not drawn, kept the names.
+
+Fix: the generated decks call the node `sleep_pin` (SLEEP_NODE in tools/benchgen.py).
+
+## Word columns abutted
+
+Symptom: the first macro had 48 NW.d errors (N+ active 0.175 um from the next tile's n-well, against 0.31) along the seam between the two word columns; with a 0.4 um gap they became 16 NW.b errors (wells of one net 0.4 um apart, against 0.62).
+
+Cause: the word pair was signed off alone. Its cell well runs to its right edge and its driver strip starts with N+ close to its left edge, so two tiles side by side break the well rules.
+
+Fix: the word columns stand 0.7 um apart, and layout/macro.py bridges the rails and the Metal4 row lines across the gap.
+
+## Drawn periphery two to three times slower than its schematic
+
+Symptom: with every block drawn and extracted, the read bench at ss read 8 bits wrong, at tt it stopped with "timestep too small", and the whole extracted macro read at tt in 5.84 ns against 1.99 ns before. The stages bench at ss gave 2.30 ns from the clock to the row line against 1.04 ns on the schematic, 3.15 ns to the column select against 1.24 ns, and 7.64 ns to STROBE against 2.49 ns.
+
+Cause: the first cut of the timing block was laid out by a row filler and a track packer in its script, spread over 86.5 by 34 um. Its stack nodes and gate lines carried wire the schematic never had: 29 fF on one internal node of a column-select NAND4, 45 fF on the strobe driver's input, 3 to 4 fF on each node of the replica chain, whose stages are 0.3/0.15 um at L = 0.36 um, and 128 fF on CK. The row decoder's predecode stood 53 um tall below its slices, which put 38 fF on some predecode lines and 0.95 ns on the deselect at ss.
+
+Fix: the timing block is drawn again by hand, as device chains in signal-flow order with the replica chain's stages packed together (0.55 fF a node), and the row decoder's predecode sits in three rows 13.8 um tall. The extracted column select then came within 1.26 to 1.30 times the schematic's (1.55 ns at ss). The replica path was still the slowest: with the bitline drawn as real wire (26.6 fF) STROBE came 1.25 ns after the master node at ss. Its wordline stage went from L = 1.0 to 0.4 um, the replica read device and foot from 0.3 to 0.45 um, the strobe stack from 0.45 to 0.6 um and the strobe driver from 3.0 to 4.0 um, which leaves the strobe 468 ps after the master node at ss and 317 ps at sf (strobe bench, extracted blocks). A single change of 0.45 um to the foot alone failed DRC (an active step between two gates, Act.c), so the read device changed with it.

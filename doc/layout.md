@@ -1,12 +1,79 @@
-# Word-pair layout
+# Layout
+
+The macro is drawn block by block, each block by a short gdstk script of its own in layout/ with explicit shapes and wires and no PCell, and layout/macro.py places the blocks and draws the wires between them. `make layout` writes every block and the macro to build/gds/ and the macro's LEF abstract to build/lef/ (tools/write_lef.sh, which runs Magic on the GDS). The GDS and LEF are built, never committed. `make layout_plots` renders doc/macro.png and doc/wordpair.png from the GDS with layout/plot.py. The shared drawing primitives (the kit's layer numbers, a rectangle, contact and via helper, one contacted active strip) are in layout/sheet.py.
+
+![The whole macro](macro.png)
+
+## Floorplan
+
+The array of 2 word columns by 8 word-pair tiles sits in the upper right. The two row decoders stand to its left, write decoder outside and read decoder inside, with their 16 row slices on the array's word rows. Below the array come the 16 sense slices and the 16 write-driver slices, one of each under every bit column, then channel A, then the eight dout slices. The standby block sits at the left under the decoders' predecode. Channel B runs across the macro above ctrl, which lies along the bottom edge with its 20 flip-flops and the timing block.
+
+| Block | Script | Size (um) | Placed |
+|---|---|---|---|
+| wordpair | layout/wordpair.py | 40.135 x 9.16 | 16 tiles, stacked 8 high without mirroring, the two word columns 0.7 um apart |
+| rowdec | layout/rowdec.py | 16.78 x 87.05 | twice, its row slices on the word rows and its 13.77 um of predecode below them |
+| rbl_sense | layout/rbl_sense.py | 2.86 x 3.82 | under each bit column, abutting the array and its neighbours |
+| wbl_driver | layout/wbl_driver.py | 2.86 x 3.87 | under each sense slice, abutting it |
+| dout | layout/dout.py | 10.0 x 9.9 | eight abutting slices above channel B |
+| ctrl (dff, timing) | layout/ctrl.py, layout/dff.py, layout/timing.py | 91.5 x 31.7 | along the bottom edge |
+| sleep | layout/sleep.py | 19.54 x 18.68 | mirrored top to bottom, bottom left above channel B |
+
+The macro is 161.93 um by 168.27 um, 27,248 um2 or 106.4 um2 a bit (layout/macro.py on the blocks as committed). The word pair alone is 367.6 um2 inside its boundary, 23.0 um2 a bit, so the array is about 22% of the macro. The kit's own two-port macros are larger and denser: RM_IHPSG13_2P_256x8_c2_bm_bist is 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 is 52,620.9 um2 (25.7 um2 a bit). At 256 bits our periphery is most of the area, and this first floorplan leaves room beside ctrl and under the array's right half.
+
+### Wiring between blocks
+
+Everything that abuts connects by abutment: the tiles' bitlines, column lines and rails, the slices' rails and their Metal3 control lines (PREB, SETP, WCOL, SEL, STROBE). The rest is drawn by layout/macro.py as straight wires on fixed tracks:
+
+| Where | Layer | Nets |
+|---|---|---|
+| Row lines | Metal4, horizontal | Each decoder output stub takes a Via3 at the height of its row line, and the line runs over the inner decoder (which has no Metal4) into the tile's own Metal4 line. |
+| Channel B, 44 tracks at 0.6 um | Metal3, horizontal | Every net between ctrl, sleep, the decoders and the column periphery, the supplies and the eight DOUT lines to the right edge |
+| Channel A, 24 tracks at 0.6 um | Metal3, horizontal | WDQ0 to WDQ7 to the write drivers, and the 16 sense outputs to the dout slices |
+| Drops from below | Metal2 | ctrl's outputs up to their channel B track, the slices' WD and SO down to channel A |
+| Drops from above and rises | Metal4 | decoder, sleep and dout pins down to channel B, and channel B up to the column lines under the tiles, the slice rows' taps, channel A and the dout row's SEL and STROBE |
+
+Metal2 carries every drop from below and Metal4 every drop from above, so no two nets meet on one layer in a channel. The dout row is offset 16.03 um from the array so that each of its Metal4 wires keeps at least 0.5 um from the column lines and taps that pass over it. layout/macro.py checks its own wires before it writes the GDS: two nets closer than 0.21 um on one layer, or a wire over a block's own metal, stop the build with a list. The sense slices keep a Metal2 channel free for the write bitline, and the write-driver slices one for the sense output, which the macro draws through them.
+
+### Supplies and pins
+
+VSS and VDD run on two 1.0 um Metal2 straps along the right edge, and every rail of the tiles, slices, dout row and ctrl's flip-flop rows reaches them on Metal1. The standby block's header output VDDP feeds a 1.0 um Metal2 strap beside the decoders, which takes every VDDP rail of the write decoder; the rails continue across to the read decoder, and ctrl's VDD comes from the VDDP track of channel B down its right side. The decoders' VSS rails are bridged to the array's.
+
+| Pin | Layer | Edge |
+|---|---|---|
+| CLK, RE, RA0 to RA4, WE, WA0 to WA4, WD0 to WD7 | Metal2 | bottom, ctrl's own input pins |
+| SLEEP | Metal3 | left |
+| DOUT0 to DOUT7 | Metal3 | right, the ends of their channel B tracks |
+| VDD, VSS | Metal2 | right, the two straps |
+
+## Blocks
+
+### Row decoder
+
+Each of the 16 row slices is 4.58 um tall, one word row, and holds that row's NOR2 driver (two 2.4 um PMOS in series, two 1.2 um NMOS). Odd slices are even ones mirrored, as in the tile, so the supply rails fall on the tile's rails: VSS at multiples of 9.16 um and the decoder's supply (VDDP in the macro) at 4.58 um past them. The eight predecode lines run up the slices on Metal2, low and high lines alternating, since with lo0b beside lo1b the rising one slowed the falling one through 14 fF of coupling. The address complements and the eight predecode NANDs sit in three rows below slice 0. Each output is a Metal3 stub at the right edge that covers the heights of both the read and the write row line of its word, so one cell serves both ports. The script reads cells/rowdec.spice and stops if a width group no longer matches the widths it draws.
+
+### Sense, write driver and dout slices
+
+A sense slice is the bit column's width, with RBL entering on Metal2 at the top, the VSS rail shared with the array's bottom rail, PREB on Metal3 across the slice and SO leaving at the bottom. The write-driver slice below shares its VDD rail and n-well tie, takes SETP and its word column's WDCOL on Metal3 across the slice, and drives WBL up through the free channel of the sense slice. A dout slice is 10 um wide and takes SEL (RAQ0) and STROBE on Metal3 across the slice; its output driver is three fingers a side.
+
+### Control
+
+ctrl holds two rows of ten flip-flops along its bottom edge, the upper row mirrored onto the lower one's VDD rail, and the timing block above them. The flip-flop (layout/dff.py) is drawn once as two diffusion chains. The timing block (layout/timing.py) is two mirrored rows of hand-placed device chains in signal-flow order: the strobe buffer, clock buffer, replica delay chain and column enable on the row facing the flip-flops, then the column-select drivers, with precharge, read done, the phase-A chain, the write data enables and the replica wordline and foot on the other row. The delay-chain stages are drawn compact, NMOS just under the well and PMOS just inside it, with Metal1 from each output straight to the next gate, because their nodes are very sensitive: 0.3 fF less on d1 saves 20 ps at ss. The replica bitline rblr is real wire, runs of Metal2 between supply shields as an array bitline has, 26.6 fF in the extraction against 26.3 fF for the bitline of eight extracted word pairs. The replica sense is the rbl_sense slice itself, imported from its script.
+
+### Standby block
+
+The eight 10/0.3 um header PMOS are one strip of eight fingers on the one gate line hdr, under a 2.7 um Metal2 VDDP bus. The outputs (SLEEPB and the clamped lines) leave on Metal2 at the top edge, which faces channel B once the block is mirrored in the macro.
+
+## Checks
+
+Each drawn block has a configuration of kind analog in signoff/ with the five corners, its layout, DRC in the kit's deck, LVS, capacitance-only extraction and one row on the block alone. signoff/macro.toml does the same for the whole macro, with the LEF check and the read access on the whole extraction.
+
+## Word pair
 
 The word pair is the tile that the array is built from: two words of one word column, 16 cells and the drivers and assists of both words. `layout/wordpair.py` draws it with gdstk from the kit's layers, with no PCell, and `make layout` writes it to build/gds/wordpair.gds. The GDS is built, never committed.
 
 ![Word-pair tile](wordpair.png)
 
-`$PYTHON_EXE layout/plot.py` renders the picture above from the GDS. Word 0 is the lower row and word 1 the upper one, and the sub-wordline drivers are on the left.
-
-## Floorplan
+Word 0 is the lower row and word 1 the upper one, and the sub-wordline drivers are on the left.
 
 The tile is 40.13 um wide and 9.16 um tall. Word 1 is word 0 mirrored about the VDD rail in the middle, so the two words share one n-well, and VSS rails with substrate ties run along the top and bottom edges. Tiles stack upwards with no mirroring, and neighbouring tiles share the VSS rails. The cell ground VSSC is the tile's own: PD1 of every cell and the sources of both WAs sit on it, and no shape of it reaches the tile's edges, so it never touches the abutting tile.
 
@@ -16,7 +83,7 @@ The drivers are drawn like standard cells, NMOS under PMOS, in the order read NA
 
 WA's two sources are not strapped to the VSS rail as the other sources are: each rises on Metal2 to the VSSC line. The footer is two 0.5 um fingers in the N strip with its sources on the VSS rail, its drain between them on VSSC and its gates on SLEEPB. The clamp, 0.15 um, shares the footer's outer source and steps its active out to 0.3 um at the drain as PD2 does; its gate contact sits on the Metal1 wire from the footer's drain to its own, which ties gate and drain to VSSC. Each word row thus has three VSSC straps in Metal2 (WA's two sources and the footer's drain), each running across the middle of the tile into the other word's.
 
-## Routing and ports
+### Routing and ports
 
 | Layer | Direction | Nets |
 |---|---|---|
@@ -38,7 +105,7 @@ Every port of the subcircuit is labelled in the top cell with a pin shape and a 
 | VDD | Metal1 | Middle rail |
 | VSS | Metal1 | Bottom rail, joined to the top one through the VSS shield left of RBL0 |
 
-## Results
+### Results
 
 These figures come from the run of `signoff run signoff/wordpair.toml -j 3` at 22:30 UTC on 24 December 2026, which ended SIGNOFF PASS, on the working tree over ded3c23 with the footer, the clamp and the VSSC routing. The row is simulated on the extracted netlist (capacitance only) and, for comparison, on the schematic with `signoff sim signoff/wordpair.toml tile_read --schematic`, run the same day.
 
