@@ -36,7 +36,7 @@ layout:
 # pictures of the word pair and the whole macro for doc/, from the GDS
 layout_plots: layout
 	$(PYTHON_EXE) layout/plot.py --gds build/gds/wordpair.gds --out doc/wordpair.png
-	$(PYTHON_EXE) layout/plot.py --gds build/gds/ashen_duet.gds --out doc/macro.png
+	$(PYTHON_EXE) layout/plot.py --gds build/gds/ashen_duet.gds --out doc/macro.png --width 1000
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -44,10 +44,17 @@ test:
 sim: generate layout
 	signoff sim signoff/ashen_duet.toml pattern --corner tt
 
+# The configurations run side by side, since the long one (ashen_duet) would otherwise hold up the rest;
+# each one's output is printed whole once all have ended.
 signoff: generate layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/runs; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/runs/$$name.log; \
+	  [ "$$(cat build/runs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 check: regenerate test signoff

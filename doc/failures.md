@@ -380,3 +380,11 @@ Symptom: with every block drawn and extracted, the read bench at ss read 8 bits 
 Cause: the first cut of the timing block was laid out by a row filler and a track packer in its script, spread over 86.5 by 34 um. Its stack nodes and gate lines carried wire the schematic never had: 29 fF on one internal node of a column-select NAND4, 45 fF on the strobe driver's input, 3 to 4 fF on each node of the replica chain, whose stages are 0.3/0.15 um at L = 0.36 um, and 128 fF on CK. The row decoder's predecode stood 53 um tall below its slices, which put 38 fF on some predecode lines and 0.95 ns on the deselect at ss.
 
 Fix: the timing block is drawn again by hand, as device chains in signal-flow order with the replica chain's stages packed together (0.55 fF a node), and the row decoder's predecode sits in three rows 13.8 um tall. The extracted column select then came within 1.26 to 1.30 times the schematic's (1.55 ns at ss). The replica path was still the slowest: with the bitline drawn as real wire (26.6 fF) STROBE came 1.25 ns after the master node at ss. Its wordline stage went from L = 1.0 to 0.4 um, the replica read device and foot from 0.3 to 0.45 um, the strobe stack from 0.45 to 0.6 um and the strobe driver from 3.0 to 4.0 um, which leaves the strobe 468 ps after the master node at ss and 317 ps at sf (strobe bench, extracted blocks). A single change of 0.45 um to the foot alone failed DRC (an active step between two gates, Act.c), so the read device changed with it.
+
+## Drawn blocks stopped the read deck
+
+Symptom: with every block drawn and extracted, the read deck stopped with "timestep too small" on node clk at sf 2.79 ns into the run, before the first clock edge, and at ss at 92.5 ns, 2.5 ns after a rising edge; an earlier cut of the timing block stopped it at tt at 117.5 ns. The whole extracted macro stopped the same way at ss at 56.07 ns.
+
+Cause: not found. The extracted blocks bring thousands of coupling capacitors, many under 0.01 fF (the clock input alone has 23, several to the flip-flops' inner nodes), and the stops came at different times from one cut of the layout to the next.
+
+Fix: the macro decks add `cshunt=1e-16`, 0.1 fF from every node to ground. With it the read deck ran through at all five corners (`signoff sim`, one run a corner, the two stopping cases among them) at about the CPU time of a run without it. The whole extracted macro's read deck also takes `reltol=1e-4`, with which it ran at ss; it is one run a corner, so its 1.7 times longer run stays small. On the schematic blocks none of these runs stopped, and the no_options deck, with no option at all, read through at every corner on the extracted blocks.
