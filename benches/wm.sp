@@ -1,6 +1,9 @@
 ashen-duet write-1 margin of one word
 
 .param period_ns=20
+* 0.1 fF from every node to ground: one sample at sf stopped with "timestep too small" 4.6 ns in on the
+* extracted blocks without it (doc/failures.md)
+.options cshunt=1e-16
 
 vdd vdd 0 {vdd}
 
@@ -158,7 +161,15 @@ while width gt 2
   stop when time > $look
   tran 20p 11.8n 0 100p
   let decided = 0
+  let looks = 0
   while decided eq 0
+    * A run that stopped short never reaches the next look, so the count of looks is capped, and the
+    * deck quits without a margin for sign-off to find missing.
+    let looks = looks + 1
+    if looks gt 60
+      echo "wm: the run stopped short of 11.8 ns, no margin"
+      quit
+    end
     let last = length(time) - 1
     let at_end = time[last] ge pulse_end - 1e-12
     let written = 1

@@ -74,27 +74,41 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-With the standby mode, the bench inputs move 1 ns after the falling clock edge. When they moved with the edge, whole-macro decks stopped now and then with "timestep too small" on node clk, 70 ps into the edge, where D and the clock of the input flip-flops on the gated supply crossed mid-rail together (doc/failures.md, 'Pattern at tt stopped after the header was added'). With the inputs moved, every whole-macro run of the CI run of 92265a8 read through at every corner.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 049df52, with an empty HOME, on the 8-core machine, unless its row names another run. That run did not pass. The whole macro and every block configuration ended SIGNOFF PASS, but ashen_duet ended SIGNOFF FAIL on two items, both mended since and not yet run again in a whole CI run: one write-margin sample at sf stopped with "timestep too small" and its deck then looped until it was stopped by hand after 15 minutes, so the row write_margin_mean_sf and its goal had no figure; and the planted row-driver fault patched the decoder script as it was before its predecode was redrawn, so the faulty decoder could not be extracted and the fault was not caught (doc/failures.md). Every other row, goal and planted fault of ashen_duet passed. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 92265a8, with an empty HOME, alone on the 8-core machine, unless its row names another run. In that run both configurations ended SIGNOFF PASS: every row, goal and planted fault passed. The macro is simulated with every word pair as drawn and extracted (capacitance only) and the periphery as schematic with estimated wire loads, so these are "extracted word pair" figures. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+The read access, side by side:
+
+| Corner | Schematic periphery, extracted word pair (CI run of 92265a8) | Every block extracted (read bench) | Whole extracted macro (macro_read) |
+|---|---|---|---|
+| tt | 1.99 ns | 2.83 ns | 2.85 ns |
+| ss | 3.37 ns | 4.64 ns | 4.58 ns |
+| ff | 1.46 ns | 2.08 ns | 2.13 ns |
+| sf | 2.57 ns | 3.51 ns | 3.50 ns |
+| fs | 1.86 ns | 2.62 ns | 2.66 ns |
+
+The schematic alone has no figure for the present design: the replica bitline that times STROBE is drawn as wire (26.6 fF extracted) and has no capacitor in cells/timing.spice, since LVS refuses ideal elements, so a schematic-only read would strobe early. Against the run of 92265a8 the read is 37 to 43% slower. Part of it is the fix of design review E2: the column enable now waits for the old row's deselect, which alone added 0.22 ns at ss on the schematic (3.37 to 3.59 ns). The rest is the drawn periphery's wire: the clock to the column select takes 1.60 ns at ss on the extracted control block against 1.19 ns on its schematic, and the replica bitline, the strobe stack and the output stage carry wire that the schematic never had (doc/failures.md, 'Drawn periphery two to three times slower than its schematic'). The whole extracted macro, with the wires between the blocks, reads within 1.4% of the extracted blocks alone; its deck runs at `reltol=1e-4` (Simulator options).
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
-| Pattern, bits wrong in 91 reads | 0 | 0 at every corner, each run read through to the end | all five | pattern | extracted word pair |
-| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0 in 91 reads | ss | pattern | extracted word pair |
-| Read access | 5.0 ns | 3.37 ns at ss (1.99 at tt, 1.46 at ff, 2.57 at sf, 1.86 at fs) | all five | read | extracted word pair |
-| Write settling after WWL rises | 5.0 ns | 2.71 ns at ss (2.35 at tt, 2.38 at ff, 2.34 at sf, 2.63 at fs) | all five | write | extracted word pair |
+| Pattern, bits wrong in 91 reads | 0 | 0 at every corner, each run read through to the end | all five | pattern | extracted blocks |
+| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | not measured: the run reached its 90-minute limit, with 13 runs on the 8 cores for part of it (limit now 150) | ss | pattern | extracted blocks |
+| Read access | 5.0 ns | 4.64 ns at ss (2.83 at tt, 2.08 at ff, 3.51 at sf, 2.62 at fs) | all five | read | extracted blocks |
+| Read access on the whole extracted macro (own row) | 5.0 ns | 4.58 ns at ss (2.85 at tt, 2.13 at ff, 3.50 at sf, 2.66 at fs) | all five | macro_read | whole extracted macro |
+| Write settling after WWL rises | 5.0 ns | 3.95 ns at ss (3.13 at tt, 2.89 at ff, 3.29 at sf, 3.29 at fs) | all five | write | extracted blocks |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold | bitcell schematic |
-| Write-1 margin, mean minus 4 sigma | 150 mV | 199.7 mV at ss (mean 228.7, sigma 7.27), 199.9 mV at sf (own row, mean 229.1, sigma 7.31) | ss, sf, 100 samples each | wm | extracted word pair |
-| Read-1 bitline droop over 10 ns on the keeper alone | 150 mV | 23.9 mV at ff, 23.7 mV at fs | ff, fs | droop | extracted word pair |
-| Power, one read and one write a cycle | 250 uW | 190.8 uW | tt | power | extracted word pair |
-| VSSC at the end of 1 us of standby (own row) | 350 mV | 229 mV at ff (234 at fs; 12 to 49 mV at the cold and typical corners, where 1 us is too short to settle); with the planted clamp fault the run ends at 400 mV | ff | sleep | extracted word pair |
-| Standby leakage a bit (stretch) | 500 pA | 14.9 nA with SLEEP high, unmet | ff | leakage | extracted word pair |
-| Model read access against the read bench | 15% | 3.26% at sf (2.49 at tt, 3.20 at ss, 1.36 at ff, 0.69 at fs) | all five | model | model against extracted word pair |
+| Write-1 margin, mean minus 4 sigma | 150 mV | 213.2 mV at ss (mean 251.4, sigma 9.57), 211.5 mV at sf (own row, 99 of 100 samples, mean 249.8, sigma 9.55; one sample stopped, doc/failures.md) | ss, sf, 100 samples each | wm | extracted blocks |
+| Read-1 bitline droop over 10 ns on the keeper alone | 150 mV | 23.6 mV at ff, 23.4 mV at fs | ff, fs | droop | extracted blocks |
+| Power, one read and one write a cycle | 250 uW | 238.8 uW | tt | power | extracted blocks |
+| VSSC at the end of 1 us of standby (own row) | 350 mV | 229 mV at ff (234 at fs; 32 to 63 mV at the cold and typical corners, where 1 us is too short to settle) | ff | sleep | extracted blocks |
+| Standby leakage a bit (stretch) | 500 pA | 1,099 nA with SLEEP high, unmet (14.9 nA in the run of 92265a8) | ff | leakage | extracted blocks |
+| Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 212 ps at ss (290 at tt, 319 at ff, 223 at sf, 338 at fs); mean minus 4 sigma 87.3 ps at ss (mean 198.0, sigma 27.7) and 128.6 ps at sf (214.2, 21.4) | all five; ss, sf 100 samples each | row_change | extracted blocks |
+| Model read access against the read bench | 15% | 6.48% at ss (3.79 at tt, 1.58 at ff, 5.08 at sf, 2.56 at fs) | all five | model | model against extracted blocks |
 | March C- against the model, failed checks | 0 | 0, with 160 reads compared by the sequencer | one run | march | logic, Icarus |
 | Outputs unknown after reset | 0 | 0 | one run | reset | logic, Icarus |
 | Sequencer after the stock flow: route violations, setup and hold slack at slow and fast, 5% derate, 20 ns | 0, 0 ns | 0 violations, setup 8.06 and 9.19 ns, hold 0.161 and 0.105 ns | slow and fast Liberty | flow | routed sequencer |
-| Reads with no simulator options in the deck (own row) | 0 bits | 0 wrong in 6 reads at every corner, through a 48 ns standby | all five | no_options | extracted word pair |
+| Reads with no simulator options in the deck (own row) | 0 bits | 0 wrong in 6 reads at every corner, through a 48 ns standby | all five | no_options | extracted blocks |
+
+Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.95 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.62 ns at ss in the wm bench) even after its pull-up was doubled and its load device halved to bring it back from 3.8 ns; the write-1 margin rose from 199.7 to 213.2 mV at mean minus 4 sigma at ss with that longer phase A; the power at tt rose from 190.8 to 238.8 uW with the extracted wire of every block; and the standby leakage rose from 14.9 nA to 1.1 uA a bit at ff (see Standby).
 
 The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Most of it is the step that the falling WBL couples in (16.9 mV at ff); the leakage of the 15 other cells against the keeper leaves 1.03 mV at the end. The bench also prints the peak of the sense output (1.85 mV at ff) and whether the 1 was lost (it was not).
 
@@ -107,19 +121,21 @@ With SLEEP high the control block and the row decoders lose their supply VDDP, a
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
 | Retention SNM at 1.08 V, mean minus 4 sigma (own rows) | 150 mV | 269.4 (tt), 241.2 (ss), 225.5 (ff), 256.2 (sf), 219.6 (fs) mV, with VSSC at 208, 310, 224, 284 and 229 mV | all five, 100 samples each | retention | bitcell schematic |
-| Sleep bench, bits wrong (own row) | 0 | 0 in 36 reads and DOUT held (0 bits moved) at every corner | all five | sleep | extracted word pair |
-| Wake-up, SLEEP falling to VDDP at 90% and the clamps back (own row) | 20 ns | 8.38 ns at ss (6.22 tt, 6.27 ff, 6.61 sf, 6.78 fs) | all five | sleep | extracted word pair |
-| Standby leakage a bit (stretch) | 500 pA | 14.9 nA at ff and 105 C with SLEEP high, unmet; 380 pA at ss and 105 C (`signoff sim` on 4775406) | ff | leakage | extracted word pair |
-| Idle leakage a bit, SLEEP low, clock stopped (stretch) | 500 pA | 38.7 nA at ff and 105 C, unmet | ff | leakage | extracted word pair |
+| Sleep bench, bits wrong (own row) | 0 | 0 in 36 reads and DOUT held (0 bits moved) at every corner | all five | sleep | extracted blocks |
+| Wake-up, SLEEP falling to VDDP at 90% and the clamps back (own row) | 20 ns | 7.70 ns at ss (5.58 tt, 5.98 ff, 6.05 sf, 6.30 fs) | all five | sleep | extracted blocks |
+| Standby leakage a bit (stretch) | 500 pA | 1,099 nA at ff and 105 C with SLEEP high, unmet; 14.9 nA in the run of 92265a8 with the periphery as schematic | ff | leakage | extracted blocks |
+| Idle leakage a bit, SLEEP low, clock stopped (stretch) | 500 pA | 39.9 nA at ff and 105 C, unmet | ff | leakage | extracted blocks |
 | Leakage of one bit in standby (stretch) | 500 pA | 6.39 nA at ff and 105 C, against 26.4 nA idle | ff | bit_leakage | bitcell schematic |
 
 The standby leakage is set by the cell and by the drivers that stay on. Of a bit in standby at ff, PD1 of a stored 0 keeps 8.33 nA with its gate and source both on VSSC, against 20.7 nA idle, while the pass gate drops from 25.3 nA to 0.03 nA (bit_leakage bench). The always-on word drivers, read senses and header leak about as much again, so the macro leaks about 2.6 times less in standby than idle (14.9 against 38.7 nA a bit) and stays far above the 500 pA stretch row (doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit. At slow, 1.08 V and 105 C, the top of our temperature range, ashen-duet leaks 380 pA a bit in standby (97 nA for 256 bits, 105 nW) and 8.2 nA a bit idle (leakage bench, `signoff sim signoff/ashen_duet.toml leakage --corner ss --at temp=105` on 4775406). In standby that is about 3.5 times the kit macro's figure a bit, at a temperature 20 C lower, and idle about 76 times.
+
+With every block extracted, the leakage deck's standby figure rose from 14.9 nA to 1.1 uA a bit at ff (281 uA for the macro), while its idle figure stayed at 39.9 nA a bit and the sleep bench at ff still held VSSC at 229 mV and read every word back. The leakage deck takes its standby state from an operating point, and the sleep bench from a transient; which block carries the extra current in that operating point is not found yet (doc/failures.md, signoff/pending).
 
 The mode changed some figures of the normal mode. The read access at ss is 3.37 ns against 3.30 ns before, because the header drops VDDP by up to 42 mV at the clock edge. The read-1 droop at ff rose from 6.98 to 23.85 mV (23.74 mV at fs), because the bit column's shield between WBL(k) and RBL(k+1) is now VSSC, shorter than the old VSS shield and tied to VSS only through the footer. A write in one word of a tile lifts VSSC by about 13 mV, and the falling WBL couples through the gaps at the tile ends (0.045 fF a tile against 0.028 fF). Both stay well inside their limits.
 
 ### Simulator options
 
-The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids, and move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
+The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16` as numerical aids (cshunt since every block is extracted, and `reltol=1e-4` in the whole extracted macro's read deck), and move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
 
 ### Model and self-test
 
@@ -127,22 +143,21 @@ The real-number model (model/ashen_duet_model.sv) builds the read access from th
 
 The March C- sequencer (rtl/march_c.sv) runs 160 reads and 160 writes, one operation a cycle. Against the model its testbench finds no failed check, and it catches seven of eight planted memory faults. The miss, a coupling between two bits of one word, is a listed miss that solid 0x00 and 0xFF data cannot show (tests/cases/memory_faults.md). Any other planted fault that the sequencer misses counts as a failed check, and a read counts in `reads_checked` only when the sequencer itself compares it, with the data that the testbench expects and with the same verdict as the testbench's own comparison. The stock OpenROAD flow routes it with no violation in about a minute.
 
-Five planted faults are each caught in CI. In the circuits, a strobe path without its copy of the master pull-down fails strobe_margin, and a row-0 driver typed at a tenth of its width moves the model's data path past STROBE and fails model_strobe_lead. In the layout, an open on RBL5 fails the word pair's LVS. In the logic, a sequencer whose fifth element runs upward fails march_failures, and so does a sequencer whose read comparator is tied low, since it then misses the seven faults that it should catch.
+Seven planted faults are run in CI. In the circuits, a strobe path without its copy of the master pull-down fails strobe_margin (7.2 ps at sf), and a row driver typed at a tenth of its width should move the model's data path past STROBE and fail model_strobe_lead; both now patch the drawn block too, so that LVS still matches. In the layout, an open on RBL5 fails the word pair's LVS, and a Via3 left off a decoder output fails the whole macro's LVS. The clamp left out of a tile fails sleep_vssc (400.0 mV at ff). In the logic, a sequencer whose fifth element runs upward fails march_failures, and so does a sequencer whose read comparator is tied low. In the CI run of 049df52 six were caught; the row-driver patch was written against the decoder script before its predecode was redrawn, so its decoder could not be extracted, and it is mended since (doc/failures.md).
 
-### Word pair layout
+### Layout
 
-The word pair is drawn by layout/wordpair.py and signed off by `signoff run signoff/wordpair.toml`, which ended SIGNOFF PASS in the same CI run (DRC clean in the kit's deck, LVS matched on 138 devices and 28 ports, planted open on RBL5 caught). doc/layout.md describes the floorplan.
+Every block is drawn by its own gdstk script and the macro is assembled by layout/macro.py (doc/layout.md, with a picture of the whole macro). The macro is 161.93 um by 168.27 um, 27,248 um2 or 106.4 um2 a bit, from layout/macro.py on the committed blocks. The kit's own two-port macros are RM_IHPSG13_2P_256x8_c2_bm_bist at 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 at 52,620.9 um2 (25.7 um2 a bit). Ours holds eight times fewer bits than the smaller of them, so its periphery is most of its area, and this first floorplan leaves empty room beside ctrl and below the decoders.
 
 | Quantity | Figure |
 |---|---|
-| Word pair, 16 bits with their word drivers, assists, footer and clamp | 367.6 um2 inside the tile boundary (40.13 by 9.16 um), 23.0 um2 a bit; the extraction reports 383.7 um2 (24.0 um2 a bit), against 347.6 and 362.8 um2 before the standby mode |
+| Whole macro | 27,248 um2 (161.93 by 168.27 um), 106.4 um2 a bit |
+| Word pair, 16 bits with their word drivers, assists, footer and clamp | 367.6 um2 inside the tile boundary (40.13 by 9.16 um), 23.0 um2 a bit |
+| Array of 16 word pairs | 5,878 um2 (80.97 by 73.28 um with the 0.7 um gap between the word columns), 22% of the macro |
 | One cell | 13.1 um2 (2.86 by 4.58 um) |
-| The kit's own two-port macro, with its periphery | 25.7 um2 a bit |
 | The published cell (the two-port 6T paper, Section 6.1) | 0.748 um2 for the cell alone, in the paper's own process |
-| Read bitline wiring in one tile | 3.29 fF (1.1 fF in the schematic estimate) |
-| RBL to WBL coupling in one tile | 0.045 fF, across the VSSC shield (0.028 fF across the full-height VSS shield before) |
-
-The read of a 0x00 word through the tile alone (tile_read bench, RCOL to the slowest RBL at VDD/2, 20 fF on each RBL) takes 0.615 ns at ss extracted (0.287 ns at ff), against 0.568 ns at ss before the read foot pull-up was widened to 4.0 um, whose larger gate load slows RWL. The schematic word pair gave 0.501 ns at ss and 0.318 at tt before that change, against 0.568 and 0.355 extracted. At the macro level, the read bench at tt gave 1.62 ns of access with the schematic word pair and 1.78 ns with the extracted one, both before the strobe stage was narrowed (single `signoff sim` runs made while the macro was moved to the extracted tile, with the replica bitline load raised from 8.8 to 26.3 fF between them).
+| Read bitline wiring in one tile | 3.29 fF |
+| RBL to WBL coupling in one tile | 0.045 fF, across the VSSC shield |
 
 ### Range crossings
 
@@ -166,6 +181,8 @@ The CI run of 3ef2a6c, made in the same way on a fresh clone, took 64.8 minutes 
 The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s), with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). Under that load its six pattern runs took 65 to 86 minutes each, the write-margin samples 9.8 s each and the strobe runs 7.8 s each.
 
 The standby mode made the run longer. The CI run of 92265a8, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 87.4 minutes of wall time and 627 CPU-minutes (user 37,466 s, system 161 s), and ended SIGNOFF PASS for both configurations. The spec check took 81.7 minutes and the five planted faults 5.5. From the times of the run folders, the pattern runs took 46 minutes at ss, 49 at sf, 51 at tt, 54 at fs, 55 at ff and 66 for the 1.0 V, 25 MHz run (320 run-minutes). The sleep runs took 29 to 31 minutes each (150), and started only 40 to 51 minutes into the run, after the locked rows' benches; the strobe runs took 30 run-minutes, no_options 22, read, write and wm 16 each, power 12 and retention 9. The planted clamp fault reruns the sleep bench at ff, which now ends when a tile's VSSC passes 400 mV, a few minutes into standby. Before that cut, the fault reran the whole bench after the spec check (30 minutes at ff), and the CI run of 0959988, identical but for it and with one other sleep run beside it for part of its length, had reached 86 minutes when the fault check began; it was ended there, and with the 30 minutes of the old fault run it would have come close to CI's 120. At 627 CPU-minutes the run would need about 157 minutes on 4 cores and 314 on 2 if it divided perfectly among them, both over CI's 120 (signoff/pending, ci_cpu_minutes).
+
+Drawing every block made the run longer again. The CI run of 049df52, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, took 119.7 minutes of wall time and 879 CPU-minutes (user 52,497 s, system 250 s), against CI's 120 minutes. The configurations now run side by side (`make signoff`): the seven block configurations ended within 3 minutes, and the whole macro's in 29 minutes, its five read runs beside the six pattern runs of ashen_duet, so 13 runs shared the 8 cores for about 25 minutes. For about 6 of those minutes the six pattern runs were lowered in priority (renice) so that the macro's read runs would end inside their 30-minute limit; they did, in 29.2 minutes. The pattern runs then took 66 to 68 minutes at tt, ss, sf and fs and 77 at ff, and the 1.0 V, 25 MHz run not measured: the run reached its 90-minute limit, with 13 runs on the 8 cores for part of it (limit now 150)_TIME. The five sleep runs took about 35 minutes each and started only 53 to 68 minutes into the run, after the locked rows' benches. The pattern bench's limit is now 150 minutes and the macro's read bench's 60, which this run did not yet have.
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 

@@ -73,18 +73,21 @@ Limits are those of the specification. Mismatch rows use 100 fixed-seed samples 
 
 | Quantity | Limit | tt | ss | ff | sf | fs | View | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Pattern, bits read wrong in 91 reads | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | pattern |
-| Read access, CLK to DOUT | 5.0 ns | 1.99 ns | 3.37 ns | 1.46 ns | 2.57 ns | 1.86 ns | extracted word pair | read |
-| Read access of the model, error against the read bench | within 15% | 2.49% | 3.20% | 1.36% | 3.26% | 0.69% | model | model |
-| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 2.35 ns | 2.71 ns | 2.38 ns | 2.34 ns | 2.63 ns | extracted word pair | write |
+| Pattern, bits read wrong in 91 reads | 0 | 0 | 0 | 0 | 0 | 0 | extracted blocks | pattern |
+| Read access, CLK to DOUT | 5.0 ns | 2.83 ns | 4.64 ns | 2.08 ns | 3.51 ns | 2.62 ns | extracted blocks | read |
+| Read access on the whole extracted macro | 5.0 ns | 2.85 ns | 4.58 ns | 2.13 ns | 3.50 ns | 2.66 ns | whole extracted macro | macro_read |
+| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 3.13 ns | 3.95 ns | 2.89 ns | 3.29 ns | 3.29 ns | extracted blocks | write |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 mV | 370.1 mV | 290.7 mV | 360.3 mV | 295.4 mV | bitcell schematic | hold |
-| Write-1 margin, mean minus 4 sigma | 150 mV | | 199.7 mV | | 199.9 mV | | extracted word pair | wm |
-| Read-1 bitline droop over 10 ns, keeper alone | 150 mV | | | 23.9 mV | | 23.7 mV | extracted word pair | droop |
-| Power, one read and one write a cycle, 50 MHz | 250 uW | 190.8 uW | | | | | extracted word pair | power |
-| Standby leakage a bit, SLEEP high (stretch, not met) | 500 pA | | | 14.9 nA | | | extracted word pair | leakage |
-| Reads with no simulator options, bits wrong in 6 reads (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted word pair | no_options |
+| Write-1 margin, mean minus 4 sigma | 150 mV | | 213.2 mV | | 211.5 mV (99 of 100 samples) | | extracted blocks | wm |
+| Read-1 bitline droop over 10 ns, keeper alone | 150 mV | | | 23.6 mV | | 23.4 mV | extracted blocks | droop |
+| Power, one read and one write a cycle, 50 MHz | 250 uW | 238.8 uW | | | | | extracted blocks | power |
+| Standby leakage a bit, SLEEP high (stretch, not met) | 500 pA | | | 1,099 nA | | | extracted blocks | leakage |
+| Reads with no simulator options, bits wrong in 6 reads (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted blocks | no_options |
+| Row change, old row below 20% of VDD before the new column select (own row) | 0 ps | 290 ps | 212 ps | 319 ps | 223 ps | 338 ps | extracted blocks | row_change |
 
-The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 228.7 mV and its sigma 7.27 mV, and at sf 229.1 and 7.31 mV.
+The figures come from the CI run of 049df52, with every block drawn and extracted, and the read access also on the whole extracted macro with the wires between its blocks. Over 100 samples the row-change margin is 198.0 ps mean and 27.7 ps sigma at ss (87.3 ps at mean minus 4 sigma) and 214.2 and 21.4 ps at sf (128.6 ps).
+
+The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 251.4 mV and its sigma 9.57 mV. At sf one sample stopped with "timestep too small" and its deck then looped until it was stopped by hand, so 99 samples gave 249.8 mV mean and 9.55 mV sigma; the deck now adds 0.1 fF from every node to ground and caps its loop (doc/failures.md), and the first three samples at sf, that one among them, then gave 238 to 263 mV (`signoff sim --samples 3`).
 
 The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: PREB is held high from the bench, word 6 of a word column of eight extracted word pairs reads 0x02 with its read wordline held high, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. Of the 23.9 mV at ff, 16.9 mV is the step coupled in by the falling WBL; the sense output peaks at 1.85 mV.
 
@@ -142,7 +145,16 @@ The sequencer goes through the kit's stock OpenROAD flow for sg13g2_stdcell by f
 
 ## Area
 
-The word pair, 16 bits with their word drivers, assists, footer and clamp, is 40.13 by 9.16 um (367.6 um2, 23.0 um2 a bit) inside its tile boundary. One cell is 2.86 by 4.58 um. The periphery is not drawn yet, so the macro's area is not known.
+The macro is 161.93 by 168.27 um, 27,248 um2 or 106.4 um2 a bit, with its pins on Metal2 and Metal3 at its bottom, left and right edges (doc/layout.md). The word pair, 16 bits with their word drivers, assists, footer and clamp, is 40.13 by 9.16 um (367.6 um2, 23.0 um2 a bit) inside its tile boundary, and the array of 16 word pairs takes 22% of the macro. One cell is 2.86 by 4.58 um. The kit's own two-port macros are larger and denser a bit: RM_IHPSG13_2P_256x8_c2_bm_bist is 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 is 52,620.9 um2 (25.7 um2 a bit).
+
+| Pin | Metal | Edge |
+|---|---|---|
+| CLK, RE, RA0 to RA4, WE, WA0 to WA4, WD0 to WD7 | Metal2 | bottom |
+| SLEEP | Metal3 | left |
+| DOUT0 to DOUT7 | Metal3 | right |
+| VDD, VSS | Metal2 straps, 1.0 um | right |
+
+`make layout` writes the GDS to build/gds/ashen_duet.gds and the LEF abstract, written by Magic from the GDS (tools/write_lef.sh), to build/lef/ashen_duet.lef.
 
 ## Against the published 1.0 V design
 
@@ -163,9 +175,9 @@ The pass gate is long because sg13_lv has a strong reverse short-channel effect.
 
 ## Simulating the netlist
 
-The macro's netlist (macro/ashen_duet.spice, the blocks in cells/ and the drawn word pair as extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It then holds SLEEP high for 48 ns with CLK low, so VDDP, every VSSC and the clamps go through standby, and reads and writes at the first edge allowed after wake-up. With the standby section it read all six words with no wrong bit at every corner in the CI run of 92265a8; the earlier four-read deck read every word at every corner in the CI run of 43ab37a.
+The macro's netlist (macro/ashen_duet.spice and the blocks in cells/, or each block as drawn and extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It then holds SLEEP high for 48 ns with CLK low, so VDDP, every VSSC and the clamps go through standby, and reads and writes at the first edge allowed after wake-up. With the standby section it read all six words with no wrong bit at every corner in the CI run of 92265a8; the earlier four-read deck read every word at every corner in the CI run of 43ab37a.
 
-During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run read through before the standby mode. With the standby mode, the input flip-flops run on the gated VDDP, and a deck whose inputs move together with the falling clock edge stopped now and then with "timestep too small" on node clk, 70 ps into the edge, where D and the clock of the flip-flops crossed mid-rail at the same time point. The project's decks move the inputs 1 ns after the falling edge, and with that every whole-macro run of the CI run of 92265a8 read through. A user's deck should do the same; where a run still stops, `reltol=1e-4` took every case tried past its stop, at about 1.7 times the CPU time, and `reltol=5e-4` the falling-edge cases tried, at about 1.1 times (doc/failures.md).
+During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run read through before the standby mode. With the standby mode, the input flip-flops run on the gated VDDP, and a deck whose inputs move together with the falling clock edge stopped now and then with "timestep too small" on node clk, 70 ps into the edge, where D and the clock of the flip-flops crossed mid-rail at the same time point. The project's decks move the inputs 1 ns after the falling edge, and with that every whole-macro run of the CI run of 92265a8 read through. With every block drawn and extracted, the read deck stopped twice more, once before the first edge, and the project's macro decks now add `cshunt=1e-16` (0.1 fF from every node to ground), with which every corner read through; the no_options deck, with no option at all, read through at every corner on the extracted blocks as well (CI run of 049df52). A user's deck should do the same; where a run still stops, `reltol=1e-4` took every case tried past its stop, at about 1.7 times the CPU time, and `reltol=5e-4` the falling-edge cases tried, at about 1.1 times (doc/failures.md).
 
 ## Plots
 
@@ -181,6 +193,8 @@ The plots are made by tools/plots.py (`make plots`) from the output folder of th
 
 ![Word pair layout](wordpair.png)
 
+![The whole macro](macro.png)
+
 ## Not yet characterised
 
-The macro has no Liberty or LEF view, and the setup and hold times of its inputs are not measured. The periphery is not drawn, so the macro's area and the extracted figures of the periphery are not known. The pattern runs take 46 to 66 minutes each in the CI run of 92265a8 against a 20-minute budget (README). The design review's finding E2, the old row line still high when a new column select rises, is open until the decoders are drawn. A second read port is planned.
+The macro has no Liberty view, and the setup and hold times of its inputs are not measured. The pattern runs take 66 to 77 minutes each on the extracted blocks in the CI run of 049df52 against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn, for a reason not yet found (doc/failures.md). A second read port is planned.

@@ -388,3 +388,27 @@ Symptom: with every block drawn and extracted, the read deck stopped with "times
 Cause: not found. The extracted blocks bring thousands of coupling capacitors, many under 0.01 fF (the clock input alone has 23, several to the flip-flops' inner nodes), and the stops came at different times from one cut of the layout to the next.
 
 Fix: the macro decks add `cshunt=1e-16`, 0.1 fF from every node to ground. With it the read deck ran through at all five corners (`signoff sim`, one run a corner, the two stopping cases among them) at about the CPU time of a run without it. The whole extracted macro's read deck also takes `reltol=1e-4`, with which it ran at ss; it is one run a corner, so its 1.7 times longer run stays small. On the schematic blocks none of these runs stopped, and the no_options deck, with no option at all, read through at every corner on the extracted blocks.
+
+## Standby leakage seventy times higher with the drawn blocks
+
+Symptom: in the CI run of 049df52 the leakage deck gave 1,099 nA a bit at ff and 105 C with SLEEP high (281 uA for the macro), against 14.9 nA in the run of 92265a8. Idle, with SLEEP low, it gave 39.9 nA a bit, as before. In the same run the sleep bench at ff held VSSC at 229 mV and read all 36 words back, and VDDP in the leakage deck sat at 0.05 mV.
+
+Cause: not found. The leakage deck takes the standby state from an operating point and the sleep bench from a transient, so the extra current may belong to a state that the operating point of the extracted blocks settles in. A search by block, with only one block drawn in each of three runs at low priority beside the CI run, ran out of its 30 minutes before it gave a figure.
+
+Fix: none yet. The row is a stretch row and stays unmet in signoff/pending with the figure.
+
+## Write-margin sample looping after a stop
+
+Symptom: in the CI run of 049df52 one write-margin sample at sf (sample 2) ran for 15 minutes, its log growing by 18,000 restarts, until it was stopped by hand; the other 99 samples at sf and all 100 at ss ended in seconds.
+
+Cause: the transient of one trial stopped with "timestep too small" 4.6 ns in (node weq, on the extracted blocks). The deck looks at the run every 0.25 ns with `stop when` and `resume`, and waits for the word to settle or for the end of the run; a run that has stopped reaches neither, so the deck resumed it without end.
+
+Fix: the deck caps its looks at 60 (the run needs about 40) and quits without a margin, which sign-off counts as a run with no value, and it adds `cshunt=1e-16`, with which the first three samples at sf, that one among them, gave 238 to 263 mV.
+
+## Planted row-driver fault against a redrawn decoder
+
+Symptom: in the CI run of 049df52 the planted fault row_driver_narrow was not caught: with it applied, the row decoder could not be extracted ("the ports ROW1 and ROW2 are shorted"), so model_strobe_lead had no figure.
+
+Cause: the patch was written against the first cut of layout/rowdec.py. In the redrawn decoder the slice's strap position follows the row PMOS width, so 0.24 um moved the strap onto the row outputs.
+
+Fix: the patch keeps the strap where 2.4 um puts it and changes only the drawn width of the row PMOS. On a patched copy the decoder then matches its patched schematic, and the stages bench gives model_strobe_lead of -0.589 ns at tt and -0.065 ns at ff (`signoff sim`), so the fault fails its row; it has not yet run inside a whole CI run.
