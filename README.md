@@ -112,7 +112,7 @@ Figures that moved by more than 5% against the run of 92265a8, besides the read 
 
 The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Most of it is the step that the falling WBL couples in (16.9 mV at ff); the leakage of the 15 other cells against the keeper leaves 1.03 mV at the end. The bench also prints the peak of the sense output (1.85 mV at ff) and whether the 1 was lost (it was not).
 
-The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 311.6 ps at sf and 490.8 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 79.3 ps at ss (mean 502.7, sigma 105.9), 41.8 ps at sf (315.9, 68.5), 159.3 ps at fs (357.9, 49.7) and 82.1 ps at ff, -40 C, 1.32 V (163.3, 20.3), all above 0 (strobe bench, extracted word pair). At sf a second set of 100 samples with seeds from 1000 gave mean 319.4 and sigma 70.7 ps, so mean minus 4 sigma 36.4 ps (`signoff sim ... --seed 1000` on the deck of 912a482): the sigma of 100 samples moves by a fifth from one set of seeds to another. The 180 ps floor is therefore about 2 sigma at sf and 3 sigma at ss; it guards the nominal design, and the 4-sigma goals hold the yield. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
+The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 317.7 ps at sf and 470.1 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 27.9 ps at ss (mean 440.0, sigma 103.0), 35.9 ps at sf (302.2, 66.6), 127.3 ps at fs (277.6, 37.6) and 81.4 ps at ff, -40 C, 1.32 V (163.9, 20.6), all above 0 (strobe bench, extracted blocks); at ss the margin is smaller than the 79.3 ps of the run of 92265a8, because the drawn replica path was sized back to within about half a nanosecond of the data path at ss. The 180 ps floor is about 2.7 sigma at sf and 1.7 sigma at ss; it guards the nominal design, and the 4-sigma goals hold the yield. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
 
 ### Standby
 
@@ -139,7 +139,7 @@ The macro's netlist needs the kit's models and `method=gear` (set for every benc
 
 ### Model and self-test
 
-The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 2.64% of the transistors' at every corner. The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.236 ns (ff) to 0.501 ns (ss) after the data path. doc/datasheet.md gives every stage at every corner.
+The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 6.48% of the transistors' at every corner (CI run of 049df52). The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.238 ns (ff) to 0.485 ns after the data path (CI run of 049df52). doc/datasheet.md gives every stage at every corner.
 
 The March C- sequencer (rtl/march_c.sv) runs 160 reads and 160 writes, one operation a cycle. Against the model its testbench finds no failed check, and it catches seven of eight planted memory faults. The miss, a coupling between two bits of one word, is a listed miss that solid 0x00 and 0xFF data cannot show (tests/cases/memory_faults.md). Any other planted fault that the sequencer misses counts as a failed check, and a read counts in `reads_checked` only when the sequencer itself compares it, with the data that the testbench expects and with the same verdict as the testbench's own comparison. The stock OpenROAD flow routes it with no violation in about a minute.
 

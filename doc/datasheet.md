@@ -91,7 +91,7 @@ The write-1 margin at sf is the project's own row beside the specification's ss 
 
 The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: PREB is held high from the bench, word 6 of a word column of eight extracted word pairs reads 0x02 with its read wordline held high, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. Of the 23.9 mV at ff, 16.9 mV is the step coupled in by the falling WBL; the sense output peaks at 1.85 mV.
 
-Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 490.8 ps at ss and 311.6 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 79.3 ps at ss, 41.8 ps at sf, 159.3 ps at fs and 82.1 ps at ff, -40 C, 1.32 V (strobe bench, extracted word pair); a second set of 100 samples at sf, with seeds from 1000, gave 36.4 ps on the deck of 912a482. The array precharge turns off at least 470 ps before RWL rises and back on at least 181 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.237 ns at ff).
+Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 470.1 ps at ss and 317.7 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 27.9 ps at ss, 35.9 ps at sf, 127.3 ps at fs and 81.4 ps at ff, -40 C, 1.32 V (strobe bench, extracted blocks, CI run of 049df52). The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.238 ns at ff).
 
 The standby leakage misses its stretch row. With SLEEP high the macro leaks 14.9 nA a bit at ff and 105 C against 38.7 nA idle (leakage bench, extracted word pair), and 380 pA a bit at ss and 105 C (`signoff sim` on 4775406). In standby a bit of the array leaks 6.39 nA at ff, mostly in PD1 of a stored 0, whose gate and source are both on VSSC (8.33 nA), and the always-on word drivers, read senses and header leak about as much again (bit_leakage bench, doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit.
 
@@ -117,7 +117,7 @@ A bit that reads 1 leaves its bitline and master node where precharge put them, 
 | T_OUTPUT_RISE, STROBE to DOUT rising | 0.271 | 0.453 | 0.184 | 0.345 | 0.243 |
 | Strobe lead over the data path | 0.290 | 0.505 | 0.237 | 0.328 | 0.377 |
 
-The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model keeps its contents through standby. A rising edge of CLK while SLEEP is high, or less than WAKE_NS (20 ns) after SLEEP falls, gives X for a read and makes the word written X, and SLEEP rising before CLK has fallen in a cycle that reads or writes gives X on DOUT. benches/sleep_model_tb.sv (`make sleep_model`) checks these cases and that all 32 words read back after standby. The model's defaults are the tt column. The table comes from the model bench of the CI run of 92265a8 (tools/model_bench.py, its printed stages at each corner). Against the run of be93722, before the standby mode, the stages moved by at most 5 ps.
+The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model keeps its contents through standby. A rising edge of CLK while SLEEP is high, or less than WAKE_NS (20 ns) after SLEEP falls, gives X for a read and makes the word written X, and SLEEP rising before CLK has fallen in a cycle that reads or writes gives X on DOUT. benches/sleep_model_tb.sv (`make sleep_model`) checks these cases and that all 32 words read back after standby. The model's defaults are the tt column. The table comes from the model bench of the CI run of 92265a8 (tools/model_bench.py, its printed stages at each corner), with the periphery as schematic; with every block drawn the stages are slower, and the model's access was within 6.48% of the read bench at every corner in the CI run of 049df52, whose stage table is not copied here yet.
 
 ## Built-in self-test
 
