@@ -87,7 +87,7 @@ Limits are those of the specification. Mismatch rows use 100 fixed-seed samples 
 
 The figures come from the CI run of 049df52, with every block drawn and extracted, and the read access also on the whole extracted macro with the wires between its blocks. Over 100 samples the row-change margin is 198.0 ps mean and 27.7 ps sigma at ss (87.3 ps at mean minus 4 sigma) and 214.2 and 21.4 ps at sf (128.6 ps).
 
-The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 251.4 mV and its sigma 9.57 mV. At sf one sample stopped with "timestep too small" and its deck then looped until it was stopped by hand, so 99 samples gave 249.8 mV mean and 9.55 mV sigma; the deck now adds 0.1 fF from every node to ground and caps its loop (doc/failures.md), and the first three samples at sf, that one among them, then gave 238 to 263 mV (`signoff sim --samples 3`).
+The write-1 margin at sf is the project's own row beside the specification's ss row. Over the 100 samples at ss its mean is 251.4 mV and its sigma 9.57 mV. At sf one sample stopped with "timestep too small" and its deck then looped until it was stopped by hand, so 99 samples gave 249.8 mV mean and 9.55 mV sigma; the deck now adds 0.1 fF from every node to ground and caps its loop (doc/failures.md), and with it all 100 samples at sf gave 249.4 mV mean, 9.57 mV sigma and 211.2 mV at mean minus 4 sigma (`signoff sim` on 5b188c3, outside a CI run).
 
 The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: PREB is held high from the bench, word 6 of a word column of eight extracted word pairs reads 0x02 with its read wordline held high, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. Of the 23.9 mV at ff, 16.9 mV is the step coupled in by the falling WBL; the sense output peaks at 1.85 mV.
 

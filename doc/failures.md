@@ -403,7 +403,7 @@ Symptom: in the CI run of 049df52 one write-margin sample at sf (sample 2) ran f
 
 Cause: the transient of one trial stopped with "timestep too small" 4.6 ns in (node weq, on the extracted blocks). The deck looks at the run every 0.25 ns with `stop when` and `resume`, and waits for the word to settle or for the end of the run; a run that has stopped reaches neither, so the deck resumed it without end.
 
-Fix: the deck caps its looks at 60 (the run needs about 40) and quits without a margin, which sign-off counts as a run with no value, and it adds `cshunt=1e-16`, with which the first three samples at sf, that one among them, gave 238 to 263 mV.
+Fix: the deck caps its looks at 60 (the run needs about 40) and quits without a margin, which sign-off counts as a run with no value, and it adds `cshunt=1e-16`. With it all 100 samples at sf ran through in 1.4 minutes on 8 cores: mean 249.4 mV, sigma 9.57 mV, 211.2 mV at mean minus 4 sigma (`signoff sim signoff/ashen_duet.toml wm --corner sf --samples 100` on 5b188c3).
 
 ## Planted row-driver fault against a redrawn decoder
 
