@@ -197,4 +197,4 @@ The plots are made by tools/plots.py (`make plots`) from the output folder of th
 
 ## Not yet characterised
 
-The macro has no Liberty view, and the setup and hold times of its inputs are not measured. The pattern runs take 66 to 77 minutes each on the extracted blocks in the CI run of 049df52 against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn, for a reason not yet found (doc/failures.md). A second read port is planned.
+The macro has no Liberty view, and the setup and hold times of its inputs are not measured. The pattern runs take 66 to 70 minutes each on the extracted blocks in the CI run of 049df52 against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn, for a reason not yet found (doc/failures.md). A second read port is planned.
