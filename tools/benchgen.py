@@ -20,15 +20,18 @@ STEP = "100p"
 MAX_STEP = "200p"
 # The whole pattern and the 22-cycle power deck stop with "timestep too small" in some runs at
 # 200 ps on the extracted word pair (doc/failures.md); at 100 ps every corner ran through, so the
-# two long decks keep it, and so does the sleep deck.
+# two long decks keep it, and so does the sleep deck. With KLU, 200 ps stopped the sleep deck at ss
+# 4 ns in, and 300 ps a pattern slice at tt.
 LONG_MAX_STEP = "100p"
-# The whole extracted macro stopped with "timestep too small" on node clk at ss 6 ns after a clock edge
-# (doc/failures.md), so its read deck takes the tighter reltol that passed every such case.
-MACRO_OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16 reltol=1e-4"
+# The whole extracted macro once needed reltol=1e-4 to get past node clk at ss. With cshunt and KLU it runs
+# through at every corner at the default reltol, 4 minutes a corner against 13 (doc/failures.md).
+MACRO_OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16 klu"
 # the leakage deck leaves out rshunt, whose current to ground would add to the leakage
 # With every block drawn, the read deck stopped with "timestep too small" on node clk at sf 2.8 ns in and at
 # ss 2.5 ns after an edge; 0.1 fF from each node to ground (cshunt) let every corner through (doc/failures.md).
-OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16"
+# KLU takes the same time points as the default Sparse solver at a 100 ps step and factors the extracted
+# matrix about five times faster.
+OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16 klu"
 LEAK_OPTIONS = "vntol=1e-4 abstol=1e-10 cshunt=1e-16"
 # a read in cycle n is captured at the rising edge that ends cycle n + 1, 1.5 periods after cycle n starts
 CAPTURE = 1.5

@@ -412,3 +412,11 @@ Symptom: in the CI run of 049df52 the planted fault row_driver_narrow was not ca
 Cause: the patch was written against the first cut of layout/rowdec.py. In the redrawn decoder the slice's strap position follows the row PMOS width, so 0.24 um moved the strap onto the row outputs.
 
 Fix: the patch keeps the strap where 2.4 um puts it and changes only the drawn width of the row PMOS. On a patched copy the decoder then matches its patched schematic, and the stages bench gives model_strobe_lead of -0.589 ns at tt and -0.065 ns at ff (`signoff sim`), so the fault fails its row; it has not yet run inside a whole CI run.
+
+## Whole CI run over its two hours
+
+Symptom: the CI run of the commits up to 51a6c91 was ended at CI's 7,200 s limit inside `make signoff`. On the 8-core machine the run of 049df52 had taken 119.7 minutes and 879 CPU-minutes, about what 8 cores give in 110 minutes, so the run was held by its total CPU time more than by its longest run.
+
+Cause: the extracted blocks bring about 19,000 coupling capacitors, and ngspice's default Sparse solver spent a quarter of a pattern run and over half of the whole macro's read run factoring the matrix (99 of 405 s on a 12.5-cycle pattern slice at tt, 460 of 779 s for the macro's read deck at tt). The macro's read deck also took `reltol=1e-4`, which doubles its time points.
+
+Fix: the generated macro decks add `klu`. On the pattern slice it took the same 3,098 time points and 11,175 iterations as Sparse and gave the same DOUT edges to the last printed digit, in 0.77 of the time. The whole macro's read deck drops `reltol=1e-4`: with `klu` and `cshunt` it ran through at all five corners, 207 s at tt against 787 s, with read access within 3% of the CI run of 049df52 (ss 4.717 against 4.58 ns). A larger step was tried too and left out. At a 200 ps maximum step with `klu` the sleep deck stopped with "timestep too small" on node clk at ss 4.14 ns in, and at 300 ps a pattern slice stopped at tt 213.8 ns, where Sparse at 300 ps ran through.
