@@ -182,7 +182,7 @@ The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 3
 
 The standby mode made the run longer. The CI run of 92265a8, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 87.4 minutes of wall time and 627 CPU-minutes (user 37,466 s, system 161 s), and ended SIGNOFF PASS for both configurations. The spec check took 81.7 minutes and the five planted faults 5.5. From the times of the run folders, the pattern runs took 46 minutes at ss, 49 at sf, 51 at tt, 54 at fs, 55 at ff and 66 for the 1.0 V, 25 MHz run (320 run-minutes). The sleep runs took 29 to 31 minutes each (150), and started only 40 to 51 minutes into the run, after the locked rows' benches; the strobe runs took 30 run-minutes, no_options 22, read, write and wm 16 each, power 12 and retention 9. The planted clamp fault reruns the sleep bench at ff, which now ends when a tile's VSSC passes 400 mV, a few minutes into standby. Before that cut, the fault reran the whole bench after the spec check (30 minutes at ff), and the CI run of 0959988, identical but for it and with one other sleep run beside it for part of its length, had reached 86 minutes when the fault check began; it was ended there, and with the 30 minutes of the old fault run it would have come close to CI's 120. At 627 CPU-minutes the run would need about 157 minutes on 4 cores and 314 on 2 if it divided perfectly among them, both over CI's 120 (signoff/pending, ci_cpu_minutes).
 
-Drawing every block made the run longer again. The CI run of 049df52, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, took 119.7 minutes of wall time and 879 CPU-minutes (user 52,497 s, system 250 s), against CI's 120 minutes. The configurations now run side by side (`make signoff`): the seven block configurations ended within 3 minutes, and the whole macro's in 29 minutes, its five read runs beside the six pattern runs of ashen_duet, so 13 runs shared the 8 cores for about 25 minutes. For about 6 of those minutes the six pattern runs were lowered in priority (renice) so that the macro's read runs would end inside their 30-minute limit; they did, in 29.2 minutes. The pattern runs then took 66 minutes at tt and sf, 68 at ss and fs and 70 at ff (from the times of their run logs), and the 1.0 V, 25 MHz run not measured: the run reached its 90-minute limit, with 13 runs on the 8 cores for part of it (limit now 150)_TIME. The five sleep runs took about 35 minutes each and started only 53 to 68 minutes into the run, after the locked rows' benches. The pattern bench's limit is now 150 minutes and the macro's read bench's 60, which this run did not yet have.
+Drawing every block made the run longer again. The CI run of 049df52, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, took 119.7 minutes of wall time and 879 CPU-minutes (user 52,497 s, system 250 s), against CI's 120 minutes. The configurations now run side by side (`make signoff`): the seven block configurations ended within 3 minutes, and the whole macro's in 29 minutes, its five read runs beside the six pattern runs of ashen_duet, so 13 runs shared the 8 cores for about 25 minutes. For about 6 of those minutes the six pattern runs were lowered in priority (renice) so that the macro's read runs would end inside their 30-minute limit; they did, in 29.2 minutes. The pattern runs then took 66 minutes at tt and sf, 68 at ss and fs and 70 at ff (from the times of their run logs), and the 1.0 V, 25 MHz run not measured: the run reached its 90-minute limit, with 13 runs on the 8 cores for part of it (limit now 150). The five sleep runs took about 35 minutes each and started only 53 to 68 minutes into the run, after the locked rows' benches. The pattern bench's limit is now 150 minutes and the macro's read bench's 60, which this run did not yet have.
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
