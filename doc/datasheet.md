@@ -177,7 +177,7 @@ The pass gate is long because sg13_lv has a strong reverse short-channel effect.
 
 The macro's netlist (macro/ashen_duet.spice and the blocks in cells/, or each block as drawn and extracted) needs the kit's models and `method=gear`, and no other simulator option. The no_options bench (benches/no_options.sp, generated) has no `.options` line of its own: it reads word 0 of row 0 while word 1 of the same row is written 0xFF, then the other way round, then reads both back, with every input moving 1 ns after the clock edge. It then holds SLEEP high for 48 ns with CLK low, so VDDP, every VSSC and the clamps go through standby, and reads and writes at the first edge allowed after wake-up. With the standby section it read all six words with no wrong bit at every corner in the CI run of 92265a8; the earlier four-read deck read every word at every corner in the CI run of 43ab37a.
 
-During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run read through before the standby mode. With the standby mode, the input flip-flops run on the gated VDDP, and a deck whose inputs move together with the falling clock edge stopped now and then with "timestep too small" on node clk, 70 ps into the edge, where D and the clock of the flip-flops crossed mid-rail at the same time point. The project's decks move the inputs 1 ns after the falling edge, and with that every whole-macro run of the CI run of 92265a8 read through. With every block drawn and extracted, the read deck stopped twice more, once before the first edge, and the project's macro decks now add `cshunt=1e-16` (0.1 fF from every node to ground), with which every corner read through; the no_options deck, with no option at all, read through at every corner on the extracted blocks as well (CI run of 049df52). A user's deck should do the same; where a run still stops, `reltol=1e-4` took every case tried past its stop, at about 1.7 times the CPU time, and `reltol=5e-4` the falling-edge cases tried, at about 1.1 times (doc/failures.md).
+During the design review a pattern deck with no options stopped once at tt with "timestep too small", 1.42 ns after the edge of that cycle, and read through with `rshunt=1e12`. No node that needs a DC path was found, in three attempts made on the netlist before the read foot pull-up was widened to 4.0 um. A static check of the extracted word pair found no node with only capacitors or only gates on it, and the PSP103 models add a 1e-15 S conductance from drain to source but no gmin on the junctions. The no_options deck read through at all five corners, and a 34-cycle deck over all 16 rows with inputs 1 ns after the edge read all 33 words back at tt and ss. The whole pattern without `rshunt` (with `vntol=1e-4 abstol=1e-10` and the 100 ps step kept) read all 91 words back at tt and at sf. The stop is therefore taken as a Newton failure at one time point, of the kind that a 200 ps maximum step also gave on the whole pattern (doc/failures.md), and not as a node without a DC path. The project's own decks keep `.options rshunt=1e12 vntol=1e-4 abstol=1e-10` as numerical aids; with them every pattern run read through before the standby mode. With the standby mode, the input flip-flops run on the gated VDDP, and a deck whose inputs move together with the falling clock edge stopped now and then with "timestep too small" on node clk, 70 ps into the edge, where D and the clock of the flip-flops crossed mid-rail at the same time point. The project's decks move the inputs 1 ns after the falling edge, and with that every whole-macro run of the CI run of 92265a8 read through. With every block drawn and extracted, the read deck stopped twice more, once before the first edge, and the project's macro decks now add `cshunt=1e-16` (0.1 fF from every node to ground), with which every corner read through, and they solve with KLU (`klu`) for speed; the no_options deck, with no option at all, read through at every corner on the extracted blocks as well (CI run of 049df52). A user's deck should do the same; where a run still stops, `reltol=1e-4` took every case tried past its stop, at about 1.7 times the CPU time, and `reltol=5e-4` the falling-edge cases tried, at about 1.1 times (doc/failures.md).
 
 ## Plots
 
