@@ -398,8 +398,10 @@ def macro():
     vss_x = right + 0.5
     vdd_x = vss_x + STRAP + STRAP_SPACE
     edge = vdd_x + STRAP / 2 + 0.6
+    # the top tile row's VSS rail and ties are shared across its edge, so the outline takes their half too
+    outline_top = array_top + 0.2
     for net, x in (("VSS", vss_x), ("VDD", vdd_x)):
-        top.vertical(net, METAL2, x, 0.3, array_top - 0.3, STRAP)
+        top.vertical(net, METAL2, x, STRAP / 2, outline_top - STRAP / 2, STRAP)
 
     def rail(net, y, x0):
         x = vss_x if net == "VSS" else vdd_x
@@ -475,12 +477,12 @@ def macro():
     y = sleep.top + 0.6
     top.vertical("SLEEP", METAL2, x, (y0 + y1) / 2, y)
     top.via("SLEEP", VIA2, x, y)
-    top.horizontal("SLEEP", METAL3, y, 0.0, x)
+    top.horizontal("SLEEP", METAL3, y, WIRE / 2, x)
     top.label(METAL3, "SLEEP", 0.1, y)
 
     # data out at the right edge
     for bit in range(BITS):
-        spans_b[f"DOUT{bit}"].append(edge - 0.1)
+        spans_b[f"DOUT{bit}"].append(edge - 0.05 - TRACK_WIDTH / 2)
         top.label(METAL3, f"DOUT{bit}", edge - 0.2, track_b[f"DOUT{bit}"])
 
     # inputs at the bottom edge, on ctrl's own pins
@@ -510,7 +512,7 @@ def macro():
 
     top.check(keepouts)
     width = edge
-    height = array_top
+    height = outline_top
     top.rect(BOUNDARY, 0, 0, width, height)
     return top, width, height
 

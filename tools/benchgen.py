@@ -29,9 +29,10 @@ MACRO_OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16 klu"
 # the leakage deck leaves out rshunt, whose current to ground would add to the leakage
 # With every block drawn, the read deck stopped with "timestep too small" on node clk at sf 2.8 ns in and at
 # ss 2.5 ns after an edge; 0.1 fF from each node to ground (cshunt) let every corner through (doc/failures.md).
-# KLU takes the same time points as the default Sparse solver at a 100 ps step and factors the extracted
-# matrix about five times faster.
-OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16 klu"
+# KLU factors the extracted matrix about five times faster than the default Sparse solver and took the same
+# time points on a pattern slice, but the whole pattern at sf stopped with it at 1454 ns (doc/failures.md).
+SPARSE_OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16"
+OPTIONS = SPARSE_OPTIONS + " klu"
 LEAK_OPTIONS = "vntol=1e-4 abstol=1e-10 cshunt=1e-16"
 # a read in cycle n is captured at the rising edge that ends cycle n + 1, 1.5 periods after cycle n starts
 CAPTURE = 1.5
@@ -302,7 +303,7 @@ def cycle_table(cycles):
 def pattern_deck(limit=None):
     cycles = pattern_cycles()[:limit]
     checks, _ = expected_reads(cycles)
-    lines = header("ashen_duet concurrent read/write pattern", cycles)
+    lines = header("ashen_duet concurrent read/write pattern", cycles, SPARSE_OPTIONS)
     lines += [""] + cycle_table(cycles)
     lines += [""] + window_marks(checks)
     lines += [
@@ -310,8 +311,14 @@ def pattern_deck(limit=None):
         ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
         # the last cycle may hold a read, so the run lasts until the edge that captures it
         transient(stop_time(cycles, CAPTURE - 1), LONG_MAX_STEP),
+        ".csparam period_value={period_ns}",
         "",
         ".control",
+        # Runs at 20 ns keep Sparse, with which every corner ran through; KLU stopped the run at sf. The 40 ns
+        # run, the longest of all, ran through with KLU in 57 minutes, where Sparse had not ended in 90.
+        "if period_value > 30",
+        "  option klu",
+        "end",
         "run",
     ]
     lines += read_checks(checks)

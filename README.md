@@ -147,11 +147,11 @@ Seven planted faults are run in CI. In the circuits, a strobe path without its c
 
 ### Layout
 
-Every block is drawn by its own gdstk script and the macro is assembled by layout/macro.py (doc/layout.md, with a picture of the whole macro). The macro is 161.93 um by 168.27 um, 27,248 um2 or 106.4 um2 a bit, from layout/macro.py on the committed blocks. The kit's own two-port macros are RM_IHPSG13_2P_256x8_c2_bm_bist at 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 at 52,620.9 um2 (25.7 um2 a bit). Ours holds eight times fewer bits than the smaller of them, so its periphery is most of its area, and this first floorplan leaves empty room beside ctrl and below the decoders.
+Every block is drawn by its own gdstk script and the macro is assembled by layout/macro.py (doc/layout.md, with a picture of the whole macro). The macro is 161.93 um by 168.47 um, 27,280 um2 or 106.6 um2 a bit, from layout/macro.py on the committed blocks. The kit's own two-port macros are RM_IHPSG13_2P_256x8_c2_bm_bist at 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 at 52,620.9 um2 (25.7 um2 a bit). Ours holds eight times fewer bits than the smaller of them, so its periphery is most of its area, and this first floorplan leaves empty room beside ctrl and below the decoders.
 
 | Quantity | Figure |
 |---|---|
-| Whole macro | 27,248 um2 (161.93 by 168.27 um), 106.4 um2 a bit |
+| Whole macro | 27,280 um2 (161.93 by 168.47 um), 106.6 um2 a bit |
 | Word pair, 16 bits with their word drivers, assists, footer and clamp | 367.6 um2 inside the tile boundary (40.13 by 9.16 um), 23.0 um2 a bit |
 | Array of 16 word pairs | 5,878 um2 (80.97 by 73.28 um with the 0.7 um gap between the word columns), 22% of the macro |
 | One cell | 13.1 um2 (2.86 by 4.58 um) |

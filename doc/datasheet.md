@@ -145,7 +145,7 @@ The sequencer goes through the kit's stock OpenROAD flow for sg13g2_stdcell by f
 
 ## Area
 
-The macro is 161.93 by 168.27 um, 27,248 um2 or 106.4 um2 a bit, with its pins on Metal2 and Metal3 at its bottom, left and right edges (doc/layout.md). The word pair, 16 bits with their word drivers, assists, footer and clamp, is 40.13 by 9.16 um (367.6 um2, 23.0 um2 a bit) inside its tile boundary, and the array of 16 word pairs takes 22% of the macro. One cell is 2.86 by 4.58 um. The kit's own two-port macros are larger and denser a bit: RM_IHPSG13_2P_256x8_c2_bm_bist is 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 is 52,620.9 um2 (25.7 um2 a bit).
+The macro is 161.93 by 168.47 um, 27,280 um2 or 106.6 um2 a bit, with its pins on Metal2 and Metal3 at its bottom, left and right edges (doc/layout.md). The word pair, 16 bits with their word drivers, assists, footer and clamp, is 40.13 by 9.16 um (367.6 um2, 23.0 um2 a bit) inside its tile boundary, and the array of 16 word pairs takes 22% of the macro. One cell is 2.86 by 4.58 um. The kit's own two-port macros are larger and denser a bit: RM_IHPSG13_2P_256x8_c2_bm_bist is 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 is 52,620.9 um2 (25.7 um2 a bit).
 
 | Pin | Metal | Edge |
 |---|---|---|

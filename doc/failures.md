@@ -420,3 +420,11 @@ Symptom: the CI run of the commits up to 51a6c91 was ended at CI's 7,200 s limit
 Cause: the extracted blocks bring about 19,000 coupling capacitors, and ngspice's default Sparse solver spent a quarter of a pattern run and over half of the whole macro's read run factoring the matrix (99 of 405 s on a 12.5-cycle pattern slice at tt, 460 of 779 s for the macro's read deck at tt). The macro's read deck also took `reltol=1e-4`, which doubles its time points.
 
 Fix: the generated macro decks add `klu`. On the pattern slice it took the same 3,098 time points and 11,175 iterations as Sparse and gave the same DOUT edges to the last printed digit, in 0.77 of the time. The whole macro's read deck drops `reltol=1e-4`: with `klu` and `cshunt` it ran through at all five corners, 207 s at tt against 787 s, with read access within 3% of the CI run of 049df52 (ss 4.717 against 4.58 ns). A larger step was tried too and left out. At a 200 ps maximum step with `klu` the sleep deck stopped with "timestep too small" on node clk at ss 4.14 ns in, and at 300 ps a pattern slice stopped at tt 213.8 ns, where Sparse at 300 ps ran through.
+
+## Macro shapes outside its outline
+
+Symptom: in the CI run of 064c6c2 sign-off gave the macro's area as 27,341 um2, while its outline and LEF were 161.93 by 168.27 um (27,248 um2). The drawn shapes reached 0.2 um above and below the outline, 0.1 um past its left edge and 0.07 um past its right one, so a neighbour placed against the LEF could meet them.
+
+Cause: the top tile row's VSS rail, ties and well edge are shared across the tile's top edge, and half of them lay above the outline drawn at the array's top. The supply straps, the SLEEP track and the DOUT tracks got their half-width end extensions past the edge.
+
+Fix: the outline takes the half rail (168.47 um tall, 27,280 um2), the straps start at the bottom edge, and the SLEEP and DOUT tracks end on it. The macro's shapes now lie exactly inside its outline.

@@ -18,7 +18,7 @@ The array of 2 word columns by 8 word-pair tiles sits in the upper right. The tw
 | ctrl (dff, timing) | layout/ctrl.py, layout/dff.py, layout/timing.py | 91.5 x 31.7 | along the bottom edge |
 | sleep | layout/sleep.py | 19.54 x 18.68 | mirrored top to bottom, bottom left above channel B |
 
-The macro is 161.93 um by 168.27 um, 27,248 um2 or 106.4 um2 a bit (layout/macro.py on the blocks as committed). The word pair alone is 367.6 um2 inside its boundary, 23.0 um2 a bit, so the array is about 22% of the macro. The kit's own two-port macros are larger and denser: RM_IHPSG13_2P_256x8_c2_bm_bist is 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 is 52,620.9 um2 (25.7 um2 a bit). At 256 bits our periphery is most of the area, and this first floorplan leaves room beside ctrl and under the array's right half.
+The macro is 161.93 um by 168.47 um, 27,280 um2 or 106.6 um2 a bit (layout/macro.py on the blocks as committed). Its outline takes the upper half of the top tile row's VSS rail, so every shape lies inside it, and the LEF has the same size. The word pair alone is 367.6 um2 inside its boundary, 23.0 um2 a bit, so the array is about 22% of the macro. The kit's own two-port macros are larger and denser: RM_IHPSG13_2P_256x8_c2_bm_bist is 38,147.5 um2 (18.6 um2 a bit) and RM_IHPSG13_2P_64x32_c2 is 52,620.9 um2 (25.7 um2 a bit). At 256 bits our periphery is most of the area, and this first floorplan leaves room beside ctrl and under the array's right half.
 
 ### Wiring between blocks
 
