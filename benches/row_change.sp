@@ -24,7 +24,15 @@ xfwa1 low ck waq1 vdd 0 dff
 xfwa2 low ck waq2 vdd 0 dff
 xfwa3 a2 ck waq3 vdd 0 dff
 xfwa4 low ck waq4 vdd 0 dff
-xf8 low ck q8 vdd 0 dff m=8     $ the eight data flops on CK
+* the eight data flops on CK
+xfwd0 low ck wdq0 vdd 0 dff
+xfwd1 low ck wdq1 vdd 0 dff
+xfwd2 low ck wdq2 vdd 0 dff
+xfwd3 low ck wdq3 vdd 0 dff
+xfwd4 low ck wdq4 vdd 0 dff
+xfwd5 low ck wdq5 vdd 0 dff
+xfwd6 low ck wdq6 vdd 0 dff
+xfwd7 low ck wdq7 vdd 0 dff
 xtiming clk req raq0 weq waq0 ck rcol0 rcol1 wcol0 wcol1 wdcol0 wdcol1 setp preb strobe vdd vdd 0 timing
 xrdec raq1 raq2 raq3 raq4 req rrow0 rrow1 rrow2 rrow3 rrow4 rrow5 rrow6 rrow7 rrow8 rrow9 rrow10 rrow11 rrow12 rrow13 rrow14 rrow15 vdd 0 rowdec
 xwdec waq1 waq2 waq3 waq4 weq wrow0 wrow1 wrow2 wrow3 wrow4 wrow5 wrow6 wrow7 wrow8 wrow9 wrow10 wrow11 wrow12 wrow13 wrow14 wrow15 vdd 0 rowdec

@@ -135,7 +135,7 @@ The mode changed some figures of the normal mode. The read access at ss is 3.37 
 
 ### Simulator options
 
-The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16` as numerical aids (cshunt since every block is extracted) and the KLU solver (`klu`), which factors the extracted matrix about five times faster than ngspice's default and took the same time points on a pattern slice, and they move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
+The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16` as numerical aids (cshunt since every block is extracted) and the KLU solver (`klu`), which factors the extracted matrix about five times faster than ngspice's default and took the same time points on a pattern slice. The pattern deck keeps the default solver at 20 ns, since with KLU its whole run at sf stopped with "timestep too small", and takes KLU for its 40 ns run (doc/failures.md). The decks move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
 
 ### Model and self-test
 
@@ -195,7 +195,7 @@ The mismatch benches were cut down to the circuit their rows need, with the same
 
 Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. A write-margin sample runs five transient trials of a 3.7 ns write after loading the netlist; it took 4.7 s in the CI run of 43ab37a and about 8 s when the machine was shared with other runs, against an aim of 5 s.
 
-The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step it takes the same time points as before in 0.77 of the time; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 46 to 66 minutes here, is the floor on any number of cores.
+The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step a slice took the same time points as before in 0.77 of the time, but the whole run at sf stopped, so only the 40 ns run takes KLU; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 46 to 66 minutes here, is the floor on any number of cores.
 
 ## Sign-off
 
