@@ -11,7 +11,7 @@ make setup sim    # Python packages, every block and the macro drawn, the patter
 make check        # the tests, as CI runs them: 87 minutes on 8 cores (Run time)
 ```
 
-`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws every block and the whole macro into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI run of 92265a8 took 87.4 minutes of wall time alone on the machine (Run time, below).
+`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws every block and the whole macro into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI run of 9364ae5 took 93.6 minutes of wall time alone on the machine (Run time, below).
 
 Every block is a hand-written SPICE subcircuit, and the whole macro, control logic included, runs as transistors in ngspice. Every block is also drawn, by a short gdstk script of its own in layout/, and layout/macro.py assembles the macro from them; Magic writes its LEF abstract. The specification's rows are simulated with every block as drawn and extracted, and the read access also on the whole extracted macro, wires between the blocks included (doc/layout.md).
 
@@ -74,41 +74,41 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 049df52, with an empty HOME, on the 8-core machine, unless its row names another run. That run did not pass. The whole macro and every block configuration ended SIGNOFF PASS, but ashen_duet ended SIGNOFF FAIL on two items, both mended since and not yet run again in a whole CI run: one write-margin sample at sf stopped with "timestep too small" and its deck then looped until it was stopped by hand after 15 minutes, so the row write_margin_mean_sf and its goal had no figure; and the planted row-driver fault patched the decoder script as it was before its predecode was redrawn, so the faulty decoder could not be extracted and the fault was not caught (doc/failures.md). Every other row, goal and planted fault of ashen_duet passed. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 9364ae5, with an empty HOME, on the 8-core machine, unless its row names another run. That run ended SIGNOFF PASS for every configuration in signoff/: the whole macro, each drawn block and ashen_duet, with all of its rows, goals and planted faults. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 The read access, side by side:
 
 | Corner | Schematic periphery, extracted word pair (CI run of 92265a8) | Every block extracted (read bench) | Whole extracted macro (macro_read) |
 |---|---|---|---|
-| tt | 1.99 ns | 2.83 ns | 2.85 ns |
-| ss | 3.37 ns | 4.64 ns | 4.58 ns |
-| ff | 1.46 ns | 2.08 ns | 2.13 ns |
-| sf | 2.57 ns | 3.51 ns | 3.50 ns |
-| fs | 1.86 ns | 2.62 ns | 2.66 ns |
+| tt | 1.99 ns | 2.83 ns | 2.89 ns |
+| ss | 3.37 ns | 4.64 ns | 4.72 ns |
+| ff | 1.46 ns | 2.08 ns | 2.16 ns |
+| sf | 2.57 ns | 3.51 ns | 3.57 ns |
+| fs | 1.86 ns | 2.62 ns | 2.70 ns |
 
-The schematic alone has no figure for the present design: the replica bitline that times STROBE is drawn as wire (26.6 fF extracted) and has no capacitor in cells/timing.spice, since LVS refuses ideal elements, so a schematic-only read would strobe early. Against the run of 92265a8 the read is 37 to 43% slower. Part of it is the fix of design review E2: the column enable now waits for the old row's deselect, which alone added 0.22 ns at ss on the schematic (3.37 to 3.59 ns). The rest is the drawn periphery's wire: the clock to the column select takes 1.60 ns at ss on the extracted control block against 1.19 ns on its schematic, and the replica bitline, the strobe stack and the output stage carry wire that the schematic never had (doc/failures.md, 'Drawn periphery two to three times slower than its schematic'). The whole extracted macro, with the wires between the blocks, reads within 1.4% of the extracted blocks alone; its deck runs at `reltol=1e-4` (Simulator options).
+The schematic alone has no figure for the present design: the replica bitline that times STROBE is drawn as wire (26.6 fF extracted) and has no capacitor in cells/timing.spice, since LVS refuses ideal elements, so a schematic-only read would strobe early. Against the run of 92265a8 the read is 37 to 43% slower. Part of it is the fix of design review E2: the column enable now waits for the old row's deselect, which alone added 0.22 ns at ss on the schematic (3.37 to 3.59 ns). The rest is the drawn periphery's wire: the clock to the column select takes 1.60 ns at ss on the extracted control block against 1.19 ns on its schematic, and the replica bitline, the strobe stack and the output stage carry wire that the schematic never had (doc/failures.md, 'Drawn periphery two to three times slower than its schematic'). The whole extracted macro, with the wires between the blocks, reads within 3.6% of the extracted blocks alone. Its deck now runs with KLU at the default reltol, which reads 1 to 3% later than the `reltol=1e-4` it took before (4.58 ns at ss in the CI run of 049df52).
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
 | Pattern, bits wrong in 91 reads | 0 | 0 at every corner, each run read through to the end | all five | pattern | extracted blocks |
-| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | not measured: the run reached its 90-minute limit, with 13 runs on the 8 cores for part of it (limit now 150) | ss | pattern | extracted blocks |
+| Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0, met, all 91 reads right | ss | pattern | extracted blocks |
 | Read access | 5.0 ns | 4.64 ns at ss (2.83 at tt, 2.08 at ff, 3.51 at sf, 2.62 at fs) | all five | read | extracted blocks |
-| Read access on the whole extracted macro (own row) | 5.0 ns | 4.58 ns at ss (2.85 at tt, 2.13 at ff, 3.50 at sf, 2.66 at fs) | all five | macro_read | whole extracted macro |
+| Read access on the whole extracted macro (own row) | 5.0 ns | 4.72 ns at ss (2.89 at tt, 2.16 at ff, 3.57 at sf, 2.70 at fs) | all five | macro_read | whole extracted macro |
 | Write settling after WWL rises | 5.0 ns | 3.95 ns at ss (3.13 at tt, 2.89 at ff, 3.29 at sf, 3.29 at fs) | all five | write | extracted blocks |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold | bitcell schematic |
-| Write-1 margin, mean minus 4 sigma | 150 mV | 213.2 mV at ss (mean 251.4, sigma 9.57), 211.5 mV at sf (own row, 99 of 100 samples, mean 249.8, sigma 9.55; one sample stopped, doc/failures.md) | ss, sf, 100 samples each | wm | extracted blocks |
+| Write-1 margin, mean minus 4 sigma | 150 mV | 213.1 mV at ss (mean 251.1, sigma 9.49), 211.2 mV at sf (own row, mean 249.4, sigma 9.57) | ss, sf, 100 samples each | wm | extracted blocks |
 | Read-1 bitline droop over 10 ns on the keeper alone | 150 mV | 23.6 mV at ff, 23.4 mV at fs | ff, fs | droop | extracted blocks |
 | Power, one read and one write a cycle | 250 uW | 238.8 uW | tt | power | extracted blocks |
 | VSSC at the end of 1 us of standby (own row) | 350 mV | 229 mV at ff (234 at fs; 32 to 63 mV at the cold and typical corners, where 1 us is too short to settle) | ff | sleep | extracted blocks |
 | Standby leakage a bit (stretch) | 500 pA | 1,099 nA with SLEEP high, unmet (14.9 nA in the run of 92265a8) | ff | leakage | extracted blocks |
-| Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 212 ps at ss (290 at tt, 319 at ff, 223 at sf, 338 at fs); mean minus 4 sigma 87.3 ps at ss (mean 198.0, sigma 27.7) and 128.6 ps at sf (214.2, 21.4) | all five; ss, sf 100 samples each | row_change | extracted blocks |
+| Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 212 ps at ss (290 at tt, 319 at ff, 223 at sf, 338 at fs); mean minus 4 sigma 70.8 ps at ss (mean 197.1, sigma 31.6) and 116.0 ps at sf (212.7, 24.2) | all five; ss, sf 100 samples each | row_change | extracted blocks |
 | Model read access against the read bench | 15% | 6.48% at ss (3.79 at tt, 1.58 at ff, 5.08 at sf, 2.56 at fs) | all five | model | model against extracted blocks |
 | March C- against the model, failed checks | 0 | 0, with 160 reads compared by the sequencer | one run | march | logic, Icarus |
 | Outputs unknown after reset | 0 | 0 | one run | reset | logic, Icarus |
 | Sequencer after the stock flow: route violations, setup and hold slack at slow and fast, 5% derate, 20 ns | 0, 0 ns | 0 violations, setup 8.06 and 9.19 ns, hold 0.161 and 0.105 ns | slow and fast Liberty | flow | routed sequencer |
 | Reads with no simulator options in the deck (own row) | 0 bits | 0 wrong in 6 reads at every corner, through a 48 ns standby | all five | no_options | extracted blocks |
 
-Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.95 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.62 ns at ss in the wm bench) even after its pull-up was doubled and its load device halved to bring it back from 3.8 ns; the write-1 margin rose from 199.7 to 213.2 mV at mean minus 4 sigma at ss with that longer phase A; the power at tt rose from 190.8 to 238.8 uW with the extracted wire of every block; and the standby leakage rose from 14.9 nA to 1.1 uA a bit at ff (see Standby).
+Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.95 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.62 ns at ss in the wm bench) even after its pull-up was doubled and its load device halved to bring it back from 3.8 ns; the write-1 margin rose from 199.7 to 213.1 mV at mean minus 4 sigma at ss with that longer phase A; the power at tt rose from 190.8 to 238.8 uW with the extracted wire of every block; and the standby leakage rose from 14.9 nA to 1.1 uA a bit at ff (see Standby).
 
 The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Most of it is the step that the falling WBL couples in (16.9 mV at ff); the leakage of the 15 other cells against the keeper leaves 1.03 mV at the end. The bench also prints the peak of the sense output (1.85 mV at ff) and whether the 1 was lost (it was not).
 
@@ -139,11 +139,11 @@ The macro's netlist needs the kit's models and `method=gear` (set for every benc
 
 ### Model and self-test
 
-The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 6.48% of the transistors' at every corner (CI run of 049df52). The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.238 ns (ff) to 0.485 ns after the data path (CI run of 049df52). doc/datasheet.md gives every stage at every corner.
+The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 6.48% of the transistors' at every corner (CI run of 9364ae5). The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.238 ns (ff) to 0.485 ns after the data path (CI run of 9364ae5). doc/datasheet.md gives every stage at every corner.
 
 The March C- sequencer (rtl/march_c.sv) runs 160 reads and 160 writes, one operation a cycle. Against the model its testbench finds no failed check, and it catches seven of eight planted memory faults. The miss, a coupling between two bits of one word, is a listed miss that solid 0x00 and 0xFF data cannot show (tests/cases/memory_faults.md). Any other planted fault that the sequencer misses counts as a failed check, and a read counts in `reads_checked` only when the sequencer itself compares it, with the data that the testbench expects and with the same verdict as the testbench's own comparison. The stock OpenROAD flow routes it with no violation in about a minute.
 
-Seven planted faults are run in CI. In the circuits, a strobe path without its copy of the master pull-down fails strobe_margin (7.2 ps at sf), and a row driver typed at a tenth of its width should move the model's data path past STROBE and fail model_strobe_lead; both now patch the drawn block too, so that LVS still matches. In the layout, an open on RBL5 fails the word pair's LVS, and a Via3 left off a decoder output fails the whole macro's LVS. The clamp left out of a tile fails sleep_vssc (400.0 mV at ff). In the logic, a sequencer whose fifth element runs upward fails march_failures, and so does a sequencer whose read comparator is tied low. In the CI run of 049df52 six were caught; the row-driver patch was written against the decoder script before its predecode was redrawn, so its decoder could not be extracted, and it is mended since (doc/failures.md).
+Seven planted faults are run in CI. In the circuits, a strobe path without its copy of the master pull-down fails strobe_margin (7.2 ps at sf), and a row driver typed at a tenth of its width should move the model's data path past STROBE and fail model_strobe_lead; both now patch the drawn block too, so that LVS still matches. In the layout, an open on RBL5 fails the word pair's LVS, and a Via3 left off a decoder output fails the whole macro's LVS. The clamp left out of a tile fails sleep_vssc (400.0 mV at ff). In the logic, a sequencer whose fifth element runs upward fails march_failures, and so does a sequencer whose read comparator is tied low. In the CI run of 9364ae5 all seven were caught. In the run of 049df52 the row-driver patch had been written against the decoder script before its predecode was redrawn, so its decoder could not be extracted (doc/failures.md).
 
 ### Layout
 
@@ -183,6 +183,10 @@ The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 3
 The standby mode made the run longer. The CI run of 92265a8, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 87.4 minutes of wall time and 627 CPU-minutes (user 37,466 s, system 161 s), and ended SIGNOFF PASS for both configurations. The spec check took 81.7 minutes and the five planted faults 5.5. From the times of the run folders, the pattern runs took 46 minutes at ss, 49 at sf, 51 at tt, 54 at fs, 55 at ff and 66 for the 1.0 V, 25 MHz run (320 run-minutes). The sleep runs took 29 to 31 minutes each (150), and started only 40 to 51 minutes into the run, after the locked rows' benches; the strobe runs took 30 run-minutes, no_options 22, read, write and wm 16 each, power 12 and retention 9. The planted clamp fault reruns the sleep bench at ff, which now ends when a tile's VSSC passes 400 mV, a few minutes into standby. Before that cut, the fault reran the whole bench after the spec check (30 minutes at ff), and the CI run of 0959988, identical but for it and with one other sleep run beside it for part of its length, had reached 86 minutes when the fault check began; it was ended there, and with the 30 minutes of the old fault run it would have come close to CI's 120. At 627 CPU-minutes the run would need about 157 minutes on 4 cores and 314 on 2 if it divided perfectly among them, both over CI's 120 (signoff/pending, ci_cpu_minutes).
 
 Drawing every block made the run longer again. The CI run of 049df52, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, took 119.7 minutes of wall time and 879 CPU-minutes (user 52,497 s, system 250 s), against CI's 120 minutes. The configurations now run side by side (`make signoff`): the seven block configurations ended within 3 minutes, and the whole macro's in 29 minutes, its five read runs beside the six pattern runs of ashen_duet, so 13 runs shared the 8 cores for about 25 minutes. For about 6 of those minutes the six pattern runs were lowered in priority (renice) so that the macro's read runs would end inside their 30-minute limit; they did, in 29.2 minutes. The pattern runs then took 66 minutes at tt and sf, 68 at ss and fs and 70 at ff (from the times of their run logs), and the 1.0 V, 25 MHz run not measured: the run reached its 90-minute limit, with 13 runs on the 8 cores for part of it (limit now 150). The five sleep runs took about 35 minutes each and started only 53 to 68 minutes into the run, after the locked rows' benches. The pattern bench's limit is now 150 minutes and the macro's read bench's 60, which this run did not yet have.
+
+The CI run of the commits after it timed out at CI's two hours, so the macro decks were made cheaper (doc/failures.md). The whole extracted macro's read deck dropped `reltol=1e-4` and took KLU, 4 to 5 minutes a corner against 13 to 29, and every generated macro deck took KLU. The CI run of 064c6c2, made in the same way, took 86.8 minutes of wall time and 619 CPU-minutes (user 36,920 s, system 211 s). Every configuration but ashen_duet ended SIGNOFF PASS, the macro's in 6 minutes, and ashen_duet failed only on the pattern at sf, which stopped with "timestep too small" at 1454 ns under KLU. Its spec check took 82 minutes and its five planted faults 4.5, and all five were caught. From the times of the run folders, the pattern runs took 258 run-minutes (40 to 42 minutes at tt, ss, ff and fs, and 57 for the 1.0 V, 25 MHz run, which read all 91 words right), the sleep runs 125 (24 to 25 each), the row-change samples 80 (23 s each), strobe 37, wm 30, no_options 20, read 16, retention 13, write 12 and power 8. The pattern deck now keeps the default solver at 20 ns, with which all five corners read through in the run of 049df52, and KLU only at 40 ns.
+
+The CI run of 9364ae5, with that deck, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 93.6 minutes of wall time and 682 CPU-minutes (user 40,725 s, system 205 s), and ended SIGNOFF PASS for every configuration. The seven block configurations and the whole macro's ended within 10 minutes, the macro's five read runs taking 5.3 minutes together. The spec check of ashen_duet took 88.8 minutes and its five planted faults 4.6. From the times of the run folders, the pattern runs took 50 to 52 minutes at the five corners and 53 for the 1.0 V, 25 MHz run (309 run-minutes), the sleep runs 117, the row-change samples 89, strobe 39, wm 29, no_options 23, read 14, retention 12, write 10 and power 8. The sleep runs started only 37 minutes into the run, when the six pattern runs held six of signoff's eight slots. At 682 CPU-minutes a 4-core machine needs about 171 minutes and a 2-core one about 341, both over CI's 120 (signoff/pending, ci_cpu_minutes).
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 

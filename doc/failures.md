@@ -421,7 +421,7 @@ Cause: the extracted blocks bring about 19,000 coupling capacitors, and ngspice'
 
 Fix: the generated macro decks add `klu`. On the pattern slice it took the same 3,098 time points and 11,175 iterations as Sparse and gave the same DOUT edges to the last printed digit, in 0.77 of the time. The whole macro's read deck drops `reltol=1e-4`: with `klu` and `cshunt` it ran through at all five corners, 207 s at tt against 787 s, with read access within 3% of the CI run of 049df52 (ss 4.717 against 4.58 ns). A larger step was tried too and left out. At a 200 ps maximum step with `klu` the sleep deck stopped with "timestep too small" on node clk at ss 4.14 ns in, and at 300 ps a pattern slice stopped at tt 213.8 ns, where Sparse at 300 ps ran through.
 
-In the CI run of 064c6c2, with `klu` in every generated macro deck, the whole pattern at sf stopped with "timestep too small" on node clk at 1454.22 ns, 4.2 ns after a rising clock edge, and read 21 bits wrong in the cycles it did not reach. The other four corners, the 1.0 V, 40 ns run (57 minutes), the five sleep runs (24 to 25 minutes against about 35), and the read, write and power decks ran through with the figures of the run of 049df52. ngspice gives the same result for the same deck and netlist every time (the CI runs of 43ab37a and 3ef2a6c gave the same figure in every row), so the pattern deck now keeps Sparse at 20 ns, with which all five corners ran through in the run of 049df52 on the same netlists, and takes `klu` only for the 40 ns run, through `.csparam` and `option klu` ahead of `run`. A stop cannot be resumed from where it happened: after an aborted run `resume` starts the transient again from the beginning.
+In the CI run of 064c6c2, with `klu` in every generated macro deck, the whole pattern at sf stopped with "timestep too small" on node clk at 1454.22 ns, 4.2 ns after a rising clock edge, and read 21 bits wrong in the cycles it did not reach. The other four corners, the 1.0 V, 40 ns run (57 minutes), the five sleep runs (24 to 25 minutes against about 35), and the read, write and power decks ran through with the figures of the run of 049df52. ngspice gives the same result for the same deck and netlist every time (the CI runs of 43ab37a and 3ef2a6c gave the same figure in every row), so the pattern deck now keeps Sparse at 20 ns, with which all five corners ran through in the run of 049df52 on the same netlists, and takes `klu` only for the 40 ns run, through `.csparam` and `option klu` ahead of `run`. A stop cannot be resumed from where it happened: after an aborted run `resume` starts the transient again from the beginning. The CI run of 9364ae5, with that deck, read every pattern run through (50 to 52 minutes at 20 ns, 53 at 40 ns) and took 93.6 minutes and 682 CPU-minutes on the 8-core machine, with every configuration SIGNOFF PASS.
 
 ## Macro shapes outside its outline
 
@@ -429,4 +429,4 @@ Symptom: in the CI run of 064c6c2 sign-off gave the macro's area as 27,341 um2, 
 
 Cause: the top tile row's VSS rail, ties and well edge are shared across the tile's top edge, and half of them lay above the outline drawn at the array's top. The supply straps, the SLEEP track and the DOUT tracks got their half-width end extensions past the edge.
 
-Fix: the outline takes the half rail (168.47 um tall, 27,280 um2), the straps start at the bottom edge, and the SLEEP and DOUT tracks end on it. The macro's shapes now lie exactly inside its outline.
+Fix: the outline takes the half rail (168.47 um tall, 27,280 um2), the straps start at the bottom edge, and the SLEEP and DOUT tracks end on it. The macro's shapes now lie exactly inside its outline. In the CI run of 9364ae5 sign-off gave 27,280 um2, the outline's own area, and the macro's DRC, LVS and LEF checks passed.

@@ -65,7 +65,7 @@ The eight 10/0.3 um header PMOS are one strip of eight fingers on the one gate l
 
 ## Checks
 
-Each drawn block has a configuration of kind analog in signoff/ with the five corners, its layout, DRC in the kit's deck, LVS, capacitance-only extraction and one row on the block alone. signoff/macro.toml does the same for the whole macro, with the LEF check and the read access on the whole extraction. In the CI run of 049df52 every block configuration ended SIGNOFF PASS with no DRC violation; the rows are on the extracted block.
+Each drawn block has a configuration of kind analog in signoff/ with the five corners, its layout, DRC in the kit's deck, LVS, capacitance-only extraction and one row on the block alone. signoff/macro.toml does the same for the whole macro, with the LEF check and the read access on the whole extraction. In the CI run of 9364ae5 every block configuration ended SIGNOFF PASS with no DRC violation, with the same figures as in the run of 049df52; the rows are on the extracted block.
 
 | Block | LVS | Wiring | Row, limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Each drawn block has a configuration of kind analog in signoff/ with the five co
 
 Figures are in ns. The ctrl row's limit is later than the 1.0 ns of the first read budget, because the column enable now waits for the old row's deselect (design review E2); the read access of the whole macro holds the rest.
 
-The whole macro (signoff/macro.toml) ended SIGNOFF PASS in the same run: no DRC violation in 46 s, LVS matched on 3,515 devices and 32 ports against macro/ashen_duet.spice in 33 s, 3,898 fF of wiring extracted, the LEF's size, pins and cover checks passed in 5 s, and the planted missing row via (tests/faults/macro_row_via_missing.patch) was caught by LVS. The read access on the whole extraction was 2.849 ns at tt, 4.579 ns at ss, 2.129 ns at ff, 3.495 ns at sf and 2.660 ns at fs, with every bit read right, against 5.0 ns. Its five runs took 29.2 minutes together, side by side with the pattern runs of the other configuration.
+The whole macro (signoff/macro.toml) ended SIGNOFF PASS in the same run: no DRC violation in 47 s, LVS matched on 3,515 devices and 32 ports against macro/ashen_duet.spice in 30 s, 3,898 fF of wiring extracted, the LEF's size, pins and cover checks passed in 5 s, and the planted missing row via (tests/faults/macro_row_via_missing.patch) was caught by LVS. The read access on the whole extraction was 2.886 ns at tt, 4.717 ns at ss, 2.156 ns at ff, 3.567 ns at sf and 2.695 ns at fs, with every bit read right, against 5.0 ns. Its five runs took 5.3 minutes together with KLU at the default reltol; in the run of 049df52, at `reltol=1e-4` without KLU, they took 29.2 minutes and read 1 to 3% earlier (4.579 ns at ss).
 
 ## Word pair
 
