@@ -108,7 +108,7 @@ The schematic alone has no figure for the present design: the replica bitline th
 | Sequencer after the stock flow: route violations, setup and hold slack at slow and fast, 5% derate, 20 ns | 0, 0 ns | 0 violations, setup 8.06 and 9.19 ns, hold 0.161 and 0.105 ns | slow and fast Liberty | flow | routed sequencer |
 | Reads with no simulator options in the deck (own row) | 0 bits | 0 wrong in 6 reads at every corner, through a 48 ns standby | all five | no_options | extracted blocks |
 
-Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.95 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.62 ns at ss in the wm bench) even after its pull-up was doubled and its load device halved to bring it back from 3.8 ns; the write-1 margin rose from 199.7 to 213.1 mV at mean minus 4 sigma at ss with that longer phase A; the power at tt rose from 190.8 to 238.8 uW with the extracted wire of every block; and the standby leakage rose from 14.9 nA to 1.1 uA a bit at ff (see Standby).
+Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.95 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.62 ns at ss in the wm bench) even after its pull-up was doubled and its load device halved to bring it back from 3.8 ns; the write-1 margin rose from 199.7 to 213.1 mV at mean minus 4 sigma at ss with that longer phase A; the power at tt rose from 190.8 to 238.8 uW with the extracted wire of every block; and the standby leakage rose from 14.9 nA to 1.1 uA a bit at ff (see Standby). Against the run of 049df52, the row-change margin at mean minus 4 sigma fell from 87.3 to 70.8 ps at ss and from 128.6 to 116.0 ps at sf when the deck's eight data flops became eight instances instead of one with m=8. The load is the same (ngspice gives the same delay for both), but each instance now draws its own mismatch, which moves the draw of every later device; the figure without mismatch stayed at 212 ps at ss.
 
 The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Most of it is the step that the falling WBL couples in (16.9 mV at ff); the leakage of the 15 other cells against the keeper leaves 1.03 mV at the end. The bench also prints the peak of the sense output (1.85 mV at ff) and whether the 1 was lost (it was not).
 
