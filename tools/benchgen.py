@@ -23,16 +23,15 @@ MAX_STEP = "200p"
 # two long decks keep it, and so does the sleep deck. With KLU, 200 ps stopped the sleep deck at ss
 # 4 ns in, and 300 ps a pattern slice at tt.
 LONG_MAX_STEP = "100p"
-# The whole extracted macro once needed reltol=1e-4 to get past node clk at ss. With cshunt and KLU it runs
-# through at every corner at the default reltol, 4 minutes a corner against 13 (doc/failures.md).
-MACRO_OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16 klu"
-# the leakage deck leaves out rshunt, whose current to ground would add to the leakage
 # With every block drawn, the read deck stopped with "timestep too small" on node clk at sf 2.8 ns in and at
 # ss 2.5 ns after an edge; 0.1 fF from each node to ground (cshunt) let every corner through (doc/failures.md).
 # KLU factors the extracted matrix about five times faster than the default Sparse solver and took the same
 # time points on a pattern slice, but the whole pattern at sf stopped with it at 1454 ns (doc/failures.md).
 SPARSE_OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16"
+# The whole extracted macro's read deck once needed reltol=1e-4 to get past node clk at ss; with cshunt and
+# KLU it runs through at every corner at the default reltol, 4 minutes a corner against 13.
 OPTIONS = SPARSE_OPTIONS + " klu"
+# the leakage deck leaves out rshunt, whose current to ground would add to the leakage
 LEAK_OPTIONS = "vntol=1e-4 abstol=1e-10 cshunt=1e-16"
 # a read in cycle n is captured at the rising edge that ends cycle n + 1, 1.5 periods after cycle n starts
 CAPTURE = 1.5
@@ -819,7 +818,7 @@ def macro_read_deck():
     global view
     saved, view = view, "macro"
     try:
-        return read_deck("ashen_duet read access, whole extracted macro", include=False, options=MACRO_OPTIONS)
+        return read_deck("ashen_duet read access, whole extracted macro", include=False)
     finally:
         view = saved
 
