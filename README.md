@@ -186,7 +186,7 @@ Drawing every block made the run longer again. The CI run of 049df52, on a fresh
 
 The CI run of the commits after it timed out at CI's two hours, so the macro decks were made cheaper (doc/failures.md). The whole extracted macro's read deck dropped `reltol=1e-4` and took KLU, 4 to 5 minutes a corner against 13 to 29, and every generated macro deck took KLU. The CI run of 064c6c2, made in the same way, took 86.8 minutes of wall time and 619 CPU-minutes (user 36,920 s, system 211 s). Every configuration but ashen_duet ended SIGNOFF PASS, the macro's in 6 minutes, and ashen_duet failed only on the pattern at sf, which stopped with "timestep too small" at 1454 ns under KLU. Its spec check took 82 minutes and its five planted faults 4.5, and all five were caught. From the times of the run folders, the pattern runs took 258 run-minutes (40 to 42 minutes at tt, ss, ff and fs, and 57 for the 1.0 V, 25 MHz run, which read all 91 words right), the sleep runs 125 (24 to 25 each), the row-change samples 80 (23 s each), strobe 37, wm 30, no_options 20, read 16, retention 13, write 12 and power 8. The pattern deck now keeps the default solver at 20 ns, with which all five corners read through in the run of 049df52, and KLU only at 40 ns.
 
-The CI run of 9364ae5, with that deck, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 93.6 minutes of wall time and 682 CPU-minutes (user 40,725 s, system 205 s), and ended SIGNOFF PASS for every configuration. The seven block configurations and the whole macro's ended within 10 minutes, the macro's five read runs taking 5.3 minutes together. The spec check of ashen_duet took 88.8 minutes and its five planted faults 4.6. From the times of the run folders, the pattern runs took 50 to 52 minutes at the five corners and 53 for the 1.0 V, 25 MHz run (309 run-minutes), the sleep runs 117, the row-change samples 89, strobe 39, wm 29, no_options 23, read 14, retention 12, write 10 and power 8. The sleep runs started only 37 minutes into the run, when the six pattern runs held six of signoff's eight slots. At 682 CPU-minutes a 4-core machine needs about 171 minutes and a 2-core one about 341, both over CI's 120 (signoff/pending, ci_cpu_minutes).
+The CI run of 9364ae5, with that deck, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 93.6 minutes of wall time and 682 CPU-minutes (user 40,725 s, system 205 s), and ended SIGNOFF PASS for every configuration. The seven block configurations and the whole macro's ended within 10 minutes, the macro's five read runs taking 5.3 minutes together. The spec check of ashen_duet took 88.8 minutes and its five planted faults 4.6. From the times of the run folders, the pattern runs took 50 minutes at tt, ss and sf, 51 at fs, 52 at ff and 53 for the 1.0 V, 25 MHz run (309 run-minutes), the sleep runs 117, the row-change samples 89, strobe 39, wm 29, no_options 23, read 14, retention 12, write 10 and power 8. The sleep runs started only 37 minutes into the run, when the six pattern runs held six of signoff's eight slots. At 682 CPU-minutes a 4-core machine needs about 171 minutes and a 2-core one about 341, both over CI's 120 (signoff/pending, ci_cpu_minutes).
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
@@ -199,7 +199,7 @@ The mismatch benches were cut down to the circuit their rows need, with the same
 
 Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. A write-margin sample runs five transient trials of a 3.7 ns write after loading the netlist; it took 4.7 s in the CI run of 43ab37a and about 8 s when the machine was shared with other runs, against an aim of 5 s.
 
-The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step a slice took the same time points as before in 0.77 of the time, but the whole run at sf stopped, so only the 40 ns run takes KLU; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 46 to 66 minutes here, is the floor on any number of cores.
+The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step a slice took the same time points as before in 0.77 of the time, but the whole run at sf stopped, so only the 40 ns run takes KLU; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 50 to 53 minutes in the CI run of 9364ae5, is the floor on any number of cores.
 
 ## Sign-off
 
