@@ -4,40 +4,48 @@
 
 module model_tb;
 
-    parameter real T_ROW = 0.66;
-    parameter real T_COLUMN = 0.70;
-    parameter real T_WORDLINE = 0.144;
-    parameter real T_BITLINE = 0.432;
-    parameter real T_MASTER = 0.107;
-    parameter real T_STROBE = 1.672;
-    parameter real T_OUTPUT_FALL = 0.222;
-    parameter real T_OUTPUT_RISE = 0.271;
+    // Stage delays of one corner, from tools/model_bench.py. With DEFAULTS set the model is
+    // instantiated bare, as a user would, and keeps its own defaults.
+    parameter bit  DEFAULTS = 1'b0;
+    parameter real T_ROW = 0.0;
+    parameter real T_COLUMN = 0.0;
+    parameter real T_WORDLINE = 0.0;
+    parameter real T_BITLINE = 0.0;
+    parameter real T_MASTER = 0.0;
+    parameter real T_STROBE = 0.0;
+    parameter real T_OUTPUT_FALL = 0.0;
+    parameter real T_OUTPUT_RISE = 0.0;
 
-    logic       clk = 0;
-    logic       re = 0, we = 0;
-    logic [4:0] ra = 0, wa = 0;
-    logic [7:0] wd = 0;
-    logic [7:0] dout;
+    logic       CLK = 0;
+    logic       RE = 0, WE = 0;
+    logic [4:0] RA = 0, WA = 0;
+    logic [7:0] WD = 0;
+    logic       SLEEP = 0;
+    logic       VDD = 1, VSS = 0;
+    logic [7:0] DOUT;
     real        edge_time, access_fall, access_rise;
     int         errors = 0;
 
-    ashen_duet_model #(
-        .T_ROW(T_ROW), .T_COLUMN(T_COLUMN), .T_WORDLINE(T_WORDLINE), .T_BITLINE(T_BITLINE),
-        .T_MASTER(T_MASTER), .T_STROBE(T_STROBE), .T_OUTPUT_FALL(T_OUTPUT_FALL),
-        .T_OUTPUT_RISE(T_OUTPUT_RISE)
-    ) dut (
-        .CLK(clk), .RE(re), .RA(ra), .WE(we), .WA(wa), .WD(wd), .SLEEP(1'b0), .DOUT(dout),
-        .VDD(1'b1), .VSS(1'b0)
-    );
+    generate
+        if (DEFAULTS) begin : bare
+            ashen_duet_model dut (.*);
+        end else begin : measured
+            ashen_duet_model #(
+                .T_ROW(T_ROW), .T_COLUMN(T_COLUMN), .T_WORDLINE(T_WORDLINE), .T_BITLINE(T_BITLINE),
+                .T_MASTER(T_MASTER), .T_STROBE(T_STROBE), .T_OUTPUT_FALL(T_OUTPUT_FALL),
+                .T_OUTPUT_RISE(T_OUTPUT_RISE)
+            ) dut (.*);
+        end
+    endgenerate
 
-    always #10 clk = ~clk;
+    always #10 CLK = ~CLK;
 
     // one cycle: inputs change at the falling edge, half a period ahead of the capture
     task automatic cycle(input logic read, input logic [4:0] read_address,
                          input logic write, input logic [4:0] write_address, input logic [7:0] data);
-        @(negedge clk);
-        re = read; ra = read_address; we = write; wa = write_address; wd = data;
-        @(posedge clk);
+        @(negedge CLK);
+        RE = read; RA = read_address; WE = write; WA = write_address; WD = data;
+        @(posedge CLK);
         edge_time = $realtime;
     endtask
 
@@ -47,12 +55,12 @@ module model_tb;
         real last_change;
         last_change = -1;
         fork
-            forever @(dout) last_change = $realtime;
+            forever @(DOUT) last_change = $realtime;
             #19;
         join_any
         disable fork;
         access = (last_change < 0) ? 1000 : last_change - edge_time;
-        if (last_change < 0 || dout !== expected) errors++;
+        if (last_change < 0 || DOUT !== expected) errors++;
     endtask
 
     initial begin

@@ -66,3 +66,9 @@ def test_figures_read_and_fail():
         model_bench.figures(log, ["t_strobe"], "front")
     with pytest.raises(BenchError):
         model_bench.figures("t_row = failed\n", ["t_row"], "front")
+
+
+def test_error_is_a_magnitude_of_the_transistor_figure():
+    assert model_bench.error_pct(2.0, 2.5) == pytest.approx(20.0)
+    assert model_bench.error_pct(3.0, 2.5) == pytest.approx(20.0)
+    assert model_bench.error_pct(2.5, 2.0) == pytest.approx(25.0)

@@ -317,20 +317,28 @@ def latest(times):
     return max(times)
 
 
-def run_model(workdir, stages):
-    """The model in Icarus with these stage delays: writes 0x00 and 0xFF, reads them in turn."""
-    binary = workdir / "model_tb.vvp"
+def run_model(workdir, stages, name="model_tb"):
+    """The model in Icarus: writes 0x00 and 0xFF, reads them in turn. With stages None the model is
+    instantiated bare and keeps its own defaults."""
+    binary = workdir / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", "model_tb"]
-    command += [f"-Pmodel_tb.{name}={value:.6f}" for name, value in stages.items()]
+    if stages is None:
+        command.append("-Pmodel_tb.DEFAULTS=1")
+    else:
+        command += [f"-Pmodel_tb.{stage}={value:.6f}" for stage, value in stages.items()]
     command += [str(ROOT / "model/ashen_duet_model.sv"), str(ROOT / "benches/model_tb.sv")]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed on the model:\n" + compiled.stderr)
     result = subprocess.run(["vvp", "-n", str(binary)], cwd=workdir, capture_output=True, text=True)
-    (workdir / "model_tb.log").write_text(result.stdout + result.stderr)
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError("the model testbench failed, see model_tb.log")
-    return figures(result.stdout, ["access_fall_ns", "access_rise_ns", "read_errors"], "model_tb")
+        raise BenchError(f"the model testbench failed, see {name}.log")
+    return figures(result.stdout, ["access_fall_ns", "access_rise_ns", "read_errors"], name)
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / transistors
 
 
 def main():
@@ -399,10 +407,16 @@ def main():
     # the transistors at the same corner
     transistors = figures(run_ngspice(workdir, "read", read_bench_deck(), header, netlist_path),
                           ["access_ns", "access_fall_ns", "access_rise_ns", "bit_errors"], "read")
-    error = 100 * abs(access - transistors["access_ns"]) / transistors["access_ns"]
     print(f"read_bits_wrong = {transistors['bit_errors']:g}")
     print(f"read_access_ns = {transistors['access_ns']:.4f}")
-    print(f"access_error_pct = {error:.2f}")
+    print(f"access_error_pct = {error_pct(access, transistors['access_ns']):.2f}")
+
+    # The model as a user instantiates it, with no parameters. Its defaults are the tt stages, so
+    # only the tt row holds this figure.
+    defaults = run_model(workdir, None, "model_defaults")
+    defaults_access = max(defaults["access_fall_ns"], defaults["access_rise_ns"])
+    print(f"defaults_access_ns = {defaults_access:.4f}")
+    print(f"defaults_error_pct = {error_pct(defaults_access, transistors['access_ns']):.2f}")
 
 if __name__ == "__main__":
     try:
