@@ -188,3 +188,20 @@ The standby mode (SLEEP, the switched supply VDDP and the tile's cell ground VSS
      - serious
      - A signal awake, the inverse of hold, closes a 1.0 um pull-down on the header gate and a 0.3 um keeper on hold once VDDP is up, each in series with SLEEP's side so that entering standby never fights them (7940182). A copy of the ff deck that stopped at 211.055 ns in three runs of different lengths ran past 240 ns in four with the fix, at the same run time. The CI run of 7940182 still stopped in four decks, and the 1.9 pF of kit MIM decoupling on VDDP, whose model puts 55 mOhm in series with each plate, was removed (aea9b12): of eight power decks at tt with the clock source resistance moved in 0.37 ohm steps, three stopped with it and none by 140 ns without it (doc/failures.md). The stops were fewer but not ended. At the stop the inputs of that cycle and the clock pin were both at mid-rail, so D and the clock of the input flip-flops on VDDP crossed together; the benches now move their inputs 1 ns after the falling edge (0959988). On the power deck of 7940182 cut at 200 ns, with the decoupling left in as the harsher case, none of eight runs then stopped, against three of eight with the inputs at the edge. Every whole-macro run of the CI run of 92265a8 read through at every corner.
      - ``pattern`` (every corner and the 1.0 V point, rows ``pattern_typical``, ``pattern``, ``pattern_1v0_25mhz``), ``power`` and ``sleep`` (every corner) in the CI run of 92265a8
+
+Faults found in the drawn macro after the CI run of 9364ae5 are numbered from G1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The model instantiated bare read 1.943 ns at tt, 31% before the extracted 2.83 ns.
+     - moderate
+     - Defaults set to the tt stages measured on the drawn blocks.
+     - ``model`` (row ``model_defaults_access``, tt)

@@ -20,15 +20,15 @@
 `timescale 1ns/1ps
 
 module ashen_duet_model #(
-    // stage delays in ns; the defaults are the tt figures of tools/model_bench.py
-    parameter real T_ROW         = 0.66,  // CLK to the selected read row line
-    parameter real T_COLUMN      = 0.70,  // CLK to the read column select, replica timed
-    parameter real T_WORDLINE    = 0.144, // later select to the read foot falling
-    parameter real T_BITLINE     = 0.432, // read foot to the sense output, word 0x00
-    parameter real T_MASTER      = 0.107, // sense output to the DOUT master node
-    parameter real T_STROBE      = 1.672, // CLK to STROBE through the replica bitline
-    parameter real T_OUTPUT_FALL = 0.222, // STROBE to DOUT falling, 20 fF and a flip-flop input
-    parameter real T_OUTPUT_RISE = 0.271, // STROBE to DOUT rising
+    // stage delays in ns; the defaults are the tt figures of tools/model_bench.py on the drawn blocks
+    parameter real T_ROW         = 0.961, // CLK to the selected read row line
+    parameter real T_COLUMN      = 1.189, // CLK to the read column select, replica timed
+    parameter real T_WORDLINE    = 0.146, // later select to the read foot falling
+    parameter real T_BITLINE     = 0.463, // read foot to the sense output, word 0x00
+    parameter real T_MASTER      = 0.154, // sense output to the DOUT master node
+    parameter real T_STROBE      = 2.256, // CLK to STROBE through the replica bitline
+    parameter real T_OUTPUT_FALL = 0.324, // STROBE to DOUT falling, 20 fF and a flip-flop input
+    parameter real T_OUTPUT_RISE = 0.465, // STROBE to DOUT rising
     // The write is taken as done at the settling limit of the write port, 5.0 ns after CLK.
     parameter real T_WRITE       = 5.00,
     parameter real WAKE_NS       = 20.0   // SLEEP falling to the first rising CLK edge

@@ -103,6 +103,7 @@ The schematic alone has no figure for the present design: the replica bitline th
 | Standby leakage a bit (stretch) | 500 pA | 1,099 nA with SLEEP high, unmet (14.9 nA in the run of 92265a8) | ff | leakage | extracted blocks |
 | Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 212 ps at ss (290 at tt, 319 at ff, 223 at sf, 338 at fs); mean minus 4 sigma 70.8 ps at ss (mean 197.1, sigma 31.6) and 116.0 ps at sf (212.7, 24.2) | all five; ss, sf 100 samples each | row_change | extracted blocks |
 | Model read access against the read bench | 15% | 6.48% at ss (3.79 at tt, 1.58 at ff, 5.08 at sf, 2.56 at fs) | all five | model | model against extracted blocks |
+| Model with its parameter defaults against the read bench (own row) | 15% | 3.79% at tt (2.721 against 2.828 ns, `signoff sim` outside a CI run) | tt | model | model against extracted blocks |
 | March C- against the model, failed checks | 0 | 0, with 160 reads compared by the sequencer | one run | march | logic, Icarus |
 | Outputs unknown after reset | 0 | 0 | one run | reset | logic, Icarus |
 | Sequencer after the stock flow: route violations, setup and hold slack at slow and fast, 5% derate, 20 ns | 0, 0 ns | 0 violations, setup 8.06 and 9.19 ns, hold 0.161 and 0.105 ns | slow and fast Liberty | flow | routed sequencer |
@@ -139,7 +140,7 @@ The macro's netlist needs the kit's models and `method=gear` (set for every benc
 
 ### Model and self-test
 
-The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 6.48% of the transistors' at every corner (CI run of 9364ae5). The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.238 ns (ff) to 0.485 ns after the data path (CI run of 9364ae5). doc/datasheet.md gives every stage at every corner.
+The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 6.48% of the transistors' at every corner (CI run of 9364ae5). Its parameter defaults are the tt stages, so a user who instantiates it bare gets the tt timing of the drawn blocks, and the bench runs it that way too (row model_defaults_access). The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.238 ns (ff) to 0.485 ns after the data path (CI run of 9364ae5). doc/datasheet.md gives every stage at every corner.
 
 The March C- sequencer (rtl/march_c.sv) runs 160 reads and 160 writes, one operation a cycle. Against the model its testbench finds no failed check, and it catches seven of eight planted memory faults. The miss, a coupling between two bits of one word, is a listed miss that solid 0x00 and 0xFF data cannot show (tests/cases/memory_faults.md). Any other planted fault that the sequencer misses counts as a failed check, and a read counts in `reads_checked` only when the sequencer itself compares it, with the data that the testbench expects and with the same verdict as the testbench's own comparison. The stock OpenROAD flow routes it with no violation in about a minute.
 

@@ -430,3 +430,11 @@ Symptom: in the CI run of 064c6c2 sign-off gave the macro's area as 27,341 um2, 
 Cause: the top tile row's VSS rail, ties and well edge are shared across the tile's top edge, and half of them lay above the outline drawn at the array's top. The supply straps, the SLEEP track and the DOUT tracks got their half-width end extensions past the edge.
 
 Fix: the outline takes the half rail (168.47 um tall, 27,280 um2), the straps start at the bottom edge, and the SLEEP and DOUT tracks end on it. The macro's shapes now lie exactly inside its outline. In the CI run of 9364ae5 sign-off gave 27,280 um2, the outline's own area, and the macro's DRC, LVS and LEF checks passed.
+
+## Model defaults left at the schematic stages
+
+Symptom: the model instantiated with no parameters read in 1.943 ns at tt (strobe 1.672 ns and output rise 0.271 ns), against 2.83 ns on the extracted read bench and 2.89 ns on the whole extracted macro, 31% early against the 15% of the model row. Its comment, the datasheet and the note above all said that the defaults were the tt stages.
+
+Cause: the defaults were the tt stages of the first model bench, taken with the periphery as schematic, and were not moved when every block was drawn. The model bench passed every measured stage to the model with -P, so no run used the defaults.
+
+Fix: the model bench also runs the model bare, and the row model_defaults_access holds that access within 15% of the read bench at tt (31.3% on the old defaults, `signoff sim signoff/ashen_duet.toml model --corner tt`). The defaults are now the tt stages that the bench measures on the drawn blocks, and the same run gives 2.721 ns, 3.79% from the read bench's 2.828 ns.
