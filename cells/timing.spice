@@ -22,7 +22,7 @@ XD4N d db VSS VSS sg13_lv_nmos w=0.15u l=0.42u            $ as XD1N
 XA1P a1 d VDD VDD sg13_lv_pmos w=0.15u l=1.0u             $ 0.15/1.0, about 3 uA at ss (gmid_pmos_l1000.txt), the slow chain puts the WBL park and then precharge after WWL falls
 XA1N a1 d VSS VSS sg13_lv_nmos w=0.15u l=1.0u              $ 0.15/1.0, about 16 uA at ss (gmid_nmos_l1000.txt)
 XA1C VSS a1 VSS VSS sg13_lv_nmos w=0.8u l=0.5u          $ 0.4 um2 of gate load on a1 beside its drawn wire, which XA1N discharges at about 16 uA at ss (gmid_nmos_l1000.txt), sets phase A
-XA2P a2 a1 VDD VDD sg13_lv_pmos w=0.3u l=1.0u             $ the slow rise of a2 sets most of phase A; at 0.15 um the drawn wire on a2 stretched phase A to 3.8 ns at ss
+XA2P a2 a1 VDD VDD sg13_lv_pmos w=0.3u l=0.7u             $ the slow rise of a2 sets most of phase A, which is longest hot; L = 0.7 um lets a write at ss, 1.08 V, 105 C settle within 5.0 ns
 XA2N a2 a1 VSS VSS sg13_lv_nmos w=0.15u l=1.0u            $ as XA1N
 XA3P dab a2 VDD VDD sg13_lv_pmos w=0.15u l=1.0u           $ as XA1P
 XA3N dab a2 VSS VSS sg13_lv_nmos w=0.15u l=1.0u           $ as XA1N

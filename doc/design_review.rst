@@ -205,3 +205,8 @@ Faults found in the drawn macro after the CI run of 9364ae5 are numbered from G1
      - moderate
      - Defaults set to the tt stages measured on the drawn blocks.
      - ``model`` (row ``model_defaults_access``, tt)
+   * - G2
+     - A write of 0x00 at ss, 1.08 V, 105 C settled 5.28 ns after WWL rose.
+     - minor
+     - Phase A shortened, XA2P 0.3/1.0 to 0.3/0.7 um.
+     - ``write`` (row ``write_settle_ss_hot``), ``wm`` (ss, sf)

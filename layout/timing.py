@@ -130,7 +130,7 @@ PRECHARGE = [
     c("PREB", "prn"), g("ckb", 2.0, 1.0), c("prp", "PREB"),
 ]
 PHASE_A = [
-    c(None, "VSS"), g("a1", 0, 0.8, 0.5), c("VDD", "VSS"), g("a1", 0.3, 0.15, 1.0), c("a2", "a2"),
+    c(None, "VSS"), g("a1", 0, 0.8, 0.5), c("VDD", "VSS"), g("a1", 0.3, 0.15, 0.7, 1.0), c("a2", "a2"),
     c("dab", "dab"), g("a2", 0.15, 0.15, 1.0), c("VDD", "VSS"),
 ]
 END_BUFFER = [

@@ -438,3 +438,11 @@ Symptom: the model instantiated with no parameters read in 1.943 ns at tt (strob
 Cause: the defaults were the tt stages of the first model bench, taken with the periphery as schematic, and were not moved when every block was drawn. The model bench passed every measured stage to the model with -P, so no run used the defaults.
 
 Fix: the model bench also runs the model bare, and the row model_defaults_access holds that access within 15% of the read bench at tt (31.3% on the old defaults, `signoff sim signoff/ashen_duet.toml model --corner tt`). The defaults are now the tt stages that the bench measures on the drawn blocks, and the same run gives 2.721 ns, 3.79% from the read bench's 2.828 ns.
+
+## Write settling past 5.0 ns at slow, 1.08 V and 105 C
+
+Symptom: the write bench at ss, 1.08 V and 105 C settled in 5.28 ns after the write wordline rose (5.11 ns on the whole extracted macro), against 3.95 ns at the ss corner, which is cold. Every write of 0x00 was late, and writes of 0xFF settled in time.
+
+Cause: the 0s of a word are pulled down only in phase B, after SETP falls, and phase A is timed by the a1, a2 and dab chain of 1.0 um devices, whose delay grows with temperature at low supply. On a deck of the wm bench's circuit with one transient, SETP fell 4.01 ns after WWL rose at ss, 1.08 V, 105 C and 2.78 ns at ss, -40 C. The rise of a2 through XA2P (0.3/1.0 um) was the longest stage and the one that grew most, 1.14 ns cold and 1.65 ns hot. The write-1 margin needs a long phase A only when cold (403 mV at ss, 105 C, against 250 mV at ss, -40 C, without mismatch), and the range crossings that would have shown the hot case had not been run since the periphery was drawn.
+
+Fix: XA2P is 0.3/0.7 um. The write bench at ss, 1.08 V, 105 C now settles in 4.70 ns, and the row write_settle_ss_hot holds it there. In the wm bench phase A fell from 2.65 to 2.23 ns at ss and from 2.28 to 1.94 ns at sf, and the write-1 margin without mismatch from 250 to 242 mV at both (`signoff sim` outside a CI run). Two other changes were tried on the one-transient deck with the device edited in the extracted netlist. XA2P at 0.6/1.0 um shortened phase A as much, but its larger gate on a1 delayed the WBL park after the clock fall by 0.9 ns at ss, 105 C. XA1C at 0.3 um instead of 0.8 um shortened phase A by only 0.15 ns at ss, -40 C and 0.22 ns at ss, 105 C, and it also moves a1 at the clock fall.
