@@ -31,6 +31,10 @@ SPARSE_OPTIONS = "rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16"
 # The whole extracted macro's read deck once needed reltol=1e-4 to get past node clk at ss; with cshunt and
 # KLU it runs through at every corner at the default reltol, 4 minutes a corner against 13.
 OPTIONS = SPARSE_OPTIONS + " klu"
+# With phase A shortened, the read deck at ss stopped with "timestep too small" on node clk 4.2 ns into its
+# power-up. reltol=1e-4 takes every corner and crossing through at about twice the time; 5e-4 stopped at
+# ss, -40 C, 1.32 V instead (doc/failures.md).
+READ_OPTIONS = OPTIONS + " reltol=1e-4"
 # the leakage deck leaves out rshunt, whose current to ground would add to the leakage
 LEAK_OPTIONS = "vntol=1e-4 abstol=1e-10 cshunt=1e-16"
 # a read in cycle n is captured at the rising edge that ends cycle n + 1, 1.5 periods after cycle n starts
@@ -414,7 +418,7 @@ def read_cycles():
     ]
 
 
-def read_deck(title="ashen_duet read access", include=True, options=OPTIONS):
+def read_deck(title="ashen_duet read access", include=True, options=READ_OPTIONS):
     cycles = read_cycles()
     checks, _ = expected_reads(cycles, READ_START)
     lines = header(title, cycles, options=options, include=include)
@@ -818,7 +822,7 @@ def macro_read_deck():
     global view
     saved, view = view, "macro"
     try:
-        return read_deck("ashen_duet read access, whole extracted macro", include=False)
+        return read_deck("ashen_duet read access, whole extracted macro", include=False, options=OPTIONS)
     finally:
         view = saved
 

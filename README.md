@@ -136,7 +136,7 @@ The mode changed some figures of the normal mode. The read access at ss is 3.37 
 
 ### Simulator options
 
-The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16` as numerical aids (cshunt since every block is extracted) and the KLU solver (`klu`), which factors the extracted matrix about five times faster than ngspice's default and took the same time points on a pattern slice. The pattern deck keeps the default solver at 20 ns, since with KLU its whole run at sf stopped with "timestep too small", and takes KLU for its 40 ns run (doc/failures.md). The decks move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
+The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16` as numerical aids (cshunt since every block is extracted) and the KLU solver (`klu`), which factors the extracted matrix about five times faster than ngspice's default and took the same time points on a pattern slice. The pattern deck keeps the default solver at 20 ns, since with KLU its whole run at sf stopped with "timestep too small", and takes KLU for its 40 ns run (doc/failures.md). The read deck adds `reltol=1e-4`, since at the default it stopped at ss during power-up once phase A was shortened, at about twice its CPU time. The decks move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
 
 ### Model and self-test
 
@@ -162,16 +162,16 @@ Every block is drawn by its own gdstk script and the macro is assembled by layou
 
 ### Range crossings
 
-`make crossings` ran each block's shortest bench once, outside CI, at the crossings that no corner covers, on commit 7654545 with a CI run sharing the machine. The pattern deck is not among these benches, so the later change to its step leaves the table as it was. The table predates the 4.0 um read foot pull-up and the leaner write-margin and strobe decks, and has not been run again since. Every bench read and wrote with no wrong bit.
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings that no corner covers. The table comes from those commands, run side by side on commit f9f7999, with every block drawn and extracted and without mismatch, and the read column from the read deck as it is now, with `reltol=1e-4`. Two of the four write decks stopped with "timestep too small" and were run again with `reltol=1e-4` added to their composed decks (marked *). Every bench read and wrote with no wrong bit.
 
-| Crossing | Hold SNM | Write-1 margin | Strobe margin | Read access | Write settling |
+| Crossing | Hold SNM | Write-1 margin | Strobe margin, bit 0 | Read access | Write settling |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.32 V | 464 mV | 366 mV | 286 ps | 1.87 ns | 1.97 ns |
-| ss, 105 C, 1.08 V | 352 mV | 376 mV | 543 ps | 3.17 ns | 3.88 ns |
-| ff, 105 C, 1.08 V | 320 mV | 470 mV | 316 ps | 1.96 ns | 2.89 ns |
-| ff, -40 C, 1.32 V | 413 mV | 484 mV | 185 ps | 1.27 ns | 1.51 ns |
+| ss, -40 C, 1.32 V | 464 mV | 379 mV | 283 ps | 2.65 ns | 2.39 ns * |
+| ss, 105 C, 1.08 V | 352 mV | 391 mV | 524 ps | 4.60 ns | 4.70 ns |
+| ff, 105 C, 1.08 V | 320 mV | 481 mV | 291 ps | 2.84 ns | 3.31 ns |
+| ff, -40 C, 1.32 V | 413 mV | 491 mV | 169 ps | 1.80 ns | 1.75 ns * |
 
-These figures are without mismatch. The first run of the crossings found that the write-margin bench started its clock before ctrl had settled, which is mended (doc/failures.md). The crossing of passives against transistors does not apply, because the design has no kit resistor or capacitor and the extracted wiring capacitance takes one value at every corner.
+The write at ss, 1.08 V and 105 C is the specification's write row at its slowest crossing, and the row write_settle_ss_hot holds it in CI (doc/failures.md, 'Write settling past 5.0 ns at slow, 1.08 V and 105 C'). The strobe margin at ff, -40 C, 1.32 V is below the 180 ps floor that the five corners hold; at that point the project's goal on mean minus 4 sigma over 100 samples applies instead (Results). The crossing of passives against transistors does not apply, because the design has no kit resistor or capacitor and the extracted wiring capacitance takes one value at every corner.
 
 ### Run time
 

@@ -65,7 +65,7 @@ The sleep bench checks this on the whole macro at every corner: words of both po
 | Clock | 50 MHz (20 ns), 50% duty cycle |
 | DOUT load | 20 fF and one flip-flop input, as simulated |
 
-The corners simulated are tt (1.20 V, 25 C), ss (1.08 V, -40 C), ff (1.32 V, 105 C), sf (1.08 V, -40 C) and fs (1.32 V, 105 C). At the stretch point of 1.0 V, ss, -40 C and 25 MHz the pattern also reads back with no error. The crossings that no corner covers (ss at 1.32 V and at 105 C, ff at 1.08 V and at -40 C) were run once outside CI on commit 7654545 and are listed in the README.
+The corners simulated are tt (1.20 V, 25 C), ss (1.08 V, -40 C), ff (1.32 V, 105 C), sf (1.08 V, -40 C) and fs (1.32 V, 105 C). At the stretch point of 1.0 V, ss, -40 C and 25 MHz the pattern also reads back with no error. The crossings that no corner covers (ss at 1.32 V and at 105 C, ff at 1.08 V and at -40 C) were run once outside CI on commit f9f7999 and are listed in the README.
 
 ## Characteristics
 

@@ -446,3 +446,13 @@ Symptom: the write bench at ss, 1.08 V and 105 C settled in 5.28 ns after the wr
 Cause: the 0s of a word are pulled down only in phase B, after SETP falls, and phase A is timed by the a1, a2 and dab chain of 1.0 um devices, whose delay grows with temperature at low supply. On a deck of the wm bench's circuit with one transient, SETP fell 4.01 ns after WWL rose at ss, 1.08 V, 105 C and 2.78 ns at ss, -40 C. The rise of a2 through XA2P (0.3/1.0 um) was the longest stage and the one that grew most, 1.14 ns cold and 1.65 ns hot. The write-1 margin needs a long phase A only when cold (403 mV at ss, 105 C, against 250 mV at ss, -40 C, without mismatch), and the range crossings that would have shown the hot case had not been run since the periphery was drawn.
 
 Fix: XA2P is 0.3/0.7 um. The write bench at ss, 1.08 V, 105 C now settles in 4.70 ns, and the row write_settle_ss_hot holds it there. In the wm bench phase A fell from 2.65 to 2.23 ns at ss and from 2.28 to 1.94 ns at sf, and the write-1 margin without mismatch from 250 to 242 mV at both (`signoff sim` outside a CI run). Two other changes were tried on the one-transient deck with the device edited in the extracted netlist. XA2P at 0.6/1.0 um shortened phase A as much, but its larger gate on a1 delayed the WBL park after the clock fall by 0.9 ns at ss, 105 C. XA1C at 0.3 um instead of 0.8 um shortened phase A by only 0.15 ns at ss, -40 C and 0.22 ns at ss, 105 C, and it also moves a1 at the clock fall.
+
+At the range crossings on the mended block, the read deck at ss, 1.08 V, 105 C and the write deck at ff, -40 C, 1.32 V stopped with "timestep too small" on node clk (at 75.87 and 62.17 ns), where the same composed decks with the old XA2P ran through. The write deck at ss, -40 C, 1.32 V stopped at 2.19 ns, before the first clock edge, with either device. All three ran through with `reltol=1e-4` added, which the read deck now carries (next note), and their figures are in the README's table of crossings.
+
+## Read deck stopped at ss once phase A was shortened
+
+Symptom: in the CI run of f9f7999, which was stopped by hand once its pattern runs had ended, the read deck at ss stopped with "timestep too small" on node clk 4.18 ns in, during the power-up before the first clock edge, and so did the model bench's copy of that deck. Every pattern run, the write deck at all five corners and the whole macro's read deck had run through.
+
+Cause: a Newton failure at one time point while the inner nodes of the write bitline drivers settle at power-up. The same composed deck with the old XA2P ran through (4.642 ns), the default Sparse solver stopped at the same 4.17644 ns, and a copy cut at 4.3 ns passed that point, so the stop depends on where the time points fall.
+
+Fix: the read deck takes `reltol=1e-4`, with which it ran through at all five corners and at the crossings of ss with -40 C and 1.32 V and with 105 C and 1.08 V, in about twice the time, and read in 4.481 ns at ss against 4.642 ns with the old device at the default reltol. `reltol=5e-4` took the ss corner through in about the same time as the default (4.548 ns), but then stopped at ss, -40 C, 1.32 V, 2.29 ns in. The whole macro's read deck keeps the default reltol.
