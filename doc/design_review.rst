@@ -210,3 +210,8 @@ Faults found in the drawn macro after the CI run of 9364ae5 are numbered from G1
      - minor
      - Phase A shortened, XA2P 0.3/1.0 to 0.3/0.7 um.
      - ``write`` (row ``write_settle_ss_hot``), ``wm`` (ss, sf)
+   * - G3
+     - The documents gave bit 0's strobe margins as the macro's, no input hold, no power data and a stale model-table source.
+     - minor
+     - Claims narrowed, 0.5 ns hold stated, data and run named.
+     - README, datasheet

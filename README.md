@@ -98,7 +98,7 @@ The schematic alone has no figure for the present design: the replica bitline th
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold | bitcell schematic |
 | Write-1 margin, mean minus 4 sigma | 150 mV | 213.1 mV at ss (mean 251.1, sigma 9.49), 211.2 mV at sf (own row, mean 249.4, sigma 9.57) | ss, sf, 100 samples each | wm | extracted blocks |
 | Read-1 bitline droop over 10 ns on the keeper alone | 150 mV | 23.6 mV at ff, 23.4 mV at fs | ff, fs | droop | extracted blocks |
-| Power, one read and one write a cycle | 250 uW | 238.8 uW | tt | power | extracted blocks |
+| Power, one read and one write a cycle, the larger of ten cycles of random data and ten of 0x00 (power deck) | 250 uW | 238.8 uW | tt | power | extracted blocks |
 | VSSC at the end of 1 us of standby (own row) | 350 mV | 229 mV at ff (234 at fs; 32 to 63 mV at the cold and typical corners, where 1 us is too short to settle) | ff | sleep | extracted blocks |
 | Standby leakage a bit (stretch) | 500 pA | 1,099 nA with SLEEP high, unmet (14.9 nA in the run of 92265a8) | ff | leakage | extracted blocks |
 | Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 212 ps at ss (290 at tt, 319 at ff, 223 at sf, 338 at fs); mean minus 4 sigma 70.8 ps at ss (mean 197.1, sigma 31.6) and 116.0 ps at sf (212.7, 24.2) | all five; ss, sf 100 samples each | row_change | extracted blocks |
@@ -111,9 +111,11 @@ The schematic alone has no figure for the present design: the replica bitline th
 
 Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.95 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.62 ns at ss in the wm bench) even after its pull-up was doubled and its load device halved to bring it back from 3.8 ns; the write-1 margin rose from 199.7 to 213.1 mV at mean minus 4 sigma at ss with that longer phase A; the power at tt rose from 190.8 to 238.8 uW with the extracted wire of every block; and the standby leakage rose from 14.9 nA to 1.1 uA a bit at ff (see Standby). Against the run of 049df52, the row-change margin at mean minus 4 sigma fell from 87.3 to 70.8 ps at ss and from 128.6 to 116.0 ps at sf when the deck's eight data flops became eight instances instead of one with m=8. The load is the same (ngspice gives the same delay for both), but each instance now draws its own mismatch, which moves the draw of every later device; the figure without mismatch stayed at 212 ps at ss.
 
+The power row takes the larger of two ten-cycle windows of the power deck, one with random addresses and data and one with 0x00 read and written on sequential addresses. The 0x00 window is the costlier (238.6 against 232.5 uW, `signoff sim` on f9f7999), because a write of 0x00 swings every write bitline and a read of 0x00 every read bitline. On the whole extracted macro, with the wires between the blocks, 0x00 read and written in every cycle draws more than 250 uW at tt, so the row does not hold for that traffic.
+
 The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Most of it is the step that the falling WBL couples in (16.9 mV at ff); the leakage of the 15 other cells against the keeper leaves 1.03 mV at the end. The bench also prints the peak of the sense output (1.85 mV at ff) and whether the 1 was lost (it was not).
 
-The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 317.7 ps at sf and 470.1 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 27.9 ps at ss (mean 440.0, sigma 103.0), 35.9 ps at sf (302.2, 66.6), 127.3 ps at fs (277.6, 37.6) and 81.4 ps at ff, -40 C, 1.32 V (163.9, 20.6), all above 0 (strobe bench, extracted blocks); at ss the margin is smaller than the 79.3 ps of the run of 92265a8, because the drawn replica path was sized back to within about half a nanosecond of the data path at ss. The 180 ps floor is about 2.7 sigma at sf and 1.7 sigma at ss; it guards the nominal design, and the 4-sigma goals hold the yield. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
+The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 317.7 ps at sf and 470.1 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 27.9 ps at ss (mean 440.0, sigma 103.0), 35.9 ps at sf (302.2, 66.6), 127.3 ps at fs (277.6, 37.6) and 81.4 ps at ff, -40 C, 1.32 V (163.9, 20.6) (strobe bench, extracted blocks); at ss the margin is smaller than the 79.3 ps of the run of 92265a8, because the drawn replica path was sized back to within about half a nanosecond of the data path at ss. These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero). No row of the specification sets this margin, and every read of the pattern, read and macro_read benches is right. The 180 ps floor is about 2.7 sigma at sf and 1.7 sigma at ss for bit 0 and guards the nominal design. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
 
 ### Standby
 
