@@ -8,10 +8,10 @@ On a machine with ngspice 45, Icarus Verilog, Yosys, OpenROAD, `signoff` and the
 
 ```
 make setup sim    # Python packages, every block and the macro drawn, the pattern bench at tt: about 90 minutes
-make check        # the tests, as CI runs them: 87 minutes on 8 cores (Run time)
+make check        # the tests, as CI runs them: 104 minutes on 8 cores (Run time)
 ```
 
-`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws every block and the whole macro into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI run of 9364ae5 took 93.6 minutes of wall time alone on the machine (Run time, below).
+`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws every block and the whole macro into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI run of 1eae5a7 took 104.2 minutes of wall time alone on the machine (Run time, below).
 
 Every block is a hand-written SPICE subcircuit, and the whole macro, control logic included, runs as transistors in ngspice. Every block is also drawn, by a short gdstk script of its own in layout/, and layout/macro.py assembles the macro from them; Magic writes its LEF abstract. The specification's rows are simulated with every block as drawn and extracted, and the read access also on the whole extracted macro, wires between the blocks included (doc/layout.md).
 
@@ -74,48 +74,49 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 9364ae5, with an empty HOME, on the 8-core machine, unless its row names another run. That run ended SIGNOFF PASS for every configuration in signoff/: the whole macro, each drawn block and ashen_duet, with all of its rows, goals and planted faults. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 1eae5a7, with an empty HOME, on the 8-core machine, unless its row names another run. That run ended SIGNOFF PASS for every configuration in signoff/: the whole macro, each drawn block and ashen_duet, with all of its rows, goals and planted faults. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 The read access, side by side:
 
 | Corner | Schematic periphery, extracted word pair (CI run of 92265a8) | Every block extracted (read bench) | Whole extracted macro (macro_read) |
 |---|---|---|---|
-| tt | 1.99 ns | 2.83 ns | 2.89 ns |
-| ss | 3.37 ns | 4.64 ns | 4.72 ns |
+| tt | 1.99 ns | 2.78 ns | 2.89 ns |
+| ss | 3.37 ns | 4.48 ns | 4.72 ns |
 | ff | 1.46 ns | 2.08 ns | 2.16 ns |
-| sf | 2.57 ns | 3.51 ns | 3.57 ns |
-| fs | 1.86 ns | 2.62 ns | 2.70 ns |
+| sf | 2.57 ns | 3.42 ns | 3.57 ns |
+| fs | 1.86 ns | 2.59 ns | 2.70 ns |
 
-The schematic alone has no figure for the present design: the replica bitline that times STROBE is drawn as wire (26.6 fF extracted) and has no capacitor in cells/timing.spice, since LVS refuses ideal elements, so a schematic-only read would strobe early. Against the run of 92265a8 the read is 37 to 43% slower. Part of it is the fix of design review E2: the column enable now waits for the old row's deselect, which alone added 0.22 ns at ss on the schematic (3.37 to 3.59 ns). The rest is the drawn periphery's wire: the clock to the column select takes 1.60 ns at ss on the extracted control block against 1.19 ns on its schematic, and the replica bitline, the strobe stack and the output stage carry wire that the schematic never had (doc/failures.md, 'Drawn periphery two to three times slower than its schematic'). The whole extracted macro, with the wires between the blocks, reads within 3.6% of the extracted blocks alone. Its deck now runs with KLU at the default reltol, which reads 1 to 3% later than the `reltol=1e-4` it took before (4.58 ns at ss in the CI run of 049df52).
+The schematic alone has no figure for the present design: the replica bitline that times STROBE is drawn as wire (26.6 fF extracted) and has no capacitor in cells/timing.spice, since LVS refuses ideal elements, so a schematic-only read would strobe early. Against the run of 92265a8 the read is 33 to 43% slower. Part of it is the fix of design review E2: the column enable now waits for the old row's deselect, which alone added 0.22 ns at ss on the schematic (3.37 to 3.59 ns). The rest is the drawn periphery's wire: the clock to the column select takes 1.60 ns at ss on the extracted control block against 1.19 ns on its schematic, and the replica bitline, the strobe stack and the output stage carry wire that the schematic never had (doc/failures.md, 'Drawn periphery two to three times slower than its schematic'). The whole extracted macro, with the wires between the blocks, reads 3.6 to 5.3% later than the extracted blocks alone. Its deck runs with KLU at the default reltol, which reads 1 to 3% later than `reltol=1e-4` (4.58 ns at ss in the CI run of 049df52), while the read bench now takes `reltol=1e-4` (4.64 ns at ss at the default reltol in the CI run of 9364ae5), so part of that gap is the solver's.
 
 | Row | Limit | Figure | Corners | Bench | View |
 |---|---|---|---|---|---|
 | Pattern, bits wrong in 91 reads | 0 | 0 at every corner, each run read through to the end | all five | pattern | extracted blocks |
 | Pattern at 1.0 V, ss, 25 MHz (stretch) | 0 | 0, met, all 91 reads right | ss | pattern | extracted blocks |
-| Read access | 5.0 ns | 4.64 ns at ss (2.83 at tt, 2.08 at ff, 3.51 at sf, 2.62 at fs) | all five | read | extracted blocks |
+| Read access | 5.0 ns | 4.48 ns at ss (2.78 at tt, 2.08 at ff, 3.42 at sf, 2.59 at fs) | all five | read | extracted blocks |
 | Read access on the whole extracted macro (own row) | 5.0 ns | 4.72 ns at ss (2.89 at tt, 2.16 at ff, 3.57 at sf, 2.70 at fs) | all five | macro_read | whole extracted macro |
-| Write settling after WWL rises | 5.0 ns | 3.95 ns at ss (3.13 at tt, 2.89 at ff, 3.29 at sf, 3.29 at fs) | all five | write | extracted blocks |
+| Write settling after WWL rises | 5.0 ns | 3.51 ns at ss (2.80 at tt, 2.62 at ff, 2.96 at sf, 2.92 at fs) | all five | write | extracted blocks |
+| Write settling at ss, 1.08 V, 105 C (own row) | 5.0 ns | 4.70 ns | ss at 1.08 V and 105 C | write | extracted blocks |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 (tt), 370.1 (ss), 290.7 (ff), 360.3 (sf), 295.4 (fs) mV | all five, 100 samples each | hold | bitcell schematic |
-| Write-1 margin, mean minus 4 sigma | 150 mV | 213.1 mV at ss (mean 251.1, sigma 9.49), 211.2 mV at sf (own row, mean 249.4, sigma 9.57) | ss, sf, 100 samples each | wm | extracted blocks |
+| Write-1 margin, mean minus 4 sigma | 150 mV | 205.4 mV at ss (mean 243.3, sigma 9.45), 203.7 mV at sf (own row, mean 241.7, sigma 9.50) | ss, sf, 100 samples each | wm | extracted blocks |
 | Read-1 bitline droop over 10 ns on the keeper alone | 150 mV | 23.6 mV at ff, 23.4 mV at fs | ff, fs | droop | extracted blocks |
-| Power, one read and one write a cycle, the larger of ten cycles of random data and ten of 0x00 (power deck) | 250 uW | 238.8 uW | tt | power | extracted blocks |
+| Power, one read and one write a cycle, the larger of ten cycles of random data and ten of 0x00 (power deck) | 250 uW | 238.6 uW | tt | power | extracted blocks |
 | VSSC at the end of 1 us of standby (own row) | 350 mV | 229 mV at ff (234 at fs; 32 to 63 mV at the cold and typical corners, where 1 us is too short to settle) | ff | sleep | extracted blocks |
-| Standby leakage a bit (stretch) | 500 pA | 1,099 nA with SLEEP high, unmet (14.9 nA in the run of 92265a8) | ff | leakage | extracted blocks |
-| Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 212 ps at ss (290 at tt, 319 at ff, 223 at sf, 338 at fs); mean minus 4 sigma 70.8 ps at ss (mean 197.1, sigma 31.6) and 116.0 ps at sf (212.7, 24.2) | all five; ss, sf 100 samples each | row_change | extracted blocks |
-| Model read access against the read bench | 15% | 6.48% at ss (3.79 at tt, 1.58 at ff, 5.08 at sf, 2.56 at fs) | all five | model | model against extracted blocks |
-| Model with its parameter defaults against the read bench (own row) | 15% | 3.79% at tt (2.721 against 2.828 ns, `signoff sim` outside a CI run) | tt | model | model against extracted blocks |
+| Standby leakage a bit (stretch) | 500 pA | 15,090 pA with SLEEP high, unmet | ff | leakage | extracted blocks |
+| Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 213 ps at ss (290 at tt, 319 at ff, 224 at sf, 338 at fs); mean minus 4 sigma 71.5 ps at ss (mean 197.5, sigma 31.5) and 116.8 ps at sf (213.1, 24.1) | all five; ss, sf 100 samples each | row_change | extracted blocks |
+| Model read access against the read bench | 15% | 3.12% at ss (2.05 at tt, 1.61 at ff, 2.47 at sf, 1.73 at fs) | all five | model | model against extracted blocks |
+| Model with its parameter defaults against the read bench (own row) | 15% | 2.05% at tt (2.721 against 2.778 ns) | tt | model | model against extracted blocks |
 | March C- against the model, failed checks | 0 | 0, with 160 reads compared by the sequencer | one run | march | logic, Icarus |
 | Outputs unknown after reset | 0 | 0 | one run | reset | logic, Icarus |
 | Sequencer after the stock flow: route violations, setup and hold slack at slow and fast, 5% derate, 20 ns | 0, 0 ns | 0 violations, setup 8.06 and 9.19 ns, hold 0.161 and 0.105 ns | slow and fast Liberty | flow | routed sequencer |
 | Reads with no simulator options in the deck (own row) | 0 bits | 0 wrong in 6 reads at every corner, through a 48 ns standby | all five | no_options | extracted blocks |
 
-Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.95 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.62 ns at ss in the wm bench) even after its pull-up was doubled and its load device halved to bring it back from 3.8 ns; the write-1 margin rose from 199.7 to 213.1 mV at mean minus 4 sigma at ss with that longer phase A; the power at tt rose from 190.8 to 238.8 uW with the extracted wire of every block; and the standby leakage rose from 14.9 nA to 1.1 uA a bit at ff (see Standby). Against the run of 049df52, the row-change margin at mean minus 4 sigma fell from 87.3 to 70.8 ps at ss and from 128.6 to 116.0 ps at sf when the deck's eight data flops became eight instances instead of one with m=8. The load is the same (ngspice gives the same delay for both), but each instance now draws its own mismatch, which moves the draw of every later device; the figure without mismatch stayed at 212 ps at ss.
+Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.51 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.23 ns at ss in the wm bench without mismatch, `signoff sim`), and the power at tt rose from 190.8 to 238.6 uW with the extracted wire of every block. Against the run of 049df52, the row-change margin at mean minus 4 sigma fell from 87.3 to 71.5 ps at ss and from 128.6 to 116.8 ps at sf when the deck's eight data flops became eight instances instead of one with m=8. The load is the same (ngspice gives the same delay for both), but each instance now draws its own mismatch, which moves the draw of every later device; the figure without mismatch stayed at 212 to 213 ps at ss.
 
-The power row takes the larger of two ten-cycle windows of the power deck, one with random addresses and data and one with 0x00 read and written on sequential addresses. The 0x00 window is the costlier (238.6 against 232.5 uW, `signoff sim` on f9f7999), because a write of 0x00 swings every write bitline and a read of 0x00 every read bitline. On the whole extracted macro, with the wires between the blocks, 0x00 read and written in every cycle draws more than 250 uW at tt, so the row does not hold for that traffic.
+The power row takes the larger of two ten-cycle windows of the power deck, one with random addresses and data and one with 0x00 read and written on sequential addresses. The 0x00 window is the costlier (238.6 against 232.5 uW), because a write of 0x00 swings every write bitline and a read of 0x00 every read bitline. On the whole extracted macro, with the wires between the blocks, 0x00 read and written in every cycle draws more than 250 uW at tt, so the row does not hold for that traffic.
 
 The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Most of it is the step that the falling WBL couples in (16.9 mV at ff); the leakage of the 15 other cells against the keeper leaves 1.03 mV at the end. The bench also prints the peak of the sense output (1.85 mV at ff) and whether the 1 was lost (it was not).
 
-The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 317.7 ps at sf and 470.1 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 27.9 ps at ss (mean 440.0, sigma 103.0), 35.9 ps at sf (302.2, 66.6), 127.3 ps at fs (277.6, 37.6) and 81.4 ps at ff, -40 C, 1.32 V (163.9, 20.6) (strobe bench, extracted blocks); at ss the margin is smaller than the 79.3 ps of the run of 92265a8, because the drawn replica path was sized back to within about half a nanosecond of the data path at ss. These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero). No row of the specification sets this margin, and every read of the pattern, read and macro_read benches is right. The 180 ps floor is about 2.7 sigma at sf and 1.7 sigma at ss for bit 0 and guards the nominal design. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
+The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 317.7 ps at sf and 470.1 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 30.5 ps at ss (mean 440.2, sigma 102.4), 37.2 ps at sf (302.1, 66.2), 128.4 ps at fs (277.7, 37.3) and 81.6 ps at ff, -40 C, 1.32 V (163.7, 20.5) (strobe bench, extracted blocks); at ss the margin is smaller than the 79.3 ps of the run of 92265a8, because the drawn replica path was sized back to within about half a nanosecond of the data path at ss. These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero). No row of the specification sets this margin, and every read of the pattern, read and macro_read benches is right. The 180 ps floor is about 2.7 sigma at sf and 1.7 sigma at ss for bit 0 and guards the nominal design. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
 
 ### Standby
 
@@ -126,13 +127,13 @@ With SLEEP high the control block and the row decoders lose their supply VDDP, a
 | Retention SNM at 1.08 V, mean minus 4 sigma (own rows) | 150 mV | 269.4 (tt), 241.2 (ss), 225.5 (ff), 256.2 (sf), 219.6 (fs) mV, with VSSC at 208, 310, 224, 284 and 229 mV | all five, 100 samples each | retention | bitcell schematic |
 | Sleep bench, bits wrong (own row) | 0 | 0 in 36 reads and DOUT held (0 bits moved) at every corner | all five | sleep | extracted blocks |
 | Wake-up, SLEEP falling to VDDP at 90% and the clamps back (own row) | 20 ns | 7.70 ns at ss (5.58 tt, 5.98 ff, 6.05 sf, 6.30 fs) | all five | sleep | extracted blocks |
-| Standby leakage a bit (stretch) | 500 pA | 1,099 nA at ff and 105 C with SLEEP high, unmet; 14.9 nA in the run of 92265a8 with the periphery as schematic | ff | leakage | extracted blocks |
-| Idle leakage a bit, SLEEP low, clock stopped (stretch) | 500 pA | 39.9 nA at ff and 105 C, unmet | ff | leakage | extracted blocks |
+| Standby leakage a bit (stretch) | 500 pA | 15,090 pA at ff and 105 C with SLEEP high, unmet | ff | leakage | extracted blocks |
+| Idle leakage a bit, SLEEP low, clock stopped (stretch) | 500 pA | 39,348 pA at ff and 105 C, unmet | ff | leakage | extracted blocks |
 | Leakage of one bit in standby (stretch) | 500 pA | 6.39 nA at ff and 105 C, against 26.4 nA idle | ff | bit_leakage | bitcell schematic |
 
 The standby leakage is set by the cell and by the drivers that stay on. Of a bit in standby at ff, PD1 of a stored 0 keeps 8.33 nA with its gate and source both on VSSC, against 20.7 nA idle, while the pass gate drops from 25.3 nA to 0.03 nA (bit_leakage bench). The always-on word drivers, read senses and header leak about as much again, so the macro leaks about 2.6 times less in standby than idle (14.9 against 38.7 nA a bit) and stays far above the 500 pA stretch row (doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit. At slow, 1.08 V and 105 C, the top of our temperature range, ashen-duet leaks 380 pA a bit in standby (97 nA for 256 bits, 105 nW) and 8.2 nA a bit idle (leakage bench, `signoff sim signoff/ashen_duet.toml leakage --corner ss --at temp=105` on 4775406). In standby that is about 3.5 times the kit macro's figure a bit, at a temperature 20 C lower, and idle about 76 times.
 
-With every block extracted, the leakage deck's standby figure rose from 14.9 nA to 1.1 uA a bit at ff (281 uA for the macro), while its idle figure stayed at 39.9 nA a bit and the sleep bench at ff still held VSSC at 229 mV and read every word back. The leakage deck takes its standby state from an operating point, and the sleep bench from a transient; which block carries the extra current in that operating point is not found yet (doc/failures.md, signoff/pending).
+In the CI runs of 049df52 and 9364ae5, with every block extracted, the leakage deck's standby figure was 1.1 uA a bit at ff (281 uA for the macro), while its idle figure stayed at 39.9 nA a bit and the sleep bench at ff still held VSSC at 229 mV and read every word back. With XA2P of the timing block at L = 0.7 um the same deck gives 15,090 pA a bit, and its composed deck with only that device set back to 1.0 um gives 1,098,740 pA. That device sits in the control block, which is switched off in standby, so the 1.1 uA is taken to belong to the operating point that the deck finds with SLEEP high, which the change moved, and its source is still not found. The leakage deck takes its standby state from an operating point, and the sleep bench from a transient (doc/failures.md, signoff/pending).
 
 The mode changed some figures of the normal mode. The read access at ss is 3.37 ns against 3.30 ns before, because the header drops VDDP by up to 42 mV at the clock edge. The read-1 droop at ff rose from 6.98 to 23.85 mV (23.74 mV at fs), because the bit column's shield between WBL(k) and RBL(k+1) is now VSSC, shorter than the old VSS shield and tied to VSS only through the footer. A write in one word of a tile lifts VSSC by about 13 mV, and the falling WBL couples through the gaps at the tile ends (0.045 fF a tile against 0.028 fF). Both stay well inside their limits.
 
@@ -142,11 +143,11 @@ The macro's netlist needs the kit's models and `method=gear` (set for every benc
 
 ### Model and self-test
 
-The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 6.48% of the transistors' at every corner (CI run of 9364ae5). Its parameter defaults are the tt stages, so a user who instantiates it bare gets the tt timing of the drawn blocks, and the bench runs it that way too (row model_defaults_access). The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.238 ns (ff) to 0.485 ns after the data path (CI run of 9364ae5). doc/datasheet.md gives every stage at every corner.
+The real-number model (model/ashen_duet_model.sv) builds the read access from the stages of the read path: the later of the row and column selects, the read wordline, the bitline to the sense trip and the DOUT master node make the data path, the replica chain gives STROBE, and DOUT follows STROBE through the output stage. The model bench (tools/model_bench.py) measures each stage at the corner on block simulations, one of ctrl with the read row decoder and one of a word column of eight extracted word pairs with its sense and dout blocks. It then runs the model in Icarus and the read bench on the whole macro. The model's access is within 3.12% of the transistors' at every corner (CI run of 1eae5a7). Its parameter defaults are the tt stages, so a user who instantiates it bare gets the tt timing of the drawn blocks, and the bench runs it that way too (row model_defaults_access). The stages bench runs the same block simulations and the model without the whole macro, and finds the strobe 0.238 ns (ff) to 0.486 ns after the data path (CI run of 1eae5a7). doc/datasheet.md gives every stage at every corner.
 
 The March C- sequencer (rtl/march_c.sv) runs 160 reads and 160 writes, one operation a cycle. Against the model its testbench finds no failed check, and it catches seven of eight planted memory faults. The miss, a coupling between two bits of one word, is a listed miss that solid 0x00 and 0xFF data cannot show (tests/cases/memory_faults.md). Any other planted fault that the sequencer misses counts as a failed check, and a read counts in `reads_checked` only when the sequencer itself compares it, with the data that the testbench expects and with the same verdict as the testbench's own comparison. The stock OpenROAD flow routes it with no violation in about a minute.
 
-Seven planted faults are run in CI. In the circuits, a strobe path without its copy of the master pull-down fails strobe_margin (7.2 ps at sf), and a row driver typed at a tenth of its width should move the model's data path past STROBE and fail model_strobe_lead; both now patch the drawn block too, so that LVS still matches. In the layout, an open on RBL5 fails the word pair's LVS, and a Via3 left off a decoder output fails the whole macro's LVS. The clamp left out of a tile fails sleep_vssc (400.0 mV at ff). In the logic, a sequencer whose fifth element runs upward fails march_failures, and so does a sequencer whose read comparator is tied low. In the CI run of 9364ae5 all seven were caught. In the run of 049df52 the row-driver patch had been written against the decoder script before its predecode was redrawn, so its decoder could not be extracted (doc/failures.md).
+Seven planted faults are run in CI. In the circuits, a strobe path without its copy of the master pull-down fails strobe_margin (7.2 ps at sf), and a row driver typed at a tenth of its width should move the model's data path past STROBE and fail model_strobe_lead; both now patch the drawn block too, so that LVS still matches. In the layout, an open on RBL5 fails the word pair's LVS, and a Via3 left off a decoder output fails the whole macro's LVS. The clamp left out of a tile fails sleep_vssc (400.0 mV at ff). In the logic, a sequencer whose fifth element runs upward fails march_failures, and so does a sequencer whose read comparator is tied low. In the CI run of 1eae5a7 all seven were caught. In the run of 049df52 the row-driver patch had been written against the decoder script before its predecode was redrawn, so its decoder could not be extracted (doc/failures.md).
 
 ### Layout
 
@@ -191,6 +192,8 @@ The CI run of the commits after it timed out at CI's two hours, so the macro dec
 
 The CI run of 9364ae5, with that deck, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 93.6 minutes of wall time and 682 CPU-minutes (user 40,725 s, system 205 s), and ended SIGNOFF PASS for every configuration. The seven block configurations and the whole macro's ended within 10 minutes, the macro's five read runs taking 5.3 minutes together. The spec check of ashen_duet took 88.8 minutes and its five planted faults 4.6. From the times of the run folders, the pattern runs took 50 minutes at tt, ss and sf, 51 at fs, 52 at ff and 53 for the 1.0 V, 25 MHz run (309 run-minutes), the sleep runs 117, the row-change samples 89, strobe 39, wm 29, no_options 23, read 14, retention 12, write 10 and power 8. The sleep runs started only 37 minutes into the run, when the six pattern runs held six of signoff's eight slots. At 682 CPU-minutes a 4-core machine needs about 171 minutes and a 2-core one about 341, both over CI's 120 (signoff/pending, ci_cpu_minutes).
 
+The CI run of f9f7999, with phase A shortened, was stopped by hand after its pattern runs, since the read deck at ss had stopped with "timestep too small" (doc/failures.md); the read deck then took `reltol=1e-4`. The CI run of 1eae5a7, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 104.2 minutes of wall time and 787 CPU-minutes (user 47,011 s, system 227 s), and ended SIGNOFF PASS for every configuration. The spec check of ashen_duet took 99.6 minutes and its five planted faults 4.4. From the times of the run folders, the pattern runs took 61 minutes at tt and sf, 62 at ss and ff, 63 at fs and 62 for the 1.0 V, 25 MHz run (372 run-minutes), the sleep runs 121 (24 each, started 54 minutes into the run), the row-change samples 91, strobe 36, read 31 (6 to 8 minutes a corner at `reltol=1e-4`), the model bench 30 (its copy of the read deck included), wm 25, no_options 22, write 16, retention 12 and power 10. The pattern runs took a fifth longer than in the run of 9364ae5 on the same deck, at every corner alike, and the run's wall time came within 16 minutes of CI's 120. At 787 CPU-minutes a 4-core machine needs about 197 minutes and a 2-core one about 394 (signoff/pending, ci_cpu_minutes).
+
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
 | Bench, corner | Before (deck with the whole ctrl) | After (timing block, scaled loads) |
@@ -202,7 +205,7 @@ The mismatch benches were cut down to the circuit their rows need, with the same
 
 Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. A write-margin sample runs five transient trials of a 3.7 ns write after loading the netlist; it took 4.7 s in the CI run of 43ab37a and about 8 s when the machine was shared with other runs, against an aim of 5 s.
 
-The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step a slice took the same time points as before in 0.77 of the time, but the whole run at sf stopped, so only the 40 ns run takes KLU; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 50 to 53 minutes in the CI run of 9364ae5, is the floor on any number of cores.
+The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step a slice took the same time points as before in 0.77 of the time, but the whole run at sf stopped, so only the 40 ns run takes KLU; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 61 to 63 minutes in the CI run of 1eae5a7, is the floor on any number of cores.
 
 ## Sign-off
 

@@ -2,7 +2,7 @@
 
 ashen-duet is a 32-word by 8-bit SRAM with one read port and one write port, built from sg13_lv devices of IHP SG13G2. Both ports share one clock, so a DMA engine can write a word while the CPU reads another in the same 50 MHz cycle. The cell has six transistors: a cross-coupled pair, one write pass gate and one read device. Each word shares a read foot driver and a write assist across its eight bits. The array is word-oriented, 16 rows by 16 columns with two words to a row, and has no column multiplexing inside a word.
 
-Every figure on this page comes from the CI run of 9364ae5 (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which every configuration ended SIGNOFF PASS, unless it names another run. The macro is simulated in ngspice with every block as drawn and extracted (capacitance only) under the top level's schematic, and the read access also on the whole extracted macro. Figures marked "extracted word pair" come from earlier runs with the periphery as schematic. The hold and retention rows run on the bitcell schematic, and the model rows come from the real-number model.
+Every figure on this page comes from the CI run of 1eae5a7 (`.ci/run`, which calls `make check` and so `signoff run` on each configuration), in which every configuration ended SIGNOFF PASS, unless it names another run. The macro is simulated in ngspice with every block as drawn and extracted (capacitance only) under the top level's schematic, and the read access also on the whole extracted macro. Figures marked "extracted word pair" come from earlier runs with the periphery as schematic. The hold and retention rows run on the bitcell schematic, and the model rows come from the real-number model.
 
 ## Ports
 
@@ -74,26 +74,26 @@ Limits are those of the specification. Mismatch rows use 100 fixed-seed samples 
 | Quantity | Limit | tt | ss | ff | sf | fs | View | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Pattern, bits read wrong in 91 reads | 0 | 0 | 0 | 0 | 0 | 0 | extracted blocks | pattern |
-| Read access, CLK to DOUT | 5.0 ns | 2.83 ns | 4.64 ns | 2.08 ns | 3.51 ns | 2.62 ns | extracted blocks | read |
+| Read access, CLK to DOUT | 5.0 ns | 2.78 ns | 4.48 ns | 2.08 ns | 3.42 ns | 2.59 ns | extracted blocks | read |
 | Read access on the whole extracted macro | 5.0 ns | 2.89 ns | 4.72 ns | 2.16 ns | 3.57 ns | 2.70 ns | whole extracted macro | macro_read |
-| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 3.13 ns | 3.95 ns | 2.89 ns | 3.29 ns | 3.29 ns | extracted blocks | write |
+| Write, WWL rising to both nodes within 10% of the rails | 5.0 ns | 2.80 ns | 3.51 ns | 2.62 ns | 2.96 ns | 2.92 ns | extracted blocks | write |
 | Hold SNM at 1.08 V, mean minus 4 sigma | 150 mV | 333.6 mV | 370.1 mV | 290.7 mV | 360.3 mV | 295.4 mV | bitcell schematic | hold |
-| Write-1 margin, mean minus 4 sigma | 150 mV | | 213.1 mV | | 211.2 mV | | extracted blocks | wm |
+| Write-1 margin, mean minus 4 sigma | 150 mV | | 205.4 mV | | 203.7 mV | | extracted blocks | wm |
 | Read-1 bitline droop over 10 ns, keeper alone | 150 mV | | | 23.6 mV | | 23.4 mV | extracted blocks | droop |
-| Power, one read and one write a cycle, 50 MHz, the larger of random data and 0x00 (power deck) | 250 uW | 238.8 uW | | | | | extracted blocks | power |
-| Standby leakage a bit, SLEEP high (stretch, not met) | 500 pA | | | 1,099 nA | | | extracted blocks | leakage |
+| Power, one read and one write a cycle, 50 MHz, the larger of random data and 0x00 (power deck) | 250 uW | 238.6 uW | | | | | extracted blocks | power |
+| Standby leakage a bit, SLEEP high (stretch, not met) | 500 pA | | | 15,090 pA | | | extracted blocks | leakage |
 | Reads with no simulator options, bits wrong in 6 reads (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted blocks | no_options |
-| Row change, old row below 20% of VDD before the new column select (own row) | 0 ps | 290 ps | 212 ps | 319 ps | 223 ps | 338 ps | extracted blocks | row_change |
+| Row change, old row below 20% of VDD before the new column select (own row) | 0 ps | 290 ps | 213 ps | 319 ps | 224 ps | 338 ps | extracted blocks | row_change |
 
-The figures come from the CI run of 9364ae5, with every block drawn and extracted, and the read access also on the whole extracted macro with the wires between its blocks. Over 100 samples the row-change margin is 197.1 ps mean and 31.6 ps sigma at ss (70.8 ps at mean minus 4 sigma) and 212.7 and 24.2 ps at sf (116.0 ps).
+The figures come from the CI run of 1eae5a7, with every block drawn and extracted, and the read access also on the whole extracted macro with the wires between its blocks. The write also holds at ss, 1.08 V and 105 C, where phase A is longest, in 4.70 ns (row write_settle_ss_hot). Over 100 samples the row-change margin is 197.5 ps mean and 31.5 ps sigma at ss (71.5 ps at mean minus 4 sigma) and 213.1 and 24.1 ps at sf (116.8 ps).
 
-The write-1 margin at sf is the project's own row beside the specification's ss row. Over 100 samples its mean is 251.1 mV and its sigma 9.49 mV at ss, and 249.4 mV and 9.57 mV at sf. The deck adds 0.1 fF from every node to ground and caps the number of times it looks at a run, since one sample at sf once stopped with "timestep too small" and then looped (doc/failures.md).
+The write-1 margin at sf is the project's own row beside the specification's ss row. Over 100 samples its mean is 243.3 mV and its sigma 9.45 mV at ss, and 241.7 mV and 9.50 mV at sf. The deck adds 0.1 fF from every node to ground and caps the number of times it looks at a run, since one sample at sf once stopped with "timestep too small" and then looped (doc/failures.md).
 
 The power row is the larger of ten cycles of random addresses and data and ten of 0x00 read and written on sequential addresses, on the extracted blocks. With 0x00 read and written in every cycle the whole extracted macro, with the wires between its blocks, draws more than 250 uW at tt, so the row does not hold for that traffic. Writes of 0x00 swing every write bitline and reads of 0x00 every read bitline, so a DMA clearing memory while the CPU reads zeros is the costliest case.
 
 The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: PREB is held high from the bench, word 6 of a word column of eight extracted word pairs reads 0x02 with its read wordline held high, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. Of the 23.9 mV at ff, 16.9 mV is the step coupled in by the falling WBL; the sense output peaks at 1.85 mV.
 
-Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 470.1 ps at ss and 317.7 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 27.9 ps at ss, 35.9 ps at sf, 127.3 ps at fs and 81.4 ps at ff, -40 C, 1.32 V (strobe bench, extracted blocks, CI runs of 049df52 and 9364ae5). These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero), although every read is right. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.238 ns at ff).
+Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 470.1 ps at ss and 317.7 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 30.5 ps at ss, 37.2 ps at sf, 128.4 ps at fs and 81.6 ps at ff, -40 C, 1.32 V (strobe bench, extracted blocks). These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero), although every read is right. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.238 ns at ff).
 
 The standby leakage misses its stretch row. With SLEEP high the macro leaks 14.9 nA a bit at ff and 105 C against 38.7 nA idle (leakage bench, extracted word pair), and 380 pA a bit at ss and 105 C (`signoff sim` on 4775406). In standby a bit of the array leaks 6.39 nA at ff, mostly in PD1 of a stored 0, whose gate and source are both on VSSC (8.33 nA), and the always-on word drivers, read senses and header leak about as much again (bit_leakage bench, doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit.
 
@@ -119,7 +119,7 @@ A bit that reads 1 leaves its bitline and master node where precharge put them, 
 | T_OUTPUT_RISE, STROBE to DOUT rising | 0.465 | 0.781 | 0.317 | 0.587 | 0.404 |
 | Strobe lead over the data path | 0.304 | 0.485 | 0.238 | 0.328 | 0.308 |
 
-The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model keeps its contents through standby. A rising edge of CLK while SLEEP is high, or less than WAKE_NS (20 ns) after SLEEP falls, gives X for a read and makes the word written X, and SLEEP rising before CLK has fallen in a cycle that reads or writes gives X on DOUT. benches/sleep_model_tb.sv (`make sleep_model`) checks these cases and that all 32 words read back after standby. The table comes from the model bench of the CI run of 9364ae5 (tools/model_bench.py, its printed stages at each corner), with every block drawn and extracted, and there the model's access was within 6.48% of the read bench at every corner. The model's defaults are the tt column.
+The write is taken as complete 5.0 ns after CLK, the write port's settling limit. The model keeps its contents through standby. A rising edge of CLK while SLEEP is high, or less than WAKE_NS (20 ns) after SLEEP falls, gives X for a read and makes the word written X, and SLEEP rising before CLK has fallen in a cycle that reads or writes gives X on DOUT. benches/sleep_model_tb.sv (`make sleep_model`) checks these cases and that all 32 words read back after standby. The table comes from the model bench of the CI run of 9364ae5 (tools/model_bench.py, its printed stages at each corner), with every block drawn and extracted, and there the model's access was within 6.48% of the read bench at every corner. The CI run of 1eae5a7 gave every stage within 1 ps of the table and, with its read deck at `reltol=1e-4`, an error of at most 3.12%. The model's defaults are the tt column.
 
 ## Built-in self-test
 
@@ -199,4 +199,4 @@ The plots are made by tools/plots.py (`make plots`) from the output folder of th
 
 ## Not yet characterised
 
-The macro has no Liberty view. The setup and hold times of its inputs are not measured, and Operation gives the 0.5 ns of hold that every user must allow at the pins. The pattern runs take 50 to 53 minutes each on the extracted blocks in the CI run of 9364ae5 against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn, for a reason not yet found (doc/failures.md). A second read port is planned.
+The macro has no Liberty view. The setup and hold times of its inputs are not measured, and Operation gives the 0.5 ns of hold that every user must allow at the pins. The pattern runs take 61 to 63 minutes each on the extracted blocks in the CI run of 1eae5a7 against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn and fell back when one device of the control block changed, so it follows the operating point that the deck finds, for a reason not yet found (doc/failures.md). A second read port is planned.

@@ -397,6 +397,8 @@ Cause: not found. The leakage deck takes the standby state from an operating poi
 
 Fix: none yet. The row is a stretch row and stays unmet in signoff/pending with the figure.
 
+With XA2P of the timing block shortened from 1.0 to 0.7 um ('Write settling past 5.0 ns at slow, 1.08 V and 105 C'), the deck gave 15,090 pA a bit in the CI run of 1eae5a7, and the same composed deck with only that device set back to 1.0 um gave 1,098,740 pA. That device is in the control block, which is switched off in standby, so the figure follows which operating point the deck finds, and the 1.1 uA state is still not explained.
+
 ## Write-margin sample looping after a stop
 
 Symptom: in the CI run of 049df52 one write-margin sample at sf (sample 2) ran for 15 minutes, its log growing by 18,000 restarts, until it was stopped by hand; the other 99 samples at sf and all 100 at ss ended in seconds.
@@ -445,7 +447,7 @@ Symptom: the write bench at ss, 1.08 V and 105 C settled in 5.28 ns after the wr
 
 Cause: the 0s of a word are pulled down only in phase B, after SETP falls, and phase A is timed by the a1, a2 and dab chain of 1.0 um devices, whose delay grows with temperature at low supply. On a deck of the wm bench's circuit with one transient, SETP fell 4.01 ns after WWL rose at ss, 1.08 V, 105 C and 2.78 ns at ss, -40 C. The rise of a2 through XA2P (0.3/1.0 um) was the longest stage and the one that grew most, 1.14 ns cold and 1.65 ns hot. The write-1 margin needs a long phase A only when cold (403 mV at ss, 105 C, against 250 mV at ss, -40 C, without mismatch), and the range crossings that would have shown the hot case had not been run since the periphery was drawn.
 
-Fix: XA2P is 0.3/0.7 um. The write bench at ss, 1.08 V, 105 C now settles in 4.70 ns, and the row write_settle_ss_hot holds it there. In the wm bench phase A fell from 2.65 to 2.23 ns at ss and from 2.28 to 1.94 ns at sf, and the write-1 margin without mismatch from 250 to 242 mV at both (`signoff sim` outside a CI run). Two other changes were tried on the one-transient deck with the device edited in the extracted netlist. XA2P at 0.6/1.0 um shortened phase A as much, but its larger gate on a1 delayed the WBL park after the clock fall by 0.9 ns at ss, 105 C. XA1C at 0.3 um instead of 0.8 um shortened phase A by only 0.15 ns at ss, -40 C and 0.22 ns at ss, 105 C, and it also moves a1 at the clock fall.
+Fix: XA2P is 0.3/0.7 um. The write bench at ss, 1.08 V, 105 C now settles in 4.70 ns, and the row write_settle_ss_hot holds it there. In the wm bench phase A fell from 2.65 to 2.23 ns at ss and from 2.28 to 1.94 ns at sf, and the write-1 margin without mismatch from 250 to 242 mV at both (`signoff sim` outside a CI run). In the CI run of 1eae5a7 the row write_settle_ss_hot gave 4.70 ns, the write at ss 3.51 ns against 3.95 ns, and the write-1 margin at mean minus 4 sigma 205.4 mV at ss and 203.7 mV at sf, against 213.1 and 211.2 mV before. Two other changes were tried on the one-transient deck with the device edited in the extracted netlist. XA2P at 0.6/1.0 um shortened phase A as much, but its larger gate on a1 delayed the WBL park after the clock fall by 0.9 ns at ss, 105 C. XA1C at 0.3 um instead of 0.8 um shortened phase A by only 0.15 ns at ss, -40 C and 0.22 ns at ss, 105 C, and it also moves a1 at the clock fall.
 
 At the range crossings on the mended block, the read deck at ss, 1.08 V, 105 C and the write deck at ff, -40 C, 1.32 V stopped with "timestep too small" on node clk (at 75.87 and 62.17 ns), where the same composed decks with the old XA2P ran through. The write deck at ss, -40 C, 1.32 V stopped at 2.19 ns, before the first clock edge, with either device. All three ran through with `reltol=1e-4` added, which the read deck now carries (next note), and their figures are in the README's table of crossings.
 
