@@ -116,7 +116,7 @@ The power row takes the larger of two ten-cycle windows of the power deck, one w
 
 The droop row holds the selected read-1 bitline on its keeper alone for the whole 10 ns window. The bench is one word column: eight extracted word pairs, the sense and DOUT blocks of the eight bits and their write drivers. PREB is held high from the bench, so precharge never helps, and the read wordline of word 6 stays high for 10 ns while it reads 0x02. Word 0 holds 0x00 and the other 14 words 0xFF, the worst pattern for the read foot (doc/failures.md), and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. The figure is the largest drop of RBL1 below VDD in the window. Most of it is the step that the falling WBL couples in (16.9 mV at ff); the leakage of the 15 other cells against the keeper leaves 1.03 mV at the end. The bench also prints the peak of the sense output (1.85 mV at ff) and whether the 1 was lost (it was not).
 
-The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 317.7 ps at sf and 470.1 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 30.5 ps at ss (mean 440.2, sigma 102.4), 37.2 ps at sf (302.1, 66.2), 128.4 ps at fs (277.7, 37.3) and 81.6 ps at ff, -40 C, 1.32 V (163.7, 20.5) (strobe bench, extracted blocks); at ss the margin is smaller than the 79.3 ps of the run of 92265a8, because the drawn replica path was sized back to within about half a nanosecond of the data path at ss. These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero). No row of the specification sets this margin, and every read of the pattern, read and macro_read benches is right. The 180 ps floor is about 2.7 sigma at sf and 1.7 sigma at ss for bit 0 and guards the nominal design. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
+The project adds its own rows on the read path. The strobe margin, from the DOUT master node falling to STROBE rising for a 0x00 read in a cleared column, is 317.9 ps at sf and 470.1 ps at ss without mismatch, above the 180 ps floor. Over 100 samples, mean minus 4 sigma is 30.5 ps at ss (mean 440.2, sigma 102.4), 37.2 ps at sf (302.1, 66.2), 128.4 ps at fs (277.7, 37.3) and 81.6 ps at ff, -40 C, 1.32 V (163.7, 20.5) (strobe bench, extracted blocks); at ss the margin is smaller than the 79.3 ps of the run of 92265a8, because the drawn replica path was sized back to within about half a nanosecond of the data path at ss. These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero). No row of the specification sets this margin, and every read of the pattern, read and macro_read benches is right. The 180 ps floor is about 2.7 sigma at sf and 1.7 sigma at ss for bit 0 and guards the nominal design. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls, at every corner. One idle bit leaks 26.4 nA at ff and 105 C (bit_leakage bench on the bitcell schematic, stretch row cell_leakage), and doc/failures.md lists the leakage of each device.
 
 ### Standby
 

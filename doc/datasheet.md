@@ -93,7 +93,7 @@ The power row is the larger of ten cycles of random addresses and data and ten o
 
 The droop row holds the selected read-1 bitline on its keeper alone for 10 ns: PREB is held high from the bench, word 6 of a word column of eight extracted word pairs reads 0x02 with its read wordline held high, word 0 holds 0x00 and the other words 0xFF, and word 4 is written 0x00 so that WBL1 falls 5.6 ns into the window. Of the 23.9 mV at ff, 16.9 mV is the step coupled in by the falling WBL; the sense output peaks at 1.85 mV.
 
-Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 470.1 ps at ss and 317.7 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 30.5 ps at ss, 37.2 ps at sf, 128.4 ps at fs and 81.6 ps at ff, -40 C, 1.32 V (strobe bench, extracted blocks). These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero), although every read is right. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.238 ns at ff).
+Rows of the project's own guard the read strobe. STROBE must rise after the DOUT master node of a 0x00 read in a cleared column has fallen. That margin is 470.1 ps at ss and 317.9 ps at sf without mismatch (at least 180 ps). Over 100 samples, mean minus 4 sigma is 30.5 ps at ss, 37.2 ps at sf, 128.4 ps at fs and 81.6 ps at ff, -40 C, 1.32 V (strobe bench, extracted blocks). These figures are for bit 0 on the strobe bench, with the blocks extracted one by one. On the whole extracted macro the bits whose sense outputs run farther to their dout slices, bit 7 most, lead by less than bit 0, and there the mean minus 4 sigma at ss fails (below zero), although every read is right. The array precharge turns off at least 869 ps before RWL rises and back on at least 200 ps after it falls. The stages bench checks the same order from the model's measured stages at every corner (`model_strobe_lead`, at least 0.238 ns at ff).
 
 The standby leakage misses its stretch row. With SLEEP high the macro leaks 14.9 nA a bit at ff and 105 C against 38.7 nA idle (leakage bench, extracted word pair), and 380 pA a bit at ss and 105 C (`signoff sim` on 4775406). In standby a bit of the array leaks 6.39 nA at ff, mostly in PD1 of a stored 0, whose gate and source are both on VSSC (8.33 nA), and the always-on word drivers, read senses and header leak about as much again (bit_leakage bench, doc/failures.md). The kit's own two-port macro is given at 238 nW for 2,048 bits at slow, 1.08 V and 125 C, about 108 pA a bit.
 
