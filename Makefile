@@ -6,13 +6,13 @@ GENERATED := macro/ashen_duet.spice benches/pattern.sp benches/read.sp benches/w
              benches/power.sp benches/leakage.sp benches/no_options.sp benches/sleep.sp \
              benches/macro_read.sp
 
-.PHONY: all setup generate regenerate tables layout layout_plots test sim signoff check crossings clean
+.PHONY: all setup generate regenerate tables layout layout_plots m1_wide_space test sim signoff check crossings clean
 
 all: generate
 
 # Python packages that the generators, the layout script and the tests import
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy gdstk
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy gdstk klayout
 
 generate:
 	$(PYTHON) tools/gen_macro.py
@@ -32,6 +32,12 @@ layout:
 	@for script in $(BLOCK_LAYOUTS); do $(PYTHON) $$script || exit 1; done
 	$(PYTHON) layout/macro.py
 	tools/write_lef.sh ashen_duet
+
+# the kit's rule M1.e on every drawn block and the macro: its KLayout deck, as signoff runs it, does not report it
+DRAWN_GDS := $(patsubst layout/%.py,build/gds/%.gds,$(BLOCK_LAYOUTS)) build/gds/ashen_duet.gds
+
+m1_wide_space: layout
+	$(PYTHON) tools/m1_wide_space.py $(DRAWN_GDS)
 
 # pictures of the word pair and the whole macro for doc/, from the GDS
 layout_plots: layout
@@ -57,7 +63,7 @@ signoff: generate layout
 	  [ "$$(cat build/runs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
-check: regenerate test signoff
+check: regenerate test m1_wide_space signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

@@ -215,3 +215,8 @@ Faults found in the drawn macro after the CI run of 9364ae5 are numbered from G1
      - minor
      - Claims narrowed, 0.5 ns hold stated, data and run named.
      - README, datasheet
+   * - G4
+     - The dout slice's inner VSS and top VDD rails, both 0.4 um wide, ran 0.18 um apart over 10 um, against 0.22 um (M1.e), in dout and the macro; the kit's deck as signoff runs it reported nothing.
+     - minor
+     - The inner rail's Metal1 0.04 um lower, its taps unmoved.
+     - ``make m1_wide_space`` (tools/m1_wide_space.py) in ``make check``; ``dout`` and ``macro`` DRC and LVS

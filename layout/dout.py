@@ -34,6 +34,10 @@ MIDDLE = 4.12
 UPPER_P_BASE = 5.40
 UPPER_N_BASE = 8.24
 INNER_VSS = 9.32
+# the inner VSS rail's Metal1 lies 0.04 um below its taps, so that this 0.4 um rail is 0.22 um from the top VDD
+# rail (M1.e, beside a line wider than 0.3 um over a run of more than 1.0 um), while the taps' pSD stays 0.30 um
+# from the NFET gates below it (pSD.j)
+INNER_VSS_RAIL = 9.28
 HEIGHT = 9.90
 WELL = (2.90, 5.80)
 
@@ -229,8 +233,8 @@ class Tier:
 
 def rails(sheet):
     rect = sheet.rect
-    for y, tie in ((0, "p"), (MIDDLE, "n"), (INNER_VSS, "p")):
-        rect(METAL1, 0, y - 0.2, WIDTH, y + 0.2)
+    for y, tie, rail_y in ((0, "p", 0), (MIDDLE, "n", MIDDLE), (INNER_VSS, "p", INNER_VSS_RAIL)):
+        rect(METAL1, 0, rail_y - 0.2, WIDTH, rail_y + 0.2)
         inset = 0.2 if tie == "p" else 0.3
         rect(ACTIV, inset, y - 0.15, WIDTH - inset, y + 0.15)
         if tie == "p":

@@ -458,3 +458,11 @@ Symptom: in the CI run of f9f7999, which was stopped by hand once its pattern ru
 Cause: a Newton failure at one time point while the inner nodes of the write bitline drivers settle at power-up. The same composed deck with the old XA2P ran through (4.642 ns), the default Sparse solver stopped at the same 4.17644 ns, and a copy cut at 4.3 ns passed that point, so the stop depends on where the time points fall.
 
 Fix: the read deck takes `reltol=1e-4`, with which it ran through at all five corners and at the crossings of ss with -40 C and 1.32 V and with 105 C and 1.08 V, in about twice the time, and read in 4.481 ns at ss against 4.642 ns with the old device at the default reltol. `reltol=5e-4` took the ss corner through in about the same time as the default (4.548 ns), but then stopped at ss, -40 C, 1.32 V, 2.29 ns in. The whole macro's read deck keeps the default reltol.
+
+## Metal1 rails 0.18 um apart in the dout slice
+
+Symptom: the inner VSS rail and the top VDD rail of the dout slice, both 0.4 um wide, ran 0.18 um apart along the slice's 10 um, and along the 80 um of the dout row in the macro, against the 0.22 um that the kit's rule M1.e asks beside a Metal1 line wider than 0.3 um over a run of more than 1.0 um. signoff's DRC of dout and of the macro reported no violation.
+
+Cause: the rail was drawn centred on its taps, which left only the 0.18 um of M1.b to the top rail. The kit's KLayout deck measures M1.e as a separation of Metal1 from its own wide parts, and KLayout shields that separation: the wide rail's own Metal1 polygon hides the edge that faces it. On the dout GDS that separation gave no edge pair shielded and two unshielded.
+
+Fix: the rail's Metal1 lies 0.04 um below its taps, 0.22 um from the top rail. Moving the taps with it put their pSD 0.26 um from the NFET gates below, under the 0.30 um of pSD.j, which signoff's DRC reported. tools/m1_wide_space.py checks M1.e on every drawn block and the macro in `make check`. The dout_strobe row at tt went from 0.385217 to 0.385226 ns (`signoff sim signoff/dout.toml dout_strobe --corner tt`).

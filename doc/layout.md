@@ -65,7 +65,7 @@ The eight 10/0.3 um header PMOS are one strip of eight fingers on the one gate l
 
 ## Checks
 
-Each drawn block has a configuration of kind analog in signoff/ with the five corners, its layout, DRC in the kit's deck, LVS, capacitance-only extraction and one row on the block alone. signoff/macro.toml does the same for the whole macro, with the LEF check and the read access on the whole extraction. In the CI run of 9364ae5 every block configuration ended SIGNOFF PASS with no DRC violation, with the same figures as in the run of 049df52; the rows are on the extracted block.
+Each drawn block has a configuration of kind analog in signoff/ with the five corners, its layout, DRC in the kit's deck, LVS, capacitance-only extraction and one row on the block alone. signoff/macro.toml does the same for the whole macro, with the LEF check and the read access on the whole extraction. In the CI run of 9364ae5 every block configuration ended SIGNOFF PASS with no DRC violation, with the same figures as in the run of 049df52; the rows are on the extracted block. The kit's deck, as signoff runs it, does not report the Metal1 space beside wide lines (rule M1.e), and `make check` runs tools/m1_wide_space.py on every block and the macro in its place (README, Layout).
 
 | Block | LVS | Wiring | Row, limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|---|
