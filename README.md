@@ -8,10 +8,10 @@ On a machine with ngspice 45, Icarus Verilog, Yosys, OpenROAD, `signoff` and the
 
 ```
 make setup sim    # Python packages, every block and the macro drawn, the pattern bench at tt: about 90 minutes
-make check        # the tests, as CI runs them: 91 to 104 minutes on 8 cores (Run time)
+make check        # the tests, as CI runs them: 91 to 130 minutes on 8 cores (Run time)
 ```
 
-`make setup` installs pytest, NumPy and gdstk with pip. `make sim` generates the macro netlist and decks, draws every block and the whole macro into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests and `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI runs of 1eae5a7 and c73a297 took 104.2 and 90.7 minutes of wall time alone on the machine (Run time, below).
+`make setup` installs pytest, NumPy, gdstk and KLayout's Python module with pip. `make sim` generates the macro netlist and decks, draws every block and the whole macro into build/gds/ and runs the whole concurrent read/write pattern at tt through `signoff sim`; its last lines give the bits read wrong. `make check` checks the generated files, runs the pytest tests, checks the kit's rule M1.e on every drawn block and the macro, runs `signoff run` on every configuration, and prints signoff/pending. Both were run on fresh clones with an empty HOME. `make setup sim` took 86.6 minutes of wall time and 131 CPU-minutes, because `make sim` runs the pattern at tt and, on the same corner, its 1.0 V, 40 ns variant side by side; it ran beside a whole CI run on the 8-core machine, so alone it takes less.  `.ci/run` calls `make check`; its CI runs of 1eae5a7, c73a297 and c968cd2 took 104.2, 90.7 and 129.7 minutes of wall time alone on the machine, the last over CI's 120 (Run time, below).
 
 Every block is a hand-written SPICE subcircuit, and the whole macro, control logic included, runs as transistors in ngspice. Every block is also drawn, by a short gdstk script of its own in layout/, and layout/macro.py assembles the macro from them; Magic writes its LEF abstract. The specification's rows are simulated with every block as drawn and extracted, and the read access also on the whole extracted macro, wires between the blocks included (doc/layout.md).
 
@@ -198,6 +198,8 @@ The CI run of f9f7999, with phase A shortened, was stopped by hand after its pat
 
 The CI run of c73a297, whose commits after 1eae5a7 change only documents, made in the same way and alone on the machine, took 90.7 minutes of wall time and 682 CPU-minutes (user 40,696 s, system 200 s), ended SIGNOFF PASS for every configuration and gave the same figure in every row as the run of 1eae5a7. Its pattern runs took 48 minutes at tt and ss, 49 at sf, 50 at fs, 51 at ff and 51 for the 1.0 V, 25 MHz run, so the slower pattern runs of 1eae5a7 came from the machine and not from the design. At 682 CPU-minutes a 4-core machine needs about 171 minutes and a 2-core one about 341.
 
+The CI run of c968cd2, which moves the Metal1 of the dout slice's inner VSS rail and adds the M1.e check, made in the same way and alone on the machine, took 129.7 minutes of wall time, over CI's 120, and 976 CPU-minutes (user 58,355 s, system 226 s). It exited 0 and ended SIGNOFF PASS for every configuration, with the same figure in every row of ashen_duet as the run of 1eae5a7, and tools/m1_wide_space.py found no fault. Every bench took longer than in the runs before: from the times of the run folders, the pattern runs took 71 minutes at sf, 73 at tt, 74 at ss, 75 at ff and fs and 73 for the 1.0 V, 25 MHz run (441 run-minutes), the sleep runs 148 (29 to 30 each, started 62 to 74 minutes into the run), the row-change samples 120, strobe 56, read 34, wm 34, no_options 31, write 17, retention 16 and power 11. The retention bench runs the bitcell schematic alone, which the change does not touch, and took 16 run-minutes against 12 in the runs of 9364ae5 and 1eae5a7. The first 12 cycles of the pattern deck at tt, run alone with ngspice from the CI run's composed deck and again with the dout slice extracted from 66db81a, took the same 2,974 time points and 10,646 iterations (670 and 672 s), so the longer run came from the machine and not from the change. At 976 CPU-minutes a 4-core machine needs about 244 minutes and a 2-core one about 488.
+
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
 | Bench, corner | Before (deck with the whole ctrl) | After (timing block, scaled loads) |
@@ -209,7 +211,7 @@ The mismatch benches were cut down to the circuit their rows need, with the same
 
 Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. A write-margin sample runs five transient trials of a 3.7 ns write after loading the netlist; it took 4.7 s in the CI run of 43ab37a and about 8 s when the machine was shared with other runs, against an aim of 5 s.
 
-The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step a slice took the same time points as before in 0.77 of the time, but the whole run at sf stopped, so only the 40 ns run takes KLU; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 48 to 51 minutes in the CI run of c73a297 (61 to 63 in that of 1eae5a7), is the floor on any number of cores.
+The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step a slice took the same time points as before in 0.77 of the time, but the whole run at sf stopped, so only the 40 ns run takes KLU; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 48 to 51 minutes in the CI run of c73a297 (61 to 63 in that of 1eae5a7 and 71 to 75 in that of c968cd2), is the floor on any number of cores.
 
 ## Sign-off
 

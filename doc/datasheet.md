@@ -199,4 +199,4 @@ The plots are made by tools/plots.py (`make plots`) from the output folder of th
 
 ## Not yet characterised
 
-The macro has no Liberty view. The setup and hold times of its inputs are not measured, and Operation gives the 0.5 ns of hold that every user must allow at the pins. The pattern runs take 48 to 51 minutes each on the extracted blocks in the CI run of c73a297 against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn and fell back when one device of the control block changed, so it follows the operating point that the deck finds, for a reason not yet found (doc/failures.md). A second read port is planned.
+The macro has no Liberty view. The setup and hold times of its inputs are not measured, and Operation gives the 0.5 ns of hold that every user must allow at the pins. The pattern runs take 48 to 51 minutes each on the extracted blocks in the CI run of c73a297, and 71 to 75 in that of c968cd2, in which every bench ran slower, against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn and fell back when one device of the control block changed, so it follows the operating point that the deck finds, for a reason not yet found (doc/failures.md). A second read port is planned.

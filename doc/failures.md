@@ -465,4 +465,4 @@ Symptom: the inner VSS rail and the top VDD rail of the dout slice, both 0.4 um 
 
 Cause: the rail was drawn centred on its taps, which left only the 0.18 um of M1.b to the top rail. The kit's KLayout deck measures M1.e as a separation of Metal1 from its own wide parts, and KLayout shields that separation: the wide rail's own Metal1 polygon hides the edge that faces it. On the dout GDS that separation gave no edge pair shielded and two unshielded.
 
-Fix: the rail's Metal1 lies 0.04 um below its taps, 0.22 um from the top rail. Moving the taps with it put their pSD 0.26 um from the NFET gates below, under the 0.30 um of pSD.j, which signoff's DRC reported. tools/m1_wide_space.py checks M1.e on every drawn block and the macro in `make check`. The dout_strobe row at tt went from 0.385217 to 0.385226 ns (`signoff sim signoff/dout.toml dout_strobe --corner tt`).
+Fix: the rail's Metal1 lies 0.04 um below its taps, 0.22 um from the top rail. Moving the taps with it put their pSD 0.26 um from the NFET gates below, under the 0.30 um of pSD.j, which signoff's DRC reported. tools/m1_wide_space.py checks M1.e on every drawn block and the macro in `make check`. The dout_strobe row at tt went from 0.385217 to 0.385226 ns (`signoff sim signoff/dout.toml dout_strobe --corner tt`). In the CI run of c968cd2, dout and the macro passed DRC and LVS, and tools/m1_wide_space.py found no fault on any drawn block or the macro.

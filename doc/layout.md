@@ -65,21 +65,21 @@ The eight 10/0.3 um header PMOS are one strip of eight fingers on the one gate l
 
 ## Checks
 
-Each drawn block has a configuration of kind analog in signoff/ with the five corners, its layout, DRC in the kit's deck, LVS, capacitance-only extraction and one row on the block alone. signoff/macro.toml does the same for the whole macro, with the LEF check and the read access on the whole extraction. In the CI run of 9364ae5 every block configuration ended SIGNOFF PASS with no DRC violation, with the same figures as in the run of 049df52; the rows are on the extracted block. The kit's deck, as signoff runs it, does not report the Metal1 space beside wide lines (rule M1.e), and `make check` runs tools/m1_wide_space.py on every block and the macro in its place (README, Layout).
+Each drawn block has a configuration of kind analog in signoff/ with the five corners, its layout, DRC in the kit's deck, LVS, capacitance-only extraction and one row on the block alone. signoff/macro.toml does the same for the whole macro, with the LEF check and the read access on the whole extraction. In the CI run of c968cd2 every block configuration ended SIGNOFF PASS with no violation in the kit's deck, with the figures below; the rows are on the extracted block. The kit's deck, as signoff runs it, does not report the Metal1 space beside wide lines (rule M1.e), so `make check` runs tools/m1_wide_space.py on every block and the macro, and in that run it found no fault (README, Layout).
 
 | Block | LVS | Wiring | Row, limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | rowdec | 112 devices, 23 ports | 178 fF | EN to ROW0 at 50%, 0.5 ns | 0.233 | 0.373 | 0.169 | 0.306 | 0.201 |
 | rbl_sense | 6 devices, 5 ports | 3.1 fF | read foot to SO with 20 fF on RBL, 0.6 ns | 0.218 | 0.393 | 0.149 | 0.309 | 0.181 |
 | wbl_driver | 8 devices, 6 ports | 3.9 fF | WCOL to WBL at 10% for a 0, 1.5 ns | 0.150 | 0.223 | 0.127 | 0.203 | 0.133 |
-| dout | 32 devices, 7 ports | 27.8 fF | STROBE to DOUT at 50% with 20 fF, 1.0 ns | 0.385 | 0.640 | 0.270 | 0.478 | 0.343 |
+| dout | 32 devices, 7 ports | 27.3 fF | STROBE to DOUT at 50% with 20 fF, 1.0 ns | 0.385 | 0.640 | 0.270 | 0.478 | 0.343 |
 | ctrl | 570 devices, 53 ports | 450 fF | CLK to RCOL0 at 50%, 1.8 ns | 1.141 | 1.599 | 0.928 | 1.302 | 1.091 |
 | sleep | 33 devices, 13 ports | 62 fF | SLEEP falling to VDDP and the clamps back, 20 ns | 5.35 | 7.59 | 5.69 | 6.14 | 5.89 |
 | wordpair | 138 devices, 28 ports | 138 fF | RCOL to the slowest RBL at VDD/2 for 0x00, 1.0 ns | 0.381 | 0.615 | 0.287 | 0.535 | 0.318 |
 
 Figures are in ns. The ctrl row's limit is later than the 1.0 ns of the first read budget, because the column enable now waits for the old row's deselect (design review E2); the read access of the whole macro holds the rest.
 
-The whole macro (signoff/macro.toml) ended SIGNOFF PASS in the same run: no DRC violation in 47 s, LVS matched on 3,515 devices and 32 ports against macro/ashen_duet.spice in 30 s, 3,898 fF of wiring extracted, the LEF's size, pins and cover checks passed in 5 s, and the planted missing row via (tests/faults/macro_row_via_missing.patch) was caught by LVS. The read access on the whole extraction was 2.886 ns at tt, 4.717 ns at ss, 2.156 ns at ff, 3.567 ns at sf and 2.695 ns at fs, with every bit read right, against 5.0 ns. Its five runs took 5.3 minutes together with KLU at the default reltol; in the run of 049df52, at `reltol=1e-4` without KLU, they took 29.2 minutes and read 1 to 3% earlier (4.579 ns at ss).
+The whole macro (signoff/macro.toml) ended SIGNOFF PASS in the same run: no violation in the kit's deck in 66 s, LVS matched on 3,515 devices and 32 ports against macro/ashen_duet.spice in 46 s, 3,894 fF of wiring extracted, the LEF's size, pins and cover checks passed in 7 s, and the planted missing row via (tests/faults/macro_row_via_missing.patch) was caught by LVS. The read access on the whole extraction was 2.886 ns at tt, 4.720 ns at ss, 2.156 ns at ff, 3.568 ns at sf and 2.695 ns at fs, with every bit read right, against 5.0 ns; its five runs took 6.9 minutes together, beside the other configurations. In the run of 9364ae5 they took 5.3 minutes with KLU at the default reltol; in the run of 049df52, at `reltol=1e-4` without KLU, they took 29.2 minutes and read 1 to 3% earlier (4.579 ns at ss).
 
 ## Word pair
 
