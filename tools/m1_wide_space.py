@@ -24,7 +24,7 @@ RUN_UM = 1.0
 
 
 def faults(path):
-    """Edge pairs that break M1.e in the top cell of one GDS file, flattened."""
+    """Edge pairs that break M1.e in the top cell of one GDS file, flattened, and the file's database unit."""
     layout = db.Layout()
     layout.read(path)
     tops = layout.top_cells()
