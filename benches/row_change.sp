@@ -1,6 +1,5 @@
 ashen_duet row change in one word column, read and write ports
 .param t0=4n
-.options reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} {t0} 0.15n 0.15n 10n 20n)

@@ -309,20 +309,24 @@ def pattern_deck(limit=None):
     lines = header("ashen_duet concurrent read/write pattern", cycles, SPARSE_OPTIONS)
     lines += [""] + cycle_table(cycles)
     lines += [""] + window_marks(checks)
+    # the last cycle may hold a read, so the run lasts until the edge that captures it
+    periods = len(cycles) + CAPTURE - 1
     lines += [
         "",
         ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(vdd) v(period)",
-        # the last cycle may hold a read, so the run lasts until the edge that captures it
         transient(stop_time(cycles, CAPTURE - 1), LONG_MAX_STEP),
         ".csparam period_value={period_ns}",
         "",
         ".control",
         # Runs at 20 ns keep Sparse, with which every corner ran through; KLU stopped the run at sf. The 40 ns
-        # run, the longest of all, ran through with KLU in 57 minutes, where Sparse had not ended in 90.
+        # run, the longest of all, takes KLU and the same number of steps a cycle as the others, 200 ps.
         "if period_value > 30",
         "  option klu",
+        f"  let stop = {periods}*period_value*1e-9",
+        f"  tran {STEP} $&stop 0 {MAX_STEP} uic",
+        "else",
+        "  run",
         "end",
-        "run",
     ]
     lines += read_checks(checks)
     lines += [".endc", ".end", ""]
