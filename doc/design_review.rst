@@ -130,7 +130,7 @@ The review of the complete macro added seven findings (E1 to E7). Every bench an
      - The old row line is still high when the new column select of the same word column rises, at ss and sf.
      - moderate
      - The deselect path of the decoder is three times faster (XHP 1.5 um, XLP 1.2 um, XRN 1.2 um) and the column enable waits longer (the replica chain XD1 to XD4 at L = 0.42 um against 0.22 um). The row-change bench moves both ports from row 0 to row 4 of one word column, so that only the high predecode deselects the old row, and takes the time from the old row line falling through 20% of VDD to the new column select rising through it. On the schematic at ss the margin went from -242 ps to 177 ps at L = 0.36 um; on the drawn and extracted blocks at L = 0.42 um it is 213 ps at ss and 224 ps at sf (``signoff sim``, doc/failures.md).
-     - ``row_change`` at all five corners (``row_change_margin``, 212 ps at ss, 223 ps at sf, 290 to 338 ps elsewhere) and over 100 samples at ss and sf (goals ``row_change_margin_4sigma_ss`` and ``_sf``, 70.8 and 116.0 ps in the CI run of 9364ae5), with the old word's WWL peak (1.1 to 1.4 mV) and RF low (VDD less 1 mV) printed beside the margin, on the extracted blocks in the CI run of 049df52
+     - ``row_change`` at all five corners (``row_change_margin``, 202 ps at ss, 216 ps at sf, 279 to 333 ps elsewhere) and over 100 samples at ss and sf (goals ``row_change_margin_4sigma_ss`` and ``_sf``, 63.0 and 103.5 ps), with the old word's WWL peak (1.0 to 1.2 mV) and RF low (VDD less 1 to 2 mV) printed beside the margin, on the extracted blocks in the CI run of 2c739bb
    * - E3
      - The droop bench saw under 2 ns of floating bitline, because the precharge came back on.
      - moderate
@@ -220,3 +220,8 @@ Faults found in the drawn macro after the CI run of 9364ae5 are numbered from G1
      - minor
      - The inner rail's Metal1 0.04 um lower, its taps unmoved.
      - ``make m1_wide_space`` (tools/m1_wide_space.py) in ``make check``; ``dout`` and ``macro`` DRC and LVS
+   * - G5
+     - The CI run of 4fea3c2 was ended at CI's 120 minutes. The same decks had taken 129.7 minutes and 976 CPU-minutes on the 8-core machine, and 90.7 minutes and 682 CPU-minutes on a faster day.
+     - serious
+     - The row-change deck at the default reltol, the 40 ns pattern run with KLU at a 200 ps step, and the longest own runs first. KLU and larger steps for the 20 ns pattern stopped whole runs and were left out (doc/failures.md).
+     - The CI run of 2c739bb, 103.1 minutes and 791 CPU-minutes (README, Run time). The aims of the whole run stay open in ``signoff/pending`` (``ci_cpu_minutes``, ``pattern_runtime``).

@@ -74,7 +74,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 1eae5a7, with an empty HOME, on the 8-core machine, unless its row names another run. That run ended SIGNOFF PASS for every configuration in signoff/: the whole macro, each drawn block and ashen_duet, with all of its rows, goals and planted faults. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 1eae5a7, with an empty HOME, on the 8-core machine, unless its row names another run. The CI run of 2c739bb gave the same figure in every row but the row change. That run ended SIGNOFF PASS for every configuration in signoff/: the whole macro, each drawn block and ashen_duet, with all of its rows, goals and planted faults. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 The read access, side by side:
 
@@ -102,7 +102,7 @@ The schematic alone has no figure for the present design: the replica bitline th
 | Power, one read and one write a cycle, the larger of ten cycles of random data and ten of 0x00 (power deck) | 250 uW | 238.6 uW | tt | power | extracted blocks |
 | VSSC at the end of 1 us of standby (own row) | 350 mV | 229 mV at ff (234 at fs; 32 to 63 mV at the cold and typical corners, where 1 us is too short to settle) | ff | sleep | extracted blocks |
 | Standby leakage a bit (stretch) | 500 pA | 15,090 pA with SLEEP high, unmet | ff | leakage | extracted blocks |
-| Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 213 ps at ss (290 at tt, 319 at ff, 224 at sf, 338 at fs); mean minus 4 sigma 71.5 ps at ss (mean 197.5, sigma 31.5) and 116.8 ps at sf (213.1, 24.1) | all five; ss, sf 100 samples each | row_change | extracted blocks |
+| Row change: old row line below 20% of VDD before the new column select passes it (own row, design review E2) | 0 ps | 202 ps at ss (279 at tt, 307 at ff, 216 at sf, 333 at fs); mean minus 4 sigma 63.0 ps at ss (mean 186.9, sigma 31.0) and 103.5 ps at sf (204.3, 25.2); CI run of 2c739bb | all five; ss, sf 100 samples each | row_change | extracted blocks |
 | Model read access against the read bench | 15% | 3.12% at ss (2.05 at tt, 1.61 at ff, 2.47 at sf, 1.73 at fs) | all five | model | model against extracted blocks |
 | Model with its parameter defaults against the read bench (own row) | 15% | 2.05% at tt (2.721 against 2.778 ns) | tt | model | model against extracted blocks |
 | March C- against the model, failed checks | 0 | 0, with 160 reads compared by the sequencer | one run | march | logic, Icarus |
@@ -110,7 +110,7 @@ The schematic alone has no figure for the present design: the replica bitline th
 | Sequencer after the stock flow: route violations, setup and hold slack at slow and fast, 5% derate, 20 ns | 0, 0 ns | 0 violations, setup 8.06 and 9.19 ns, hold 0.161 and 0.105 ns | slow and fast Liberty | flow | routed sequencer |
 | Reads with no simulator options in the deck (own row) | 0 bits | 0 wrong in 6 reads at every corner, through a 48 ns standby | all five | no_options | extracted blocks |
 
-Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.51 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.23 ns at ss in the wm bench without mismatch, `signoff sim`), and the power at tt rose from 190.8 to 238.6 uW with the extracted wire of every block. Against the run of 049df52, the row-change margin at mean minus 4 sigma fell from 87.3 to 71.5 ps at ss and from 128.6 to 116.8 ps at sf when the deck's eight data flops became eight instances instead of one with m=8. The load is the same (ngspice gives the same delay for both), but each instance now draws its own mismatch, which moves the draw of every later device; the figure without mismatch stayed at 212 to 213 ps at ss.
+Figures that moved by more than 5% against the run of 92265a8, besides the read access above: the write settles in 3.51 ns at ss against 2.71 ns, because phase A, timed by a chain of weak long devices, is longer on the drawn block (2.23 ns at ss in the wm bench without mismatch, `signoff sim`), and the power at tt rose from 190.8 to 238.6 uW with the extracted wire of every block. The row-change deck runs at the default reltol since the CI run of 2c739bb, whose other rows gave the same figures as the run of 1eae5a7. At `reltol=1e-4` its margins were 5 to 13 ps higher (213 ps at ss, and 71.5 and 116.8 ps at mean minus 4 sigma at ss and sf).
 
 The power row takes the larger of two ten-cycle windows of the power deck, one with random addresses and data and one with 0x00 read and written on sequential addresses. The 0x00 window is the costlier (238.6 against 232.5 uW), because a write of 0x00 swings every write bitline and a read of 0x00 every read bitline. On the whole extracted macro, with the wires between the blocks, 0x00 read and written in every cycle draws more than 250 uW at tt, so the row does not hold for that traffic.
 
@@ -139,7 +139,7 @@ The mode changed some figures of the normal mode. The read access at ss is 3.37 
 
 ### Simulator options
 
-The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16` as numerical aids (cshunt since every block is extracted) and the KLU solver (`klu`), which factors the extracted matrix about five times faster than ngspice's default and took the same time points on a pattern slice. The pattern deck keeps the default solver at 20 ns, since with KLU its whole run at sf stopped with "timestep too small", and takes KLU for its 40 ns run (doc/failures.md). The read deck adds `reltol=1e-4`, since at the default it stopped at ss during power-up once phase A was shortened, at about twice its CPU time. The decks move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
+The macro's netlist needs the kit's models and `method=gear` (set for every bench in signoff/ashen_duet.toml), and no other option: the no_options deck, with no `.options` line of its own, reads one word of a row beside a write of 0xFF to the other word of that row at every corner with no wrong bit. The project's macro decks add `rshunt=1e12 vntol=1e-4 abstol=1e-10 cshunt=1e-16` as numerical aids (cshunt since every block is extracted) and the KLU solver (`klu`), which factors the extracted matrix about five times faster than ngspice's default and took the same time points on a pattern slice. The pattern deck keeps the default solver at 20 ns, since with KLU its whole runs stopped with "timestep too small", and takes KLU with a 200 ps maximum step for its 40 ns run (doc/failures.md). The read deck adds `reltol=1e-4`, since at the default it stopped at ss during power-up once phase A was shortened, at about twice its CPU time. The decks move their inputs 1 ns after the falling clock edge, since with the standby mode a deck whose inputs moved with the edge stopped now and then (Results, doc/failures.md). A node needing a DC path was looked for in three attempts and none was found; doc/datasheet.md (Simulating the netlist) and doc/failures.md give what was tried.
 
 ### Model and self-test
 
@@ -180,25 +180,26 @@ The write at ss, 1.08 V and 105 C is the specification's write row at its slowes
 
 ### Run time
 
-The CI run of 43ab37a, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 65.7 minutes of wall time, against a target of 30, and 440 CPU-minutes (user 26,293 s, system 122 s), and ended SIGNOFF PASS for both configurations. From the times of the run folders, its six pattern runs took 45 to 52 minutes each at the five corners (ss 45, sf 47, tt 50, ff 52, fs 52) and 63 for the 1.0 V, 25 MHz run at ss, 312 run-minutes in all. The 405 strobe runs took 4.4 s each (30 run-minutes), the 200 write-margin samples 4.7 s each (16), the read and write benches 15 each, the no_options bench 12 (147 s a corner), the power bench 12, and the hold, droop, leakage, tile_read and fault benches about 3 together; the model, stages, march and flow commands leave no run folder and are in the total only.
+The CI run is held by its total CPU time. The configurations run side by side (`make signoff`), and signoff keeps all 8 cores busy for nearly the whole run, so the wall time is close to the CPU time over 8. The CI run of 2c739bb, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 103.1 minutes of wall time and 791 CPU-minutes (user 47,279 s, system 167 s), and ended SIGNOFF PASS for every configuration. The spec check of ashen_duet took 98.3 minutes and its five planted faults 4.6. From the times of the run folders:
 
-The CI run of 3ef2a6c, made in the same way on a fresh clone, took 64.8 minutes of wall time and 434 CPU-minutes (user 25,897 s, system 122 s), ended SIGNOFF PASS for both configurations and gave the same figure in every row as the run of 43ab37a. Its pattern runs took ss 45, sf 46, tt 48, fs 50 and ff 51 minutes, and 63 for the 1.0 V, 25 MHz run.
+| Bench | Runs | Run-minutes |
+|---|---|---|
+| pattern | 6 | 383: 65.0 at tt, 65.8 at sf, 67.1 at ff, 67.5 at ss, 68.7 at fs, 48.9 for the 1.0 V, 40 ns run |
+| sleep | 5 | 132, started 52 to 66 minutes into the run |
+| row_change | 205 | 49 |
+| strobe | 405 | 47 |
+| model | 5 | 32, its copy of the read deck included |
+| read | 5 | 31 |
+| wm | 200 | 28 |
+| no_options | 5 | 25 |
+| write | 6 | 16 |
+| retention | 500 | 12 |
+| power | 1 | 11 |
+| stages, hold, leakage, flow and droop | 509 | 13 |
 
-The CI run of be93722 took 89.4 minutes of wall time and 517 CPU-minutes (user 30,905 s, system 139 s), with `make setup sim` running beside it on a second fresh clone for 87 minutes (two pattern runs, 131 CPU-minutes). Under that load its six pattern runs took 65 to 86 minutes each, the write-margin samples 9.8 s each and the strobe runs 7.8 s each.
+The same work takes different times on different days. The runs of c73a297 and c968cd2 had the same decks and gave the same figures, and took 682 and 976 CPU-minutes (90.7 and 129.7 minutes of wall time); the CI run of 4fea3c2, with those decks, was ended at CI's 120 minutes. The unchanged 20 ns pattern runs took 65 to 69 minutes here against 71 to 75 in the run of c968cd2, so on that day's machine this run would take about 118 minutes, an estimate and not a run (doc/failures.md). At 791 CPU-minutes a 4-core machine needs about 198 minutes and a 2-core one about 395, and a single pattern run at 20 ns, 65 to 69 minutes in this run, is the floor on any number of cores. The 30-minute aim, the 300 CPU-minute aim and the 20-minute budget of a pattern run stay open in signoff/pending (ci_cpu_minutes, pattern_runtime).
 
-The standby mode made the run longer. The CI run of 92265a8, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 87.4 minutes of wall time and 627 CPU-minutes (user 37,466 s, system 161 s), and ended SIGNOFF PASS for both configurations. The spec check took 81.7 minutes and the five planted faults 5.5. From the times of the run folders, the pattern runs took 46 minutes at ss, 49 at sf, 51 at tt, 54 at fs, 55 at ff and 66 for the 1.0 V, 25 MHz run (320 run-minutes). The sleep runs took 29 to 31 minutes each (150), and started only 40 to 51 minutes into the run, after the locked rows' benches; the strobe runs took 30 run-minutes, no_options 22, read, write and wm 16 each, power 12 and retention 9. The planted clamp fault reruns the sleep bench at ff, which now ends when a tile's VSSC passes 400 mV, a few minutes into standby. Before that cut, the fault reran the whole bench after the spec check (30 minutes at ff), and the CI run of 0959988, identical but for it and with one other sleep run beside it for part of its length, had reached 86 minutes when the fault check began; it was ended there, and with the 30 minutes of the old fault run it would have come close to CI's 120. At 627 CPU-minutes the run would need about 157 minutes on 4 cores and 314 on 2 if it divided perfectly among them, both over CI's 120 (signoff/pending, ci_cpu_minutes).
-
-Drawing every block made the run longer again. The CI run of 049df52, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, took 119.7 minutes of wall time and 879 CPU-minutes (user 52,497 s, system 250 s), against CI's 120 minutes. The configurations now run side by side (`make signoff`): the seven block configurations ended within 3 minutes, and the whole macro's in 29 minutes, its five read runs beside the six pattern runs of ashen_duet, so 13 runs shared the 8 cores for about 25 minutes. For about 6 of those minutes the six pattern runs were lowered in priority (renice) so that the macro's read runs would end inside their 30-minute limit; they did, in 29.2 minutes. The pattern runs then took 66 minutes at tt and sf, 68 at ss and fs and 70 at ff (from the times of their run logs), and the 1.0 V, 25 MHz run not measured: the run reached its 90-minute limit, with 13 runs on the 8 cores for part of it (limit now 150). The five sleep runs took about 35 minutes each and started only 53 to 68 minutes into the run, after the locked rows' benches. The pattern bench's limit is now 150 minutes and the macro's read bench's 60, which this run did not yet have.
-
-The CI run of the commits after it timed out at CI's two hours, so the macro decks were made cheaper (doc/failures.md). The whole extracted macro's read deck dropped `reltol=1e-4` and took KLU, 4 to 5 minutes a corner against 13 to 29, and every generated macro deck took KLU. The CI run of 064c6c2, made in the same way, took 86.8 minutes of wall time and 619 CPU-minutes (user 36,920 s, system 211 s). Every configuration but ashen_duet ended SIGNOFF PASS, the macro's in 6 minutes, and ashen_duet failed only on the pattern at sf, which stopped with "timestep too small" at 1454 ns under KLU. Its spec check took 82 minutes and its five planted faults 4.5, and all five were caught. From the times of the run folders, the pattern runs took 258 run-minutes (40 to 42 minutes at tt, ss, ff and fs, and 57 for the 1.0 V, 25 MHz run, which read all 91 words right), the sleep runs 125 (24 to 25 each), the row-change samples 80 (23 s each), strobe 37, wm 30, no_options 20, read 16, retention 13, write 12 and power 8. The pattern deck now keeps the default solver at 20 ns, with which all five corners read through in the run of 049df52, and KLU only at 40 ns.
-
-The CI run of 9364ae5, with that deck, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 93.6 minutes of wall time and 682 CPU-minutes (user 40,725 s, system 205 s), and ended SIGNOFF PASS for every configuration. The seven block configurations and the whole macro's ended within 10 minutes, the macro's five read runs taking 5.3 minutes together. The spec check of ashen_duet took 88.8 minutes and its five planted faults 4.6. From the times of the run folders, the pattern runs took 50 minutes at tt, ss and sf, 51 at fs, 52 at ff and 53 for the 1.0 V, 25 MHz run (309 run-minutes), the sleep runs 117, the row-change samples 89, strobe 39, wm 29, no_options 23, read 14, retention 12, write 10 and power 8. The sleep runs started only 37 minutes into the run, when the six pattern runs held six of signoff's eight slots. At 682 CPU-minutes a 4-core machine needs about 171 minutes and a 2-core one about 341, both over CI's 120 (signoff/pending, ci_cpu_minutes).
-
-The CI run of f9f7999, with phase A shortened, was stopped by hand after its pattern runs, since the read deck at ss had stopped with "timestep too small" (doc/failures.md); the read deck then took `reltol=1e-4`. The CI run of 1eae5a7, on a fresh clone with an empty HOME and `/usr/bin/time -v` around `.ci/run`, alone on the 8-core machine, took 104.2 minutes of wall time and 787 CPU-minutes (user 47,011 s, system 227 s), and ended SIGNOFF PASS for every configuration. The spec check of ashen_duet took 99.6 minutes and its five planted faults 4.4. From the times of the run folders, the pattern runs took 61 minutes at tt and sf, 62 at ss and ff, 63 at fs and 62 for the 1.0 V, 25 MHz run (372 run-minutes), the sleep runs 121 (24 each, started 54 minutes into the run), the row-change samples 91, strobe 36, read 31 (6 to 8 minutes a corner at `reltol=1e-4`), the model bench 30 (its copy of the read deck included), wm 25, no_options 22, write 16, retention 12 and power 10. The pattern runs took a fifth longer than in the run of 9364ae5 with the same pattern deck, at every corner alike, and the run's wall time came within 16 minutes of CI's 120. At 787 CPU-minutes a 4-core machine needs about 197 minutes and a 2-core one about 394 (signoff/pending, ci_cpu_minutes).
-
-The CI run of c73a297, whose commits after 1eae5a7 change only documents, made in the same way and alone on the machine, took 90.7 minutes of wall time and 682 CPU-minutes (user 40,696 s, system 200 s), ended SIGNOFF PASS for every configuration and gave the same figure in every row as the run of 1eae5a7. Its pattern runs took 48 minutes at tt and ss, 49 at sf, 50 at fs, 51 at ff and 51 for the 1.0 V, 25 MHz run, so the slower pattern runs of 1eae5a7 came from the machine and not from the design. At 682 CPU-minutes a 4-core machine needs about 171 minutes and a 2-core one about 341.
-
-The CI run of c968cd2, which moves the Metal1 of the dout slice's inner VSS rail and adds the M1.e check, made in the same way and alone on the machine, took 129.7 minutes of wall time, over CI's 120, and 976 CPU-minutes (user 58,355 s, system 226 s). It exited 0 and ended SIGNOFF PASS for every configuration, with the same figure in every row of ashen_duet as the run of 1eae5a7, and tools/m1_wide_space.py found no fault. Every bench took longer than in the runs before: from the times of the run folders, the pattern runs took 71 minutes at sf, 73 at tt, 74 at ss, 75 at ff and fs and 73 for the 1.0 V, 25 MHz run (441 run-minutes), the sleep runs 148 (29 to 30 each, started 62 to 74 minutes into the run), the row-change samples 120, strobe 56, read 34, wm 34, no_options 31, write 17, retention 16 and power 11. The retention bench runs the bitcell schematic alone, which the change does not touch, and took 16 run-minutes against 12 in the runs of 9364ae5 and 1eae5a7. The first 12 cycles of the pattern deck at tt, run alone with ngspice from the CI run's composed deck and again with the dout slice extracted from 66db81a, took the same 2,974 time points and 10,646 iterations (670 and 672 s), so the longer run came from the machine and not from the change. At 976 CPU-minutes a 4-core machine needs about 244 minutes and a 2-core one about 488.
+The pattern deck at 20 ns takes ngspice's default Sparse solver and a 100 ps maximum step. KLU and larger steps are cheaper, but with them whole pattern runs stopped with "timestep too small" at one corner or another, and a stop fails the row (doc/failures.md). The 40 ns run takes KLU at 200 ps, the same steps a cycle as the 20 ns runs. The row-change deck runs at the default reltol, where its margins come out 5 to 13 ps lower than at `reltol=1e-4` in half the time. The strobe deck keeps `reltol=1e-4`, since at the default its margin came out up to 16 ps larger, against a 4-sigma goal of about 30 ps. Among the own rows the standby and no_options runs come first, so that the short mismatch runs end the run.
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
@@ -210,8 +211,6 @@ The mismatch benches were cut down to the circuit their rows need, with the same
 | strobe, sf, 100 samples | mean 307.1, sigma 68.4 ps | mean 309.2, sigma 59.4 ps (CI run); 319.4 and 70.7 ps with seeds from 1000 |
 
 Both "before" strobe figures are with the 4.0 um read foot pull-up, from `signoff sim` on the old deck; the single-run times are single ngspice runs one after another on the idle machine, the wm ones with four runs side by side. The samples of the two decks draw different random numbers for the same device, because the decks list different devices, so the 100-sample figures agree only within their spread (the sigma of 100 samples moves by a fifth between seed sets). In the write-margin deck the CK edge, SETP, the replica chain and WCOL0 agree with the whole-ctrl deck within 2.4 ps at ss. A write-margin sample runs five transient trials of a 3.7 ns write after loading the netlist; it took 4.7 s in the CI run of 43ab37a and about 8 s when the machine was shared with other runs, against an aim of 5 s.
-
-The pattern deck takes a 100 ps maximum step, because at 200 ps some whole runs on the extracted word pair stopped with "timestep too small" (doc/failures.md, before the inputs were moved off the clock edge). With KLU at that step a slice took the same time points as before in 0.77 of the time, but the whole run at sf stopped, so only the 40 ns run takes KLU; a larger step with KLU stopped the sleep deck at ss (200 ps) and a pattern slice at tt (300 ps), and the other settings tried either stopped a whole run (trapezoidal integration, KLU with trtol=20) or moved the timing edges (trtol=20). The six pattern runs are about 300 of the CPU-minutes alone, so the whole run stays above the 300 CPU-minute aim, and the 20-minute budget of a pattern run is missed by a factor of two or more. Both stay open in signoff/pending (pattern_runtime, ci_cpu_minutes), with the 30-minute target for the whole run on 8 cores. A single pattern run, 48 to 51 minutes in the CI run of c73a297 (61 to 63 in that of 1eae5a7 and 71 to 75 in that of c968cd2), is the floor on any number of cores.
 
 ## Sign-off
 

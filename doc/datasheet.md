@@ -83,9 +83,9 @@ Limits are those of the specification. Mismatch rows use 100 fixed-seed samples 
 | Power, one read and one write a cycle, 50 MHz, the larger of random data and 0x00 (power deck) | 250 uW | 238.6 uW | | | | | extracted blocks | power |
 | Standby leakage a bit, SLEEP high (stretch, not met) | 500 pA | | | 15,090 pA | | | extracted blocks | leakage |
 | Reads with no simulator options, bits wrong in 6 reads (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted blocks | no_options |
-| Row change, old row below 20% of VDD before the new column select (own row) | 0 ps | 290 ps | 213 ps | 319 ps | 224 ps | 338 ps | extracted blocks | row_change |
+| Row change, old row below 20% of VDD before the new column select (own row) | 0 ps | 279 ps | 202 ps | 307 ps | 216 ps | 333 ps | extracted blocks | row_change |
 
-The figures come from the CI run of 1eae5a7, with every block drawn and extracted, and the read access also on the whole extracted macro with the wires between its blocks. The write also holds at ss, 1.08 V and 105 C, where phase A is longest, in 4.70 ns (row write_settle_ss_hot). Over 100 samples the row-change margin is 197.5 ps mean and 31.5 ps sigma at ss (71.5 ps at mean minus 4 sigma) and 213.1 and 24.1 ps at sf (116.8 ps).
+The figures come from the CI run of 1eae5a7, with every block drawn and extracted, and the read access also on the whole extracted macro with the wires between its blocks. The write also holds at ss, 1.08 V and 105 C, where phase A is longest, in 4.70 ns (row write_settle_ss_hot). The row-change figures come from the CI run of 2c739bb, which gave the same figure as 1eae5a7 in every other row. Over 100 samples the row-change margin is 186.9 ps mean and 31.0 ps sigma at ss (63.0 ps at mean minus 4 sigma) and 204.3 and 25.2 ps at sf (103.5 ps).
 
 The write-1 margin at sf is the project's own row beside the specification's ss row. Over 100 samples its mean is 243.3 mV and its sigma 9.45 mV at ss, and 241.7 mV and 9.50 mV at sf. The deck adds 0.1 fF from every node to ground and caps the number of times it looks at a run, since one sample at sf once stopped with "timestep too small" and then looped (doc/failures.md).
 
@@ -199,4 +199,4 @@ The plots are made by tools/plots.py (`make plots`) from the output folder of th
 
 ## Not yet characterised
 
-The macro has no Liberty view. The setup and hold times of its inputs are not measured, and Operation gives the 0.5 ns of hold that every user must allow at the pins. The pattern runs take 48 to 51 minutes each on the extracted blocks in the CI run of c73a297, and 71 to 75 in that of c968cd2, in which every bench ran slower, against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn and fell back when one device of the control block changed, so it follows the operating point that the deck finds, for a reason not yet found (doc/failures.md). A second read port is planned.
+The macro has no Liberty view. The setup and hold times of its inputs are not measured, and Operation gives the 0.5 ns of hold that every user must allow at the pins. A pattern run at 20 ns takes 65 to 69 minutes on the extracted blocks in the CI run of 2c739bb (48 to 51 in that of c73a297 and 71 to 75 in that of c968cd2, with the same deck on slower or faster days), against a 20-minute budget (README). The standby leakage of the leakage deck rose seventy times when every block was drawn and fell back when one device of the control block changed, so it follows the operating point that the deck finds, for a reason not yet found (doc/failures.md). A second read port is planned.

@@ -466,3 +466,11 @@ Symptom: the inner VSS rail and the top VDD rail of the dout slice, both 0.4 um 
 Cause: the rail was drawn centred on its taps, which left only the 0.18 um of M1.b to the top rail. The kit's KLayout deck measures M1.e as a separation of Metal1 from its own wide parts, and KLayout shields that separation: the wide rail's own Metal1 polygon hides the edge that faces it. On the dout GDS that separation gave no edge pair shielded and two unshielded.
 
 Fix: the rail's Metal1 lies 0.04 um below its taps, 0.22 um from the top rail. Moving the taps with it put their pSD 0.26 um from the NFET gates below, under the 0.30 um of pSD.j, which signoff's DRC reported. tools/m1_wide_space.py checks M1.e on every drawn block and the macro in `make check`. The dout_strobe row at tt went from 0.385217 to 0.385226 ns (`signoff sim signoff/dout.toml dout_strobe --corner tt`). In the CI run of c968cd2, dout and the macro passed DRC and LVS, and tools/m1_wide_space.py found no fault on any drawn block or the macro.
+
+## CI run held by its CPU time on a slower machine
+
+Symptom: the CI run of 4fea3c2 was ended at CI's 7,200 s inside `make signoff`. On the 8-core machine the run of c968cd2, with the same decks, had ended SIGNOFF PASS after 129.7 minutes and 976 CPU-minutes, where the run of c73a297 had done the same work in 90.7 minutes and 682 CPU-minutes.
+
+Cause: the run is held by its total CPU time and not by its longest run. signoff keeps all 8 cores busy for nearly the whole run, so the wall time is close to the CPU time over 8, and on the slower machine every bench took about 40% longer. The six pattern runs took 441 of about 990 run-minutes, the five standby runs 148 and the 205 row-change runs 120. The pattern at 20 ns can't be made cheaper by its solver or its step. With KLU at 100 ps the whole pattern stopped with "timestep too small" at sf (1273.9 ns), at 200 ps at ff, sf and ss (193.1, 74.4 and 269.4 ns), and at 200 ps with `rshunt=1e9` at ss (621.4 ns), each run made with ngspice on the composed decks of c968cd2. The stop at sf 74.4 ns comes as the cells of word 4 being written 0x00 flip, when WA turns on again after phase A. `itl4=30`, `itl4=100` and `gmin=1e-10` stopped at the same time point, while Sparse at 200 ps and KLU with `rshunt=1e9` ran past it. In ngspice's source a KLU factorisation inside a transient reuses the pivot order chosen at the first time point (`klu_refactor`), where Sparse orders again once a pivot grows too small, which fits KLU stopping at switching events that Sparse gets through.
+
+Fix: the row-change deck runs at the default reltol, in about half the time, with margins 5 to 13 ps lower than at `reltol=1e-4` (`signoff sim`: 201.8 against 213 ps at ss, mean minus 4 sigma 63.0 against 71.5 ps at ss and 103.5 against 116.8 ps at sf). The strobe deck keeps `reltol=1e-4`, since at the default its margin came out 6 ps larger at sf and 16 ps at ss. The 1.0 V, 40 ns pattern run takes KLU at a 200 ps maximum step, the same steps a cycle as the 20 ns runs at 100 ps; from the composed deck of c968cd2, alone, it read all 91 words right with 23,902 time points in 44 minutes. The no_options deck now follows the standby deck among the own rows, so that short mismatch runs end the run. The CI run of 2c739bb took 103.1 minutes and 791 CPU-minutes, and its row-change runs 49 run-minutes (README, Run time). The machine was faster that day too: the unchanged 20 ns pattern runs took 65 to 69 minutes against 71 to 75 in the run of c968cd2. Scaled by that, the two changes save about 85 of the 990 run-minutes, so on the machine of the c968cd2 run the whole run would still take about 118 minutes, an estimate and not a run. The margin to CI's 120 minutes stays thin, and a 4-core machine needs more than that (signoff/pending, ci_cpu_minutes).
