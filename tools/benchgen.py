@@ -318,8 +318,8 @@ def pattern_deck(limit=None):
         ".csparam period_value={period_ns}",
         "",
         ".control",
-        # Runs at 20 ns keep Sparse, with which every corner ran through; KLU stopped the run at sf. The 40 ns
-        # run, the longest of all, takes KLU and the same number of steps a cycle as the others, 200 ps.
+        # Runs at 20 ns keep Sparse, with which every corner ran through; KLU stopped whole runs (doc/failures.md).
+        # The 40 ns run takes KLU at 200 ps, the same number of steps a cycle as the 20 ns runs at 100 ps.
         "if period_value > 30",
         "  option klu",
         f"  let stop = {periods}*period_value*1e-9",
