@@ -1,7 +1,7 @@
 ashen_duet strobe margin
 .param t0=3n
-* At the default reltol the margin comes out 6 ps larger at sf and 16 ps at ss, against a 4-sigma goal of
-* about 30 ps, so this deck keeps the tighter tolerance.
+* At the default reltol the margin comes out 6 ps larger at sf and 16 ps at ss, while its mean minus 4 sigma
+* at ss clears the goal by only about 30 ps, so this deck keeps the tighter tolerance.
 .options reltol=1e-4
 
 Vdd vdd 0 {vdd}

@@ -74,7 +74,7 @@ A read and a write of the same address in one cycle return undefined data.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 1eae5a7, with an empty HOME, on the 8-core machine, unless its row names another run. The CI run of 2c739bb gave the same figure in every row but the row change. That run ended SIGNOFF PASS for every configuration in signoff/: the whole macro, each drawn block and ashen_duet, with all of its rows, goals and planted faults. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a fresh clone of commit 1eae5a7, with an empty HOME, on the 8-core machine, unless its row names another run. That run ended SIGNOFF PASS for every configuration in signoff/: the whole macro, each drawn block and ashen_duet, with all of its rows, goals and planted faults. The CI run of 2c739bb, which also ended SIGNOFF PASS everywhere, gave the same figure in every row but the row change. The macro is simulated with every block as drawn and extracted (capacitance only) under the schematic of the top level, macro/ashen_duet.spice, which is wiring only: the wires between blocks come only with the whole macro's extraction (signoff/macro.toml), on which the read access is run as well. The hold and retention rows run on the bitcell schematic. The model rows come from the real-number model, and the logic rows from Icarus and the OpenROAD flow. A single bench is run with `signoff sim signoff/ashen_duet.toml BENCH --corner CORNER`.
 
 The read access, side by side:
 
@@ -199,7 +199,7 @@ The CI run is held by its total CPU time. The configurations run side by side (`
 
 The same work takes different times on different days. The runs of c73a297 and c968cd2 had the same decks and gave the same figures, and took 682 and 976 CPU-minutes (90.7 and 129.7 minutes of wall time); the CI run of 4fea3c2, with those decks, was ended at CI's 120 minutes. The unchanged 20 ns pattern runs took 65 to 69 minutes here against 71 to 75 in the run of c968cd2, so on that day's machine this run would take about 118 minutes, an estimate and not a run (doc/failures.md). At 791 CPU-minutes a 4-core machine needs about 198 minutes and a 2-core one about 395, and a single pattern run at 20 ns, 65 to 69 minutes in this run, is the floor on any number of cores. The 30-minute aim, the 300 CPU-minute aim and the 20-minute budget of a pattern run stay open in signoff/pending (ci_cpu_minutes, pattern_runtime).
 
-The pattern deck at 20 ns takes ngspice's default Sparse solver and a 100 ps maximum step. KLU and larger steps are cheaper, but with them whole pattern runs stopped with "timestep too small" at one corner or another, and a stop fails the row (doc/failures.md). The 40 ns run takes KLU at 200 ps, the same steps a cycle as the 20 ns runs. The row-change deck runs at the default reltol, where its margins come out 5 to 13 ps lower than at `reltol=1e-4` in half the time. The strobe deck keeps `reltol=1e-4`, since at the default its margin came out up to 16 ps larger, against a 4-sigma goal of about 30 ps. Among the own rows the standby and no_options runs come first, so that the short mismatch runs end the run.
+The 20 ns pattern runs keep ngspice's default solver and a 100 ps maximum step, since with KLU or a larger step whole runs stopped (Simulator options, doc/failures.md). The row-change deck runs at the default reltol, where its margins come out 5 to 13 ps lower than at `reltol=1e-4` in half the time. The strobe deck keeps `reltol=1e-4`, since at the default its margin came out up to 16 ps larger, and its mean minus 4 sigma at ss is only 30.5 ps above the goal. Among the own rows the standby and no_options runs come first, so that the short mismatch runs end the run.
 
 The mismatch benches were cut down to the circuit their rows need, with the same figures at one corner before and after:
 
